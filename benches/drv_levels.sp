@@ -1,0 +1,135 @@
+drv_levels: ctl_driver levels, sum, tail margin, tau and tracking (schematic)
+* ORCA-KEYER design review, R1 and R7; ORCA-KEYER architecture, Blocks (ctl_driver).
+* Host: CTLP/CTLN from ideal sources behind 50 ohm each (complementary Gaussian,
+* sigma 0.4 ns, levels 0 / 0.9 V fixed over corners), then a step with 100 ps edges.
+* NBIAS: ideal 100 uA from {vdd} into the bench's own 4u/0.5u diode (bias convention).
+* Load: cells/atten.spice is still a stub at the time of writing, so VC and VS carry a
+* STAND-IN load: 200 fF on VC (two series gates behind their 1 kohm resistors),
+* 150 fF on VS (one shunt gate). Replace by the real atten when it exists:
+*   XA rfin rfo vc vs vrf vdd 0 atten ; rfin via 75 ohm and a cap to ground, rfo 100 ohm to vrf
+.param lo=0 hi=0.9 sig=0.4n t0=3n
+VDD vdd 0 {vdd}
+VDDD vddd vdd 0 ; driver supply current probe
+IREF vdd nb 100u
+XMR nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* CTLP: Gaussian + step (7 ns up, 10 ns down) + DC offset used for the static points
+BP p1 0 V = {lo} + ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)
+VPS p2 p1 PULSE(0 {hi-lo} 7n 100p 100p 2.9n 20n)
+VPDC p3 p2 DC 0
+RP p3 ctlp 50
+BN n1 0 V = {hi} - ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)
+VNS n2 n1 PULSE(0 {lo-hi} 7n 100p 100p 2.9n 20n)
+VNDC n3 n2 DC 0
+RN n3 ctln 50
+XD ctlp ctln vc vs nb vddd 0 ctl_driver
+* stand-in load (atten still a stub)
+CLC vc 0 200f
+CLS vs 0 150f
+.control
+* ---- rest (CTLP low): Vm, steering residue of M2, tail margin
+op
+let vm_rest = v(vc)+v(vs)
+let vc_rest = v(vc)
+let it_r = @n.xd.xmt.nsg13_lv_nmos[ids]
+let res_rest = 100*@n.xd.xm2.nsg13_lv_nmos[ids]/it_r
+let mg_rest = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
+set s_vm = "$&vm_rest"
+set s_res_rest = "$&res_rest"
+set s_mg_rest = "$&mg_rest"
+* ---- on (CTLP high, static): VL, VH, Itail, supply, steering residue of M1
+alter VPDC dc = 0.9
+alter VNDC dc = -0.9
+op
+let vl = v(vs)
+let vh = v(vc)
+let it_on = @n.xd.xmt.nsg13_lv_nmos[ids]
+let res_on = 100*@n.xd.xm1.nsg13_lv_nmos[ids]/it_on
+let mg_on = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
+let isup = -i(VDDD)
+set s_vl = "$&vl"
+set s_vh = "$&vh"
+set s_it = "$&it_on"
+set s_res_on = "$&res_on"
+set s_mg_on = "$&mg_on"
+set s_isup = "$&isup"
+* ---- balance (mid-transition, static)
+alter VPDC dc = 0.45
+alter VNDC dc = -0.45
+op
+let mg_mid = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
+set s_mg_mid = "$&mg_mid"
+alter VPDC dc = 0
+alter VNDC dc = 0
+* ---- transient: Gaussian (0..6 ns), step up at 7 ns, down at 10 ns
+tran 2p 13n 0 5p
+let vsum = v(vc)+v(vs)
+let vm_rest = $s_vm
+let vl = $s_vl
+let vh = $s_vh
+let it_on = $s_it
+let res_on = $s_res_on
+let res_rest = $s_res_rest
+let mg_on = $s_mg_on
+let mg_rest = $s_mg_rest
+let mg_mid = $s_mg_mid
+let isup = $s_isup
+meas tran smax max vsum from=0.5n to=6n
+meas tran smin min vsum from=0.5n to=6n
+let dev_hi = abs(smax - vm_rest)
+let dev_lo = abs(smin - vm_rest)
+let dev = dev_hi
+if dev_lo > dev_hi
+  let dev = dev_lo
+end
+let vsum_dev_pct = 100*dev/vm_rest
+* 10-90% on VC rising (7 ns step) and VS rising (10 ns step); tau = t(10-90)/2.2
+let sw = vh - vl
+let l10 = vl + 0.1*sw
+let l90 = vl + 0.9*sw
+meas tran tvc10 when v(vc)=l10 rise=1 from=6.5n
+meas tran tvc90 when v(vc)=l90 rise=1 from=6.5n
+meas tran tvs10 when v(vs)=l10 rise=1 from=9.5n
+meas tran tvs90 when v(vs)=l90 rise=1 from=9.5n
+let tau_vc_ps = (tvc90-tvc10)/2.2*1e12
+let tau_vs_ps = (tvs90-tvs10)/2.2*1e12
+* the step-up meas must land after 7 ns, the step-down one after 10 ns
+if tvc10 < 7n
+  let tau_vc_ps = -1
+end
+if tvs10 < 10n
+  let tau_vs_ps = -1
+end
+let mg = mg_on
+if mg_rest < mg
+  let mg = mg_rest
+end
+if mg_mid < mg
+  let mg = mg_mid
+end
+* ---- prints (units in the names)
+let vl_mv = 1000*vl
+let vh_mv = 1000*vh
+let vm_mv = 1000*vm_rest
+let tail_vds_margin_mv = 1000*mg
+let tail_margin_on_mv = 1000*mg_on
+let tail_margin_mid_mv = 1000*mg_mid
+let itail_ma = 1000*it_on
+let supply_ma = 1000*isup
+echo "vl_mv = $&vl_mv"
+echo "vh_mv = $&vh_mv"
+echo "vm_mv = $&vm_mv"
+echo "vsum_dev_pct = $&vsum_dev_pct"
+echo "tail_vds_margin_mv = $&tail_vds_margin_mv"
+echo "tail_margin_on_mv = $&tail_margin_on_mv"
+echo "tail_margin_mid_mv = $&tail_margin_mid_mv"
+echo "tau_vc_ps = $&tau_vc_ps"
+echo "tau_vs_ps = $&tau_vs_ps"
+echo "itail_ma = $&itail_ma"
+echo "supply_ma = $&supply_ma"
+echo "steer_residue_peak_pct = $&res_on"
+echo "steer_residue_rest_pct = $&res_rest"
+* Gaussian record for the tracking figure (benches/drv_levels_post.py)
+linearize v(ctlp) v(vc)
+wrdata drv_levels_track.txt v(ctlp) v(vc)
+.endc
+.end

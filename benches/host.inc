@@ -1,0 +1,30 @@
+* ORCA-KEYER bench host: what a host and board put around the macro, shared by the
+* whole-macro decks. Ideal sources here are the host's, each behind a stated
+* resistance; nothing here is part of the IP.
+*
+* Control levels fixed over corners (from cells/ctl_driver.spice's header):
+.param ctl_lo = 0.0
+.param ctl_hi = 0.9
+* Gaussian control pulse: sigma 0.4 ns (FWHM 0.94 ns)
+.param ctl_sig = 0.4n
+* Trim code pins (0 or 1 each); code 8 = mid-code unless a deck sets others
+.param b0 = 0 b1 = 0 b2 = 0 b3 = 1
+
+* host_supply: VDD from {vdd}, IREF 100 uA from VDD into the IREF pin, trim pins
+* from CMOS levels through 1 kohm
+.subckt host_trim vdd t0 t1 t2 t3 b0=0 b1=0 b2=0 b3=1
+VT0 s0 0 {b0*vdd}
+RT0 s0 t0 1k
+VT1 s1 0 {b1*vdd}
+RT1 s1 t1 1k
+VT2 s2 0 {b2*vdd}
+RT2 s2 t2 1k
+VT3 s3 0 {b3*vdd}
+RT3 s3 t3 1k
+.ends host_trim
+
+* start-up kick: 10 uA for 50 ps into LP at 1.1 ns, about 1 mV differential on the
+* tank (0.5 pC into about 1 pF); ngspice devices are silent, so the tank needs it
+.subckt host_kick lp
+IKICK 0 lp PULSE(0 10u 1.1n 10p 10p 50p 1)
+.ends host_kick

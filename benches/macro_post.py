@@ -1,0 +1,191 @@
+"""Post scripts of the whole-macro benches: read what the deck wrote in
+$SIGNOFF_DIR and print the bench's figures as `name = number`, using the product's
+measurement code (orca.measure). A record that can't be measured exits non-zero
+and prints no figure.
+
+    python3 benches/macro_post.py BENCH
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from orca import measure as M  # noqa: E402
+
+RUN = os.environ.get("SIGNOFF_DIR", ".")
+
+
+def path(name):
+    return os.path.join(RUN, name)
+
+
+def deck_params(*names):
+    """Values of .param lines of the run's deck (engineering suffixes n, p, g)."""
+    text = open(path("run.sp")).read()
+    out = []
+    for n in names:
+        m = re.search(r"\b" + n + r"\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", text)
+        if not m:
+            raise M.MeasureError(f"run.sp has no .param {n}")
+        scale = {"": 1, "n": 1e-9, "p": 1e-12, "u": 1e-6, "m": 1e-3, "g": 1e9}[m.group(2).lower()[:1]]
+        out.append(float(m.group(1)) * scale)
+    return out
+
+
+def emit(name, value, fmt="{:.4f}"):
+    if not math.isfinite(value):
+        raise M.MeasureError(f"{name} is not a finite number")
+    print(f"{name} = " + fmt.format(value))
+
+
+def settled_fit(t, v, t0, t1):
+    tw, vw = M.window(t, v, t0, t1)
+    return M.fit_sine(tw, vw)
+
+
+# ------------------------------------------------------------------ benches
+
+def keying():
+    t, (port, vc, vs, ctlp) = M.read_wrdata(path("keying.wrdata"), 4)
+    centres = deck_params("c1", "c2", "c3")
+    bursts = M.find_bursts(t, port)
+    for k, b in enumerate(bursts):
+        print(f"# burst {k}: {b['t_centre'] * 1e9:.3f} ns, peak {b['peak'] * 1e3:.1f} mV, "
+              f"{b['freq'] / 1e9:.4f} GHz")
+    emit("bursts", M.burst_count(bursts, centres), "{:d}")
+    # normalised VC against normalised CTLP, each over +-3 sigma of each pulse
+    sig = deck_params("ctl_sig")[0]
+    worst = 0.0
+    for c in centres:
+        sel = (t > c - 3 * sig) & (t < c + 3 * sig)
+        ref_sel = (t > c - 3 * sig - 1e-9) & (t < c - 3 * sig)
+        if np.count_nonzero(sel) < 16 or np.count_nonzero(ref_sel) < 4:
+            raise M.MeasureError("pulse window outside the record")
+        def norm(x):
+            base = np.median(x[ref_sel])
+            top = np.max(x[sel]) if np.max(x[sel]) - base > base - np.min(x[sel]) else np.min(x[sel])
+            return (x - base) / (top - base)
+        a, b = norm(ctlp), norm(vc)
+        # align by the delay of the centroids
+        ta = np.sum(t[sel] * a[sel]) / np.sum(a[sel])
+        tb = np.sum(t[sel] * b[sel]) / np.sum(b[sel])
+        bs = np.interp(t[sel] + (tb - ta), t, b)
+        worst = max(worst, float(np.max(np.abs(bs - a[sel]))))
+    emit("vc_track_pct", worst * 100)
+
+
+def amp():
+    t, (port,) = M.read_wrdata(path("amp.wrdata"), 1)
+    t_on0, t_on1, t_off0, t_off1 = deck_params("ton0", "ton1", "toff0", "toff1")
+    on = settled_fit(t, port, t_on0, t_on1)
+    off_t, off_v = M.window(t, port, t_off0, t_off1)
+    # the off carrier is fitted at the on state's frequency (it is the same carrier)
+    res, (ca, cb, cc) = M._linear_fit(off_t, off_v, on["freq"])
+    a_off = math.hypot(ca, cb)
+    emit("on_mv", on["amp"] * 1e3, "{:.2f}")
+    emit("freq_ghz", on["freq"] / 1e9, "{:.5f}")
+    emit("iso_db", 20 * math.log10(on["amp"] / a_off), "{:.2f}")
+
+
+def power():
+    t, (port, isup) = M.read_wrdata(path("power.wrdata"), 2)
+    t0, t1, vdd = deck_params("tp0", "tp1", "vsup")
+    fit = settled_fit(t, port, t0, t1)
+    p = M.mean_power(t, isup, vdd, fit["freq"], t0, t1)
+    emit("on_mw", p * 1e3, "{:.3f}")
+
+
+def startup():
+    t, (port,) = M.read_wrdata(path("startup.wrdata"), 1)
+    t_ramp, t_end = deck_params("tramp", "tstop")
+    fit = settled_fit(t, port, t_end - 6e-9, t_end)
+    tu, env = M.envelope(t, port, fit["freq"])
+    settled = float(np.median(env[tu > t_end - 5e-9]))
+    t90 = M.crossing(tu, env, 0.9 * settled, int(np.searchsorted(tu, t_ramp)))
+    if t90 is None:
+        raise M.MeasureError("envelope never reaches 90% of its settled value")
+    emit("t_ns", (t90 - t_ramp) * 1e9, "{:.3f}")
+    emit("settled_mv", settled * 1e3, "{:.2f}")
+
+
+def rise():
+    t, (port,) = M.read_wrdata(path("rise.wrdata"), 1)
+    t_step, t_end = deck_params("tstep", "tstop")
+    fit = settled_fit(t, port, t_end - 5.5e-9, t_end)
+    tu, env = M.envelope(t, port, fit["freq"])
+    on = float(np.median(env[tu > t_end - 4e-9]))
+    r = M.rise_10_90(tu, env, on, t_from=t_step - 0.5e-9)
+    emit("t_ps", r * 1e12, "{:.1f}")
+    emit("t_corrected_ps", M.rise_corrected(r, fit["freq"]) * 1e12, "{:.1f}")
+    emit("on_mv", on * 1e3, "{:.2f}")
+
+
+def lin():
+    t, (port, vc, vs) = M.read_wrdata(path("lin.wrdata"), 3)
+    (nlev, t_first, t_hold, t_settle) = deck_params("nlev", "tfirst", "thold", "tsettle")
+    nlev = int(round(nlev))
+    ctrl, vms = [], []
+    for k in range(nlev):
+        t0 = t_first + k * t_hold + t_settle
+        t1 = t_first + (k + 1) * t_hold
+        vc_k = float(np.mean(M.window(t, vc, t0, t1)[1]))
+        vs_k = float(np.mean(M.window(t, vs, t0, t1)[1]))
+        ctrl.append(vc_k)
+        vms.append(vc_k + vs_k)
+    # the carrier frequency: fitted on the last (fully on) level, then held for all
+    tw, pw = M.window(t, port, t_first + (nlev - 1) * t_hold + t_settle, t_first + nlev * t_hold)
+    f_on = M.fit_sine(tw, pw)["freq"]
+    amps = []
+    for k in range(nlev):
+        t0 = t_first + k * t_hold + t_settle
+        t1 = t_first + (k + 1) * t_hold
+        tw, pw = M.window(t, port, t0, t1)
+        res, (ca, cb, cc) = M._linear_fit(tw, pw, f_on)
+        amps.append(math.hypot(ca, cb))
+    vm = float(np.mean(vms))
+    fs = max(amps)
+    for x, a in zip(ctrl, amps):
+        print(f"# level: Vctrl {x:.4f} V ({x / vm * 100:.1f}% of Vm), A {a * 1e3:.2f} mV")
+    emit("dev_pct", M.linearity(ctrl, amps, vm, fs), "{:.2f}")
+    emit("vm_mv", vm * 1e3, "{:.1f}")
+    emit("fs_mv", fs * 1e3, "{:.2f}")
+
+
+def s11():
+    t, (vp, ip) = M.read_wrdata(path("s11.wrdata"), 2)
+    t0, t1, f_lo, f_step, ntone = deck_params("trec0", "trec1", "flo", "fstep", "ntone")
+    tw, vw = M.window(t, vp, t0, t1)
+    _, iw = M.window(t, ip, t0, t1)
+    fc = M.fit_sine(tw, vw)["freq"]
+    tones = [f_lo + k * f_step for k in range(int(round(ntone)))]
+    out = M.s11_tones(tw, vw, iw, tones, fc=fc)
+    for f, g in out:
+        print(f"# tone {f / 1e9:.3f} GHz: |Gamma| {20 * math.log10(abs(g)):.2f} dB")
+    print(f"# carrier {fc / 1e9:.4f} GHz; tones within {1.5 / (t1 - t0) / 1e6:.0f} MHz of it not measured")
+    emit("max_db", max(20 * math.log10(abs(g)) for _, g in out), "{:.2f}")
+    emit("tones", len(out), "{:d}")
+
+
+BENCHES = {"keying": keying, "amp": amp, "power": power, "startup": startup,
+           "rise": rise, "lin": lin, "s11": s11}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        print("usage: macro_post.py " + "|".join(BENCHES), file=sys.stderr)
+        return 2
+    try:
+        BENCHES[sys.argv[1]]()
+    except (M.MeasureError, OSError, ValueError) as exc:
+        print(f"error: {sys.argv[1]}: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

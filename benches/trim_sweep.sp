@@ -1,0 +1,190 @@
+* trim_sweep bench: the trim bank in the tank as it sits in the macro, all 16 codes,
+* schematic. ORCA-KEYER architecture, Blocks, trim_bank; design review R5 and R12.
+*
+* Tank as in the macro: osc_core + trim_bank + ltank (top/offcore.spice) + buffer on
+* LP (its OUT into 100 ohm) + the buffer's equal dummy on LN: two cap_cmim in series,
+* LN -> 9u x 9u -> DMY -> 13u x 13u -> VSS (about 83 fF, the buffer's input is about
+* 82 fF); Rdmy (1 Gohm, invisible at 4 GHz) only gives the floating midpoint a DC
+* path for the .op. LP/LN wiring between blocks belongs to the macro netlist, not added here.
+* Host:
+* - VDD at {vdd}; IREF an ideal 100 uA from VDD into the IREF pin. No supply ramp:
+*   each transient starts from the .op, so the bank's static plate bias (VDD/2 off,
+*   VSS on; it settles in about 0.1 us after a fast supply step) is in place, as in a
+*   trimmed part. Start-up time is not a figure here (the osc bench has it).
+* - TRIM0..3 from ideal 0 / {vdd} levels (params b0..b3 = 0 or 1) through 1 kohm
+*   (the host's source resistance); static for each run.
+* Start-up kick: a 10 uA differential current pulse into LP out of LN, 50 ps wide
+*   (5 ps edges) at 1.1 ns, 0.5 fC: about 1 mV differential on the tank. It carries
+*   the AC drive of the loop-gain check.
+*
+* For each code 0..15 (alterparam b0..b3, reset, 13.5 ns transient from the .op;
+* the carrier is settled from about 5 ns):
+* - f_codeN_ghz: 20 cycles between rising zero crossings of V(LP) - V(LN) from 7 ns.
+* - amplitude: peak per side, half the peak-to-peak of V(LP) and of V(LN) over 7 to
+*   13.5 ns, the larger; amp8_mv at code 8, amp_min_mv and amp_max_mv over all codes.
+* - stress: |VGS|, |VGD|, |VDS| of every trim_bank MOS (unit switches XSn_k between
+*   PPn and PNn, gate TRIMn; plate pull-downs XMPn, XMNn to VSS), 7 to 13.5 ns; the
+*   largest over all codes: vgs_max_mv, vgd_max_mv, vds_max_mv (limit 1650 mV).
+* Then: step_max_pct (largest |f(c+1) - f(c)|/f(c) x 100), monotonic (1 if f falls
+* at every step), f8_err_pct ((f8 - 4.00 GHz)/4.00 GHz x 100, the untrimmed error),
+* range_up_pct (f0/f8 - 1), range_down_pct (f15/f8 - 1), covers_4ghz (1 if
+* f15 <= 4.00 GHz <= f0: this corner's untrimmed error can be trimmed).
+* Loop gain at codes 8 and 15 (loopgain8, loopgain15), as in the osc bench:
+* gm1/(gm1 + 2 Re Ydiff(f)) with Ydiff the small-signal admittance into LP-LN of the
+* whole bench at the .op, at that code's carrier f, gm1 the .op gm of one pair
+* device (osc_core XM1): gm over all losses of the half circuit, bank included.
+.include top/offcore.spice
+
+.param b0=0 b1=0 b2=0 b3=1
+Vdd VDD 0 dc {vdd}
+Iref VDD IREF dc 100u
+Vs0 S0 0 dc {b0*vdd}
+Vs1 S1 0 dc {b1*vdd}
+Vs2 S2 0 dc {b2*vdd}
+Vs3 S3 0 dc {b3*vdd}
+Rs0 S0 T0 1k
+Rs1 S1 T1 1k
+Rs2 S2 T2 1k
+Rs3 S3 T3 1k
+XL LP LN VDD ltank
+XO LP LN IREF NBIAS 0 osc_core
+XT LP LN T0 T1 T2 T3 VDD 0 trim_bank
+XB LP OUT NBIAS VDD 0 buffer
+Rout OUT 0 100
+XD1 LN DMY cap_cmim w=9u l=9u
+XD2 DMY 0 cap_cmim w=13u l=13u
+Rdmy DMY 0 1G
+Ikick LN LP dc 0 ac 1 PULSE(0 10u 1.1n 5p 5p 50p 1)
+
+.control
+set errs = 0
+let fv = vector(16)
+let av = vector(16)
+let gmv = vector(2)
+let vgsw = 0
+let vgdw = 0
+let vdsw = 0
+let code = 0
+while code < 16
+  let c0 = code - 2*floor(code/2)
+  let c1 = floor(code/2) - 2*floor(code/4)
+  let c2 = floor(code/4) - 2*floor(code/8)
+  let c3 = floor(code/8)
+  alterparam b0 = $&c0
+  alterparam b1 = $&c1
+  alterparam b2 = $&c2
+  alterparam b3 = $&c3
+  reset
+  save v(lp) v(ln) v(t0) v(t1) v(t2) v(t3) v(xt.pp0) v(xt.pn0) v(xt.pp1) v(xt.pn1) v(xt.pp2) v(xt.pn2) v(xt.pp3) v(xt.pn3)
+  tran 2p 13.5n 0 2p
+  let vd = v(lp) - v(ln)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=7n > /dev/null
+  meas tran tb when vd=0 rise=21 td=7n > /dev/null
+  if ta > 0 and tb > ta
+    let fv[code] = 20/(tb - ta)
+  else
+    echo "trim_sweep: ERROR: no carrier at code $&code (zero crossings not found)"
+    set errs = 1
+    let fv[code] = 0
+  end
+  meas tran lpmax max v(lp) from=7n to=13.5n > /dev/null
+  meas tran lpmin min v(lp) from=7n to=13.5n > /dev/null
+  meas tran lnmax max v(ln) from=7n to=13.5n > /dev/null
+  meas tran lnmin min v(ln) from=7n to=13.5n > /dev/null
+  let av[code] = max(lpmax - lpmin, lnmax - lnmin)/2
+  let bit = 0
+  while bit < 4
+    let sw_gs = abs(v(t$&bit) - v(xt.pn$&bit))
+    let sw_gd = abs(v(t$&bit) - v(xt.pp$&bit))
+    let sw_ds = abs(v(xt.pp$&bit) - v(xt.pn$&bit))
+    let mb_gs = abs(v(t$&bit))
+    let mb_gd = max(abs(v(t$&bit) - v(xt.pp$&bit)), abs(v(t$&bit) - v(xt.pn$&bit)))
+    let mb_ds = max(abs(v(xt.pp$&bit)), abs(v(xt.pn$&bit)))
+    meas tran m1 max sw_gs from=7n to=13.5n > /dev/null
+    meas tran m2 max sw_gd from=7n to=13.5n > /dev/null
+    meas tran m3 max sw_ds from=7n to=13.5n > /dev/null
+    meas tran m4 max mb_gs from=7n to=13.5n > /dev/null
+    meas tran m5 max mb_gd from=7n to=13.5n > /dev/null
+    meas tran m6 max mb_ds from=7n to=13.5n > /dev/null
+    let vgsw = max(vgsw, max(m1, m4))
+    let vgdw = max(vgdw, max(m2, m5))
+    let vdsw = max(vdsw, max(m3, m6))
+    let bit = bit + 1
+  end
+  let fg = fv[code]/1e9
+  echo "f_code{$&code}_ghz = $&fg"
+  destroy all
+  let code = code + 1
+end
+
+if $errs = 0
+  * steps, monotonicity, range, centring
+  let stepmax = 0
+  let mono = 1
+  let k = 0
+  while k < 15
+    let s = abs(fv[k+1] - fv[k])/fv[k]*100
+    let stepmax = max(stepmax, s)
+    if fv[k+1] >= fv[k]
+      let mono = 0
+    end
+    let k = k + 1
+  end
+  let f8e = (fv[8]/4e9 - 1)*100
+  let rup = (fv[0]/fv[8] - 1)*100
+  let rdn = (fv[15]/fv[8] - 1)*100
+  let cov = 0
+  if fv[15] <= 4e9 and fv[0] >= 4e9
+    let cov = 1
+  end
+  let a8 = av[8]*1e3
+  let amin = 1e3*av[0]
+  let amax = 1e3*av[0]
+  let k = 1
+  while k < 16
+    let amin = min(amin, 1e3*av[k])
+    let amax = max(amax, 1e3*av[k])
+    let k = k + 1
+  end
+  let vgsmv = vgsw*1e3
+  let vgdmv = vgdw*1e3
+  let vdsmv = vdsw*1e3
+  echo "step_max_pct = $&stepmax"
+  echo "monotonic = $&mono"
+  echo "f8_err_pct = $&f8e"
+  echo "range_up_pct = $&rup"
+  echo "range_down_pct = $&rdn"
+  echo "covers_4ghz = $&cov"
+  echo "amp8_mv = $&a8"
+  echo "amp_min_mv = $&amin"
+  echo "amp_max_mv = $&amax"
+  echo "vgs_max_mv = $&vgsmv"
+  echo "vgd_max_mv = $&vgdmv"
+  echo "vds_max_mv = $&vdsmv"
+
+  * loop gain at code 8 and at code 15 (lowest carrier, most on-bit loss)
+  foreach lc 8 15
+    let c0 = $lc - 2*floor($lc/2)
+    let c1 = floor($lc/2) - 2*floor($lc/4)
+    let c2 = floor($lc/4) - 2*floor($lc/8)
+    let c3 = floor($lc/8)
+    alterparam b0 = $&c0
+    alterparam b1 = $&c1
+    alterparam b2 = $&c2
+    alterparam b3 = $&c3
+    reset
+    save v(lp) v(ln)
+    op
+    let gmv[0] = @n.xo.xm1.nsg13_lv_nmos[gm]
+    let flc = fv[$lc]
+    ac lin 1 $&flc $&flc
+    let ydr = real(1/(v(lp) - v(ln)))
+    let lg = gmv[0]/(gmv[0] + 2*ydr)
+    echo "loopgain$lc = $&lg"
+    destroy all
+  end
+end
+.endc
+.end

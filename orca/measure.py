@@ -1,0 +1,451 @@
+"""ORCA-KEYER measurements: product code used by the benches and by production trim.
+
+Definitions follow ORCA-KEYER figures (what each bench prints, and how):
+
+* carrier frequency and amplitude: least-squares sine fit  v = A sin(2 pi f t + phi) + c
+* envelope: magnitude of the I/Q demodulation of the port voltage at the fitted
+  carrier, low-passed below the carrier, after the baseband is taken out
+* bursts: envelope excursions above half the largest and above 50 mV whose own
+  carrier is within 10% of 4.00 GHz, each matched to its control pulse
+* rise: 10 to 90% of the on level of the envelope
+* linearity: deviation from the least-squares line over Vctrl in [0.2 Vm, 0.8 Vm]
+* S11: Gamma = b / a at each probe tone, from port voltage and current
+* power: mean supply current over whole carrier periods, times VDD
+
+Every function raises MeasureError on input it cannot measure; nothing returns a
+default figure in place of a measurement.
+"""
+
+import math
+import sys
+
+import numpy as np
+
+F_NOMINAL = 4.00e9
+LOWPASS_PASSES = 3  # moving averages over T/2 after the I/Q mixer
+
+
+class MeasureError(Exception):
+    """Input that cannot be measured: missing, empty, truncated or garbled."""
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path, nvec):
+    """Read an ngspice `wrdata` file holding `nvec` vectors.
+
+    wrdata writes, for each vector, a column of time and a column of value
+    (2 x nvec columns). Returns (t, [v1, v2, ...]). Raises MeasureError when the
+    file is missing, empty, has a line that is not numbers, has the wrong number
+    of columns, or is too short to measure.
+    """
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            lines = fh.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: waveform file is missing")
+    except (OSError, UnicodeDecodeError) as exc:
+        raise MeasureError(f"{path}: cannot read waveform file ({exc})")
+    rows = []
+    for n, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text:
+            continue
+        fields = text.split()
+        if len(fields) != 2 * nvec:
+            raise MeasureError(
+                f"{path}:{n}: {len(fields)} columns, expected {2 * nvec} (truncated or garbled)")
+        try:
+            vals = [float(x) for x in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{n}: not a number in '{text[:60]}'")
+        if not all(math.isfinite(x) for x in vals):
+            raise MeasureError(f"{path}:{n}: non-finite value")
+        rows.append(vals)
+    if not rows:
+        raise MeasureError(f"{path}: waveform file is empty")
+    if len(rows) < 16:
+        raise MeasureError(f"{path}: only {len(rows)} samples, too short to measure")
+    data = np.array(rows)
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path}: time is not increasing")
+    return t, [data[:, 2 * k + 1] for k in range(nvec)]
+
+
+def uniform(t, v, dt):
+    """Resample (t, v) on a uniform grid of step dt (linear interpolation)."""
+    n = int(math.floor((t[-1] - t[0]) / dt)) + 1
+    tu = t[0] + dt * np.arange(n)
+    return tu, np.interp(tu, t, v)
+
+
+def window(t, v, t0, t1):
+    """The samples of (t, v) with t0 <= t <= t1; MeasureError if the record does not cover it."""
+    if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15 or t1 <= t0:
+        raise MeasureError(
+            f"window {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns lies outside the record "
+            f"({t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns)")
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 16:
+        raise MeasureError("too few samples in the window")
+    return t[sel], v[sel]
+
+
+# ----------------------------------------------------------------------------
+# Sine fit
+# ----------------------------------------------------------------------------
+
+def _linear_fit(t, v, f):
+    """Least-squares A cos + B sin + c at a fixed frequency: (residual, a, b, c)."""
+    w = 2 * math.pi * f
+    m = np.column_stack([np.cos(w * t), np.sin(w * t), np.ones_like(t)])
+    coef, _, _, _ = np.linalg.lstsq(m, v, rcond=None)
+    res = v - m @ coef
+    return float(np.dot(res, res)), coef
+
+
+def fit_sine(t, v, f_guess=None, min_cycles=20):
+    """Least-squares sine fit. Returns dict(freq, amp, phase, offset, cycles, rms_res).
+
+    The frequency starts from the largest FFT bin (or f_guess) and is refined by a
+    golden-section search on the residual of the linear fit. The record must hold
+    at least `min_cycles` cycles of the fitted frequency.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 16:
+        raise MeasureError("too few samples for a sine fit")
+    span = t[-1] - t[0]
+    if f_guess is None:
+        dt = span / (t.size - 1)
+        tu, vu = uniform(t, v, dt)
+        spec = np.abs(np.fft.rfft((vu - vu.mean()) * np.hanning(vu.size)))
+        freqs = np.fft.rfftfreq(vu.size, dt)
+        spec[0] = 0.0
+        k = int(np.argmax(spec))
+        if spec[k] <= 0:
+            raise MeasureError("no oscillation in the record")
+        f_guess = freqs[k]
+    if f_guess * span < min_cycles:
+        raise MeasureError(
+            f"record holds {f_guess * span:.1f} cycles, fewer than {min_cycles}")
+    # golden-section search over +- 1.5 FFT bins
+    lo, hi = f_guess - 1.5 / span, f_guess + 1.5 / span
+    g = (math.sqrt(5) - 1) / 2
+    a, b = lo, hi
+    c1, c2 = b - g * (b - a), a + g * (b - a)
+    r1, r2 = _linear_fit(t, v, c1)[0], _linear_fit(t, v, c2)[0]
+    for _ in range(60):
+        if r1 < r2:
+            b, c2, r2 = c2, c1, r1
+            c1 = b - g * (b - a)
+            r1 = _linear_fit(t, v, c1)[0]
+        else:
+            a, c1, r1 = c1, c2, r2
+            c2 = a + g * (b - a)
+            r2 = _linear_fit(t, v, c2)[0]
+    f = (a + b) / 2
+    res, (ca, cb, cc) = _linear_fit(t, v, f)
+    amp = math.hypot(ca, cb)
+    if amp == 0:
+        raise MeasureError("no oscillation in the record")
+    return {
+        "freq": f,
+        "amp": amp,
+        "phase": math.atan2(ca, cb),
+        "offset": float(cc),
+        "cycles": f * span,
+        "rms_res": math.sqrt(res / t.size),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Envelope
+# ----------------------------------------------------------------------------
+
+def _boxcar(x, n):
+    """Centred moving average over n samples (same length, edges shortened)."""
+    if n <= 1:
+        return x.copy()
+    k = np.ones(n) / n
+    return np.convolve(x, k, mode="same")
+
+
+def envelope(t, v, fc, remove_baseband=True, samples_per_period=256):
+    """Envelope of the carrier at fc: returns (tu, env) on a uniform grid.
+
+    1. resample with an integer number (256) of samples per carrier period T;
+    2. if remove_baseband: the baseband, a moving average over one period taken
+       four times (nulls of fourth order at fc and its harmonics), is taken out,
+       so a baseband pulse or step is not read as carrier;
+    3. I/Q demodulation at fc, then a moving average over T/2 taken twice, whose
+       double nulls at 2 fc, 4 fc ... remove the image; 2 |I + jQ| is the peak
+       amplitude of the carrier.
+    The detector's own 10 to 90% rise, for a Gaussian-like edge, is DETECTOR_RISE(fc)
+    (the T/2 average twice has a variance of 2 (T/2)^2 / 12); see rise_corrected.
+    """
+    if not (fc > 0):
+        raise MeasureError("envelope needs a positive carrier frequency")
+    n = samples_per_period
+    dt = 1.0 / (fc * n)
+    tu, vu = uniform(np.asarray(t, float), np.asarray(v, float), dt)
+    if tu.size < 4 * n:
+        raise MeasureError("record shorter than four carrier periods")
+    hf = vu
+    if remove_baseband:
+        base = vu
+        for _ in range(4):
+            base = _boxcar(base, n)
+        hf = vu - base
+    z = hf * np.exp(-2j * math.pi * fc * (tu - tu[0]))
+    for _ in range(LOWPASS_PASSES):
+        z = _boxcar(z, n // 2)
+    return tu, 2.0 * np.abs(z)
+
+
+def detector_rise(fc):
+    """10 to 90% rise that the detector's low-pass adds to a Gaussian-like edge:
+    2.563 sigma, sigma^2 = 2 (T/2)^2 / 12 with T = 1 / fc."""
+    half = 0.5 / fc
+    return 2.5631 * math.sqrt(LOWPASS_PASSES * half * half / 12.0)
+
+
+def rise_corrected(rise_measured, fc):
+    """Rise with the detector's own share taken out in quadrature (exact for a
+    Gaussian-like edge, an estimate for others). The raw rise is never smaller."""
+    d = detector_rise(fc)
+    if rise_measured <= d:
+        raise MeasureError("measured rise is not longer than the detector's own")
+    return math.sqrt(rise_measured ** 2 - d ** 2)
+
+
+def crossing(t, y, level, start=0, rising=True):
+    """First time after index `start` at which y crosses `level` (interpolated)."""
+    y = np.asarray(y)
+    s = y[start:] - level
+    if rising:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    if idx.size == 0:
+        return None
+    i = int(idx[0]) + start
+    y0, y1 = y[i], y[i + 1]
+    frac = (level - y0) / (y1 - y0) if y1 != y0 else 0.0
+    return t[i] + frac * (t[i + 1] - t[i])
+
+
+def rise_10_90(t, env, on_level, t_from=None):
+    """10 to 90% rise time of env toward on_level, after t_from. Returns seconds."""
+    if not (on_level > 0):
+        raise MeasureError("rise needs a positive on level")
+    start = 0 if t_from is None else int(np.searchsorted(t, t_from))
+    t10 = crossing(t, env, 0.1 * on_level, start)
+    if t10 is None:
+        raise MeasureError("envelope never reaches 10% of its on level")
+    t90 = crossing(t, env, 0.9 * on_level, int(np.searchsorted(t, t10)))
+    if t90 is None:
+        raise MeasureError("envelope never reaches 90% of its on level")
+    return t90 - t10
+
+
+# ----------------------------------------------------------------------------
+# Bursts (keying)
+# ----------------------------------------------------------------------------
+
+def find_bursts(t, v, f_nominal=F_NOMINAL, min_peak=0.050, f_tol=0.10):
+    """Bursts of carrier in the port voltage (t, v).
+
+    The carrier frequency for demodulation is fitted on the whole record; each
+    excursion of the envelope above max(half the largest, min_peak) is a candidate;
+    its own carrier is fitted over the excursion and must lie within f_tol of
+    f_nominal. Returns a list of dict(t_start, t_end, t_centre, peak, freq).
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    try:
+        fit = fit_sine(t, v - np.mean(v), min_cycles=4)
+    except MeasureError:
+        return []  # nothing that oscillates: no burst
+    fc = fit["freq"]
+    if abs(fc - f_nominal) > f_tol * f_nominal:
+        # the strongest tone is not a carrier near 4 GHz: no bursts
+        return []
+    tu, env = envelope(t, v, fc)
+    peak = float(np.max(env))
+    thr = max(0.5 * peak, min_peak)
+    above = env > thr
+    bursts = []
+    i = 0
+    n = above.size
+    while i < n:
+        if not above[i]:
+            i += 1
+            continue
+        j = i
+        while j < n and above[j]:
+            j += 1
+        seg_t, seg_e = tu[i:j], env[i:j]
+        cycles = (seg_t[-1] - seg_t[0]) * fc if j - i > 1 else 0.0
+        freq = float("nan")
+        if cycles >= 2:
+            sel = (t >= seg_t[0]) & (t <= seg_t[-1])
+            tt, vv = t[sel], v[sel]
+            if tt.size >= 16:
+                try:
+                    freq = fit_sine(tt, vv, f_guess=fc, min_cycles=2)["freq"]
+                except MeasureError:
+                    freq = float("nan")
+        if math.isfinite(freq) and abs(freq - f_nominal) <= f_tol * f_nominal:
+            w = seg_e - thr
+            centre = float(np.sum(seg_t * w) / np.sum(w)) if np.sum(w) > 0 else float(seg_t.mean())
+            bursts.append({"t_start": float(seg_t[0]), "t_end": float(seg_t[-1]),
+                           "t_centre": centre, "peak": float(seg_e.max()), "freq": freq})
+        i = j
+    return bursts
+
+
+def burst_count(bursts, pulse_centres, max_offset=0.5e-9):
+    """The keying figure: the number of bursts, or 0 if any burst lies more than
+    max_offset from its control pulse after the mean delay is removed (bursts and
+    pulses paired in order). A count unequal to the pulses' is returned as is."""
+    if len(bursts) != len(pulse_centres):
+        return len(bursts)
+    if not bursts:
+        return 0
+    d = np.array([b["t_centre"] for b in bursts]) - np.asarray(pulse_centres, float)
+    resid = d - d.mean()
+    if np.any(np.abs(resid) > max_offset):
+        return 0
+    return len(bursts)
+
+
+# ----------------------------------------------------------------------------
+# Static linearity
+# ----------------------------------------------------------------------------
+
+def linearity(vctrl, amp, vm, full_scale):
+    """Largest deviation of amp from its least-squares line over the window
+    Vctrl in [0.2 Vm, 0.8 Vm], in % of full_scale. vm is the mean of VC + VS.
+
+    Raises MeasureError if the levels do not reach both ends of the window or
+    fewer than 3 points fall in it: the window is never narrowed.
+    """
+    x = np.asarray(vctrl, float)
+    y = np.asarray(amp, float)
+    if x.size != y.size or x.size == 0:
+        raise MeasureError("linearity needs equal, non-empty level and amplitude lists")
+    if not (full_scale > 0):
+        raise MeasureError("linearity needs a positive full scale")
+    lo, hi = 0.2 * vm, 0.8 * vm
+    tol = 1e-3 * vm
+    if x.min() > lo + tol or x.max() < hi - tol:
+        raise MeasureError(
+            f"levels {x.min():.3f} to {x.max():.3f} V do not reach the window "
+            f"{lo:.3f} to {hi:.3f} V")
+    sel = (x >= lo - tol) & (x <= hi + tol)
+    if np.count_nonzero(sel) < 3:
+        raise MeasureError("fewer than 3 levels inside the window")
+    slope, icpt = np.polyfit(x[sel], y[sel], 1)
+    dev = np.abs(y[sel] - (slope * x[sel] + icpt))
+    return float(dev.max() / full_scale * 100.0)
+
+
+# ----------------------------------------------------------------------------
+# S11 from probe tones
+# ----------------------------------------------------------------------------
+
+def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None):
+    """Gamma = b / a at each probe tone, from the port voltage v and the current i
+    flowing from the port into the device, over a record that holds an integer
+    number of cycles of every tone.
+
+    a = (V + Z0 I) / 2 sqrt(Z0), b = (V - Z0 I) / 2 sqrt(Z0), with V and I the
+    DFT of the record at the tone. The carrier (if fc is given) is fitted and
+    subtracted from both records first; tones within `guard` of fc (default
+    1.5 / record length) are not measured. Returns a list of (f, gamma complex).
+    """
+    t = np.asarray(t, float)
+    span = t[-1] - t[0]
+    n = t.size
+    if n < 64:
+        raise MeasureError("record too short for S11")
+    dt = span / (n - 1)
+    tu = t[0] + dt * np.arange(n)
+    vu = np.interp(tu, t, np.asarray(v, float))
+    iu = np.interp(tu, t, np.asarray(i, float))
+    tw = span
+    if guard is None:
+        guard = 1.5 / tw
+    if fc is not None:
+        for arr in (vu, iu):
+            res, (ca, cb, cc) = _linear_fit(tu, arr, fc)
+            w = 2 * math.pi * fc
+            arr -= ca * np.cos(w * tu) + cb * np.sin(w * tu)
+    out = []
+    for f in tones:
+        cycles = f * tw
+        if abs(cycles - round(cycles)) > 0.02:
+            raise MeasureError(f"record of {tw * 1e9:.3f} ns is not a whole number of cycles of {f / 1e9:.4f} GHz")
+        if fc is not None and abs(f - fc) < guard:
+            continue
+        e = np.exp(-2j * math.pi * f * (tu - tu[0]))
+        V = np.sum(vu[:-1] * e[:-1])
+        I = np.sum(iu[:-1] * e[:-1])
+        a = V + z0 * I
+        b = V - z0 * I
+        if abs(a) == 0:
+            raise MeasureError(f"no incident wave at {f / 1e9:.4f} GHz")
+        out.append((f, b / a))
+    if not out:
+        raise MeasureError("no probe tone clear of the carrier")
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Supply power
+# ----------------------------------------------------------------------------
+
+def mean_power(t, i_supply, vdd, fc, t0, t1):
+    """Mean of vdd x i_supply over the largest whole number of carrier periods that
+    fits in [t0, t1]. Returns watts."""
+    if not (fc > 0):
+        raise MeasureError("power needs a positive carrier frequency")
+    periods = int(math.floor((t1 - t0) * fc))
+    if periods < 1:
+        raise MeasureError("window shorter than one carrier period")
+    t_end = t0 + periods / fc
+    dt = 1.0 / (fc * 256)
+    tu = t0 + dt * np.arange(periods * 256 + 1)
+    tu = tu[tu <= t_end + 1e-18]
+    if tu[0] < t[0] or tu[-1] > t[-1] + 1e-15:
+        raise MeasureError("power window lies outside the record")
+    iu = np.interp(tu, np.asarray(t, float), np.asarray(i_supply, float))
+    # trapezoid mean over whole periods
+    mean_i = float(np.sum((iu[1:] + iu[:-1]) * np.diff(tu)) / 2 / (tu[-1] - tu[0]))
+    return vdd * mean_i
+
+
+def main(argv=None):
+    """Command line: `python3 -m orca.measure freq FILE` prints the carrier of a
+    one-vector wrdata file (frequency in GHz, amplitude in mV); a bad file exits 2."""
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2 or argv[0] != "freq":
+        print("usage: python3 -m orca.measure freq WRDATA_FILE", file=sys.stderr)
+        return 2
+    try:
+        t, (v,) = read_wrdata(argv[1], 1)
+        fit = fit_sine(t, v)
+    except MeasureError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    print(f"freq_ghz = {fit['freq'] / 1e9:.6f}")
+    print(f"amp_mv = {fit['amp'] * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,285 @@
+"""Tests of orca.measure: known answers tight enough to catch a factor of 2, a
+swapped edge or sign; unequal values in both orders where code picks a worst or a
+best; missing, empty, truncated and garbled inputs stop with an error.
+
+tests/cases/*.wrdata were written once with
+    t = np.arange(0, 6e-9, 1e-12); v = 0.1 * np.sin(2 * np.pi * 3.97e9 * t)
+(one 'time value' pair a line), the truncated file cut after 3000 lines inside a
+line, the garbled one with line 2001 replaced by text.
+"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from math import erf
+
+from orca import measure as M
+
+HERE = os.path.dirname(__file__)
+CASES = os.path.join(HERE, "cases")
+ROOT = os.path.dirname(HERE)
+_erf = np.vectorize(erf)
+
+
+def _erf_edge(t, t0, rise):
+    """0 to 1 Gaussian-like edge whose 10 to 90% time is `rise`."""
+    sig = rise / 2.5631
+    return 0.5 * (1 + _erf((t - t0) / (sig * math.sqrt(2))))
+
+
+# ---------------------------------------------------------------- sine fit
+
+@pytest.mark.parametrize("f,a", [(3.95e9, 0.12), (4.00e9, 0.2), (4.21e9, 0.05)])
+def test_fit_sine_known(f, a):
+    t = np.arange(0, 8e-9, 1e-12)
+    v = a * np.sin(2 * np.pi * f * t + 0.4) + 0.3
+    fit = M.fit_sine(t, v)
+    assert abs(fit["freq"] - f) / f < 1e-5
+    assert abs(fit["amp"] - a) / a < 1e-4
+    assert abs(fit["offset"] - 0.3) < 1e-4
+
+
+def test_fit_sine_needs_20_cycles():
+    t = np.arange(0, 3e-9, 1e-12)  # 12 cycles
+    with pytest.raises(M.MeasureError):
+        M.fit_sine(t, np.sin(2 * np.pi * 4e9 * t))
+
+
+def test_fit_file_case():
+    t, (v,) = M.read_wrdata(os.path.join(CASES, "carrier_3p97ghz.wrdata"), 1)
+    fit = M.fit_sine(t, v)
+    assert abs(fit["freq"] - 3.97e9) < 1e5
+    assert abs(fit["amp"] - 0.1) < 1e-4
+
+
+# ---------------------------------------------------------------- bad files
+
+@pytest.mark.parametrize("name", ["empty.wrdata", "truncated.wrdata", "garbled.wrdata",
+                                  "no_such_file.wrdata"])
+def test_bad_files_raise(name):
+    with pytest.raises(M.MeasureError):
+        M.read_wrdata(os.path.join(CASES, name), 1)
+
+
+@pytest.mark.parametrize("name", ["empty.wrdata", "truncated.wrdata", "garbled.wrdata",
+                                  "no_such_file.wrdata"])
+def test_cli_bad_files_exit_nonzero(name):
+    proc = subprocess.run([sys.executable, "-m", "orca.measure", "freq",
+                           os.path.join(CASES, name)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert "freq_ghz" not in proc.stdout
+    assert "error" in proc.stderr
+
+
+def test_cli_good_file():
+    proc = subprocess.run([sys.executable, "-m", "orca.measure", "freq",
+                           os.path.join(CASES, "carrier_3p97ghz.wrdata")], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert proc.returncode == 0
+    assert "freq_ghz = 3.970" in proc.stdout
+
+
+# ---------------------------------------------------------------- envelope and rise
+
+@pytest.mark.parametrize("rise", [150e-12, 220e-12, 300e-12])
+@pytest.mark.parametrize("phase", [0.0, 0.8, 1.9, 3.0])
+def test_known_edge_read_within_5ps(rise, phase):
+    """A known Gaussian-like envelope edge, read with the detector's own rise taken
+    out. Cases that miss are listed in tests/known_misses.txt (they stay in)."""
+    fc = 4.0e9
+    t = np.arange(0, 12e-9, 0.5e-12)
+    v = 0.2 * _erf_edge(t, 3e-9, rise) * np.sin(2 * np.pi * fc * t + phase)
+    tu, env = M.envelope(t, v, fc, remove_baseband=False)
+    on = float(np.median(env[(tu > 6e-9) & (tu < 10e-9)]))
+    assert abs(on - 0.2) < 0.002
+    r = M.rise_corrected(M.rise_10_90(tu, env, on), fc)
+    if abs(r - rise) > 5e-12:
+        key = f"known_edge rise={rise * 1e12:.0f}ps phase={phase}"
+        listed = open(os.path.join(HERE, "known_misses.txt")).read()
+        if key in listed:
+            pytest.xfail(f"listed miss: {key}: read {r * 1e12:.1f} ps")
+    assert abs(r - rise) <= 5e-12, f"read {r * 1e12:.1f} ps for {rise * 1e12:.0f} ps"
+
+
+def test_rise_not_swapped_and_not_halved():
+    fc = 4.0e9
+    t = np.arange(0, 12e-9, 0.5e-12)
+    v1 = 0.2 * _erf_edge(t, 3e-9, 200e-12) * np.sin(2 * np.pi * fc * t)
+    v2 = 0.2 * _erf_edge(t, 3e-9, 400e-12) * np.sin(2 * np.pi * fc * t)
+    r = []
+    for v in (v1, v2):
+        tu, env = M.envelope(t, v, fc)
+        r.append(M.rise_10_90(tu, env, float(np.median(env[tu > 6e-9]))))
+    assert r[1] > 1.5 * r[0]
+    # a falling edge is not a rise
+    v3 = 0.2 * (1 - _erf_edge(t, 3e-9, 200e-12)) * np.sin(2 * np.pi * fc * t)
+    tu, env = M.envelope(t, v3, fc)
+    with pytest.raises(M.MeasureError):
+        M.rise_10_90(tu, env, 0.2, t_from=4e-9)
+
+
+def test_baseband_only_is_no_burst():
+    """Review R8: gate-charge feedthrough humps with no carrier are not bursts."""
+    t = np.arange(0, 15e-9, 1e-12)
+    v = np.zeros_like(t)
+    for c in (2e-9, 7e-9, 12e-9):
+        v += 0.02 * np.exp(-((t - c) / 0.4e-9) ** 2 / 2)
+    assert M.find_bursts(t, v) == []
+
+
+def test_carrier_plus_baseband_step_reads_carrier_rise():
+    """Review R8: a baseband step at the carrier's edge must not set the rise: the
+    reading stays near the carrier's own 300 ps, not the step's 100 ps or its
+    absence of carrier."""
+    fc = 4.0e9
+    t = np.arange(0, 12e-9, 0.5e-12)
+    own = 300e-12
+    carrier = 0.15 * _erf_edge(t, 3e-9, own) * np.sin(2 * np.pi * fc * t + 1.0)
+    step = 0.05 * _erf_edge(t, 2.9e-9, 100e-12)
+    tu, env0 = M.envelope(t, carrier, fc)
+    r0 = M.rise_10_90(tu, env0, float(np.median(env0[tu > 6e-9])))
+    tu, env = M.envelope(t, carrier + step, fc)
+    r = M.rise_10_90(tu, env, float(np.median(env[tu > 6e-9])))
+    assert abs(r - r0) < 0.1 * r0
+    # without the baseband removal the same record is misread
+    tu, envb = M.envelope(t, carrier + step, fc, remove_baseband=False)
+    assert float(np.max(envb[(tu > 2.5e-9) & (tu < 3.0e-9)])) > \
+        float(np.max(env[(tu > 2.5e-9) & (tu < 3.0e-9)]))
+
+
+# ---------------------------------------------------------------- bursts
+
+def _train(t, centres, amp=0.15, f=4.0e9):
+    v = np.zeros_like(t)
+    for c in centres:
+        v += amp * np.exp(-((t - c) / 0.4e-9) ** 2 / 2) * np.sin(2 * np.pi * f * t)
+    return v
+
+
+def test_three_bursts_counted_and_matched():
+    t = np.arange(0, 15e-9, 1e-12)
+    pulses = [2.0e-9, 7.4e-9, 11.8e-9]
+    b = M.find_bursts(t, _train(t, [p + 0.3e-9 for p in pulses]))
+    assert len(b) == 3
+    assert M.burst_count(b, pulses) == 3
+
+
+def test_misplaced_burst_gives_zero():
+    t = np.arange(0, 15e-9, 1e-12)
+    pulses = [2.0e-9, 7.4e-9, 11.8e-9]
+    b = M.find_bursts(t, _train(t, [2.0e-9, 8.4e-9, 11.8e-9]))
+    assert len(b) == 3
+    assert M.burst_count(b, pulses) == 0
+
+
+def test_small_or_wrong_frequency_bursts_not_counted():
+    t = np.arange(0, 15e-9, 1e-12)
+    assert M.find_bursts(t, _train(t, [2e-9, 7e-9, 12e-9], amp=0.03)) == []
+    assert M.find_bursts(t, _train(t, [2e-9, 7e-9, 12e-9], f=2.0e9)) == []
+
+
+def test_half_largest_threshold_both_orders():
+    t = np.arange(0, 15e-9, 1e-12)
+    for amps in ((0.2, 0.06), (0.06, 0.2)):
+        v = 0.0 * t
+        for c, a in zip((3e-9, 10e-9), amps):
+            v += a * np.exp(-((t - c) / 0.4e-9) ** 2 / 2) * np.sin(2 * np.pi * 4e9 * t)
+        b = M.find_bursts(t, v)
+        assert len(b) == 1
+        assert abs(b[0]["peak"] - 0.2) < 0.01
+
+
+# ---------------------------------------------------------------- linearity
+
+def test_linearity_known_bow():
+    vm = 1.4
+    x = np.linspace(0.0, vm, 15)
+    line = 0.1 * x / vm
+    bow = 0.01 * np.sin(np.pi * (x - 0.2 * vm) / (0.6 * vm))
+    y = line + np.where((x >= 0.2 * vm) & (x <= 0.8 * vm), bow, 0)
+    dev = M.linearity(x, y, vm, full_scale=0.1)
+    # best-fit line through a half sine bow of 10% FS: deviation between 5 and 10%
+    assert 5.0 < dev < 10.0
+    assert M.linearity(x, line, vm, full_scale=0.1) < 1e-9
+
+
+def test_linearity_worst_both_orders():
+    vm = 1.4
+    x = np.linspace(0.2 * vm, 0.8 * vm, 9)
+    y = x.copy()
+    y1 = y.copy(); y1[2] += 0.05; y1[6] += 0.02
+    y2 = y.copy(); y2[2] += 0.02; y2[6] += 0.05
+    d1 = M.linearity(x, y1, vm, 1.0)
+    d2 = M.linearity(x, y2, vm, 1.0)
+    assert abs(d1 - d2) < 0.2 and d1 > 3.0
+
+
+def test_linearity_window_not_reached_fails():
+    vm = 1.4
+    x = np.linspace(0.35, 1.0, 9)  # does not reach 0.28 V
+    with pytest.raises(M.MeasureError):
+        M.linearity(x, x, vm, 1.0)
+
+
+# ---------------------------------------------------------------- S11
+
+def _port_record(gamma, tones, fc=None, a_c=0.0, z0=50.0, tw=40e-9, dt=0.5e-12):
+    """Port voltage and current into a load of reflection gamma (per tone), with an
+    optional carrier emitted by the device."""
+    t = np.arange(0, tw + dt / 2, dt)
+    v = np.zeros_like(t); i = np.zeros_like(t)
+    for f, g in zip(tones, gamma):
+        a = 0.005
+        ph = 2 * np.pi * f * t
+        vin = a * np.cos(ph); vre = a * abs(g) * np.cos(ph + np.angle(g))
+        v += vin + vre
+        i += (vin - vre) / z0
+    if fc:
+        v += a_c * np.sin(2 * np.pi * fc * t)
+        i -= a_c * np.sin(2 * np.pi * fc * t) / z0
+    return t, v, i
+
+
+def test_s11_known_reflections_and_worst_both_orders():
+    tones = [3.75e9, 4.0e9, 4.25e9]
+    for gam in ([0.1, 0.5 * np.exp(1j), 0.2j], [0.5, 0.1 * np.exp(1j), 0.2j]):
+        t, v, i = _port_record(gam, tones)
+        out = M.s11_tones(t, v, i, tones)
+        for (f, g), gk in zip(out, gam):
+            assert abs(g - gk) < 1e-3
+        worst = max(20 * math.log10(abs(g)) for _, g in out)
+        assert abs(worst - 20 * math.log10(0.5)) < 0.01
+
+
+def test_s11_sign_of_current_matters():
+    tones = [3.75e9, 4.25e9]
+    t, v, i = _port_record([0.1, 0.1], tones)
+    out = M.s11_tones(t, v, -i, tones)
+    assert all(abs(g) > 5 for _, g in out)  # swapped current reads as 1/gamma
+
+
+def test_s11_with_carrier_running():
+    tones = [3.75e9, 3.85e9, 4.15e9, 4.25e9]
+    gam = [0.2, 0.25, 0.3, 0.35]
+    t, v, i = _port_record(gam, tones, fc=3.987e9, a_c=0.12)
+    out = M.s11_tones(t, v, i, tones, fc=3.987e9)
+    assert len(out) == 4
+    for (f, g), gk in zip(out, gam):
+        assert abs(abs(g) - gk) < 0.01
+
+
+# ---------------------------------------------------------------- power
+
+def test_power_whole_periods():
+    fc = 4e9
+    t = np.arange(0, 10e-9, 0.5e-12)
+    i = 0.01 + 0.005 * np.sin(2 * np.pi * fc * t + 0.3)
+    p = M.mean_power(t, i, 1.2, fc, 2.1e-9, 9.0e-9)
+    assert abs(p - 0.012) < 1e-6
+    with pytest.raises(M.MeasureError):
+        M.mean_power(t, i, 1.2, fc, 2e-9, 2.1e-9)

@@ -1,0 +1,35 @@
+* orca_keyer: the ORCA-KEYER macro, the level above the five leaf blocks.
+* Ports (ORCA-KEYER architecture, Macro ports and interface), plus VRF:
+*   VDD VSS      supply, 1.20 V (1.08 to 1.32 V)
+*   IREF         100 uA from the host into the bias diode in osc_core
+*   CTLP CTLN    complementary Gaussian control pulses (levels: cells/ctl_driver.spice)
+*   TRIM0..3     static trim code, CMOS levels; code 8 = mid-code
+*   LP LN        tank nodes, to the off-core inductor (centre tap to VDD)
+*   RFO          attenuator output, to the off-core L-match
+*   VRF          the RF path's DC level, made in the attenuator from VDD and
+*                decoupled there; the match's shunt inductor returns to it (a later
+*                review of the plan found that no block made this bias and no pin
+*                carried it)
+* The LN side carries a capacitive dummy equal to the buffer's gate divider on LP,
+* so the tank stays balanced. Estimated wire loads of the nets between the blocks
+* (plain C, about 0.1 fF/um of wire, removed once the core is drawn and extracted):
+.subckt orca_keyer VDD VSS IREF CTLP CTLN TRIM0 TRIM1 TRIM2 TRIM3 LP LN RFO VRF
+Xosc  LP LN IREF NBIAS VSS osc_core
+Xtrim LP LN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS trim_bank
+Xbuf  LP RFIN NBIAS VDD VSS buffer
+Xdrv  CTLP CTLN VC VS NBIAS VDD VSS ctl_driver
+Xatt  RFIN RFO VC VS VRF VDD VSS atten
+* -- LN dummy of the buffer's input: same series MIM as the buffer's divider into a
+*    MIM standing for M1's gate (82 fF into the buffer, 83 fF into this, .ac at 4 GHz)
+XCD1 LN LNDUM cap_cmim w=9u l=9u
+XCD2 LNDUM VSS cap_cmim w=13u l=13u
+XRDUM LNDUM VSS VSS rppd w=0.5u l=40u b=0  $ about 21 kohm: the dummy's DC path, as the buffer's gate feed
+* -- estimated wire loads between blocks
+CwLP    LP    VSS 10f  $ tank node LP: osc_core, trim bank, buffer, pad, about 100 um
+CwLN    LN    VSS 10f  $ tank node LN: osc_core, trim bank, dummy, pad, about 100 um
+CwRFIN  RFIN  VSS 8f   $ buffer output to attenuator input, about 80 um
+CwRFO   RFO   VSS 10f  $ attenuator output to its pad, about 100 um
+CwVC    VC    VSS 15f  $ driver to the series gates' resistors, about 150 um
+CwVS    VS    VSS 10f  $ driver to the shunt gate, about 100 um
+CwNB    NBIAS VSS 20f  $ bias line to the buffer and driver mirrors, about 200 um
+.ends orca_keyer

@@ -1,0 +1,7 @@
+# Test inputs written by the project
+
+Generated once by the short numpy snippet recorded in tests/test_measure.py's
+docstring (the same expressions as `_known_carrier`): a 3.97 GHz, 100 mV carrier
+sampled every 1 ps over 6 ns (`carrier_3p97ghz.wrdata`), the same file cut inside
+a line (`truncated.wrdata`) and with a line that is not numbers (`garbled.wrdata`),
+and an empty file (`empty.wrdata`). The other cases are made in the tests.
