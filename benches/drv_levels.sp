@@ -1,30 +1,39 @@
-drv_levels: ctl_driver levels, sum, tail margin, tau and tracking (schematic)
+drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and start-up (schematic)
 * ORCA-KEYER design review, R1 and R7; ORCA-KEYER architecture, Blocks (ctl_driver).
 * Host: CTLP/CTLN from ideal sources behind 50 ohm each (complementary Gaussian,
-* sigma 0.4 ns, levels 0 / 0.9 V fixed over corners), then a step with 100 ps edges.
+* sigma 0.4 ns, levels 0 / 0.62 V fixed over corners), then a step with 100 ps edges.
 * NBIAS: ideal 100 uA from {vdd} into the bench's own 4u/0.5u diode (bias convention).
-* Load: cells/atten.spice is still a stub at the time of writing, so VC and VS carry a
-* STAND-IN load: 200 fF on VC (two series gates behind their 1 kohm resistors),
-* 150 fF on VS (one shunt gate). Replace by the real atten when it exists:
-*   XA rfin rfo vc vs vrf vdd 0 atten ; rfin via 75 ohm and a cap to ground, rfo 100 ohm to vrf
-.param lo=0 hi=0.9 sig=0.4n t0=3n
-VDD vdd 0 {vdd}
+* Load: the attenuator's first cut (cells/atten.spice): RFIN through 75 ohm and 10 pF
+* to ground, RFO 100 ohm to VRF.
+* Replica loop (inside ctl_driver): its step response comes from a +10% IREF step with
+* a 100 ps edge at 14 ns, which steps the loop's set point VREF by about +5 mV (the
+* 8 uA injection into the divider): overshoot of the replica node X, which the loop
+* holds at VREF, and its settling to within 10% of the step (the step also moves the
+* OTA's and followers' bias by 10%, so it is a set-point step with a disturbance); its
+* start-up from a second transient in which VDD and IREF ramp from 0 in 1 ns (time
+* from the end of the ramp until VC, at rest, stays within 10 mV of its final VL).
+.param lo=0 hi=0.62 sig=0.4n t0=3n
+.csparam swing={hi-lo}
+.csparam vddv={vdd}
+VDD vdd 0 PWL(0 {vdd} 1 {vdd})
 VDDD vddd vdd 0 ; driver supply current probe
-IREF vdd nb 100u
+IREF vdd nb PWL(0 100u 14n 100u 14.1n 110u 1 110u)
 XMR nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CTLP: Gaussian + step (7 ns up, 10 ns down) + DC offset used for the static points
 BP p1 0 V = {lo} + ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)
-VPS p2 p1 PULSE(0 {hi-lo} 7n 100p 100p 2.9n 20n)
+VPS p2 p1 PULSE(0 {hi-lo} 7n 100p 100p 2.9n 2000n)
 VPDC p3 p2 DC 0
 RP p3 ctlp 50
 BN n1 0 V = {hi} - ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)
-VNS n2 n1 PULSE(0 {lo-hi} 7n 100p 100p 2.9n 20n)
+VNS n2 n1 PULSE(0 {lo-hi} 7n 100p 100p 2.9n 2000n)
 VNDC n3 n2 DC 0
 RN n3 ctln 50
 XD ctlp ctln vc vs nb vddd 0 ctl_driver
-* stand-in load (atten still a stub)
-CLC vc 0 200f
-CLS vs 0 150f
+* load: the attenuator (first cut)
+XA rfin rfo vc vs vrf vdd 0 atten
+RS rfsrc rfin 75
+CS rfsrc 0 10p
+RO rfo vrf 100
 .control
 * ---- rest (CTLP low): Vm, steering residue of M2, tail margin
 op
@@ -37,8 +46,10 @@ set s_vm = "$&vm_rest"
 set s_res_rest = "$&res_rest"
 set s_mg_rest = "$&mg_rest"
 * ---- on (CTLP high, static): VL, VH, Itail, supply, steering residue of M1
-alter VPDC dc = 0.9
-alter VNDC dc = -0.9
+let swp = swing
+let swn = -swing
+alter VPDC dc = $&swp
+alter VNDC dc = $&swn
 op
 let vl = v(vs)
 let vh = v(vc)
@@ -53,15 +64,18 @@ set s_res_on = "$&res_on"
 set s_mg_on = "$&mg_on"
 set s_isup = "$&isup"
 * ---- balance (mid-transition, static)
-alter VPDC dc = 0.45
-alter VNDC dc = -0.45
+let swp = swing/2
+let swn = -swing/2
+alter VPDC dc = $&swp
+alter VNDC dc = $&swn
 op
 let mg_mid = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
 set s_mg_mid = "$&mg_mid"
 alter VPDC dc = 0
 alter VNDC dc = 0
-* ---- transient: Gaussian (0..6 ns), step up at 7 ns, down at 10 ns
-tran 2p 13n 0 5p
+* ---- transient: Gaussian (0..6 ns), step up at 7 ns, down at 10 ns, VDD step at 14 ns
+save vc vs ctlp xd.x
+tran 2p 40n 0 5p
 let vsum = v(vc)+v(vs)
 let vm_rest = $s_vm
 let vl = $s_vl
@@ -106,6 +120,23 @@ end
 if mg_mid < mg
   let mg = mg_mid
 end
+* ---- replica loop step response (IREF +10% at 14 ns: set point VREF steps up)
+meas tran g0 find v(xd.x) at=13.9n
+meas tran gfin avg v(xd.x) from=38n to=40n
+meas tran gmax max v(xd.x) from=14n to=40n
+meas tran gmin min v(xd.x) from=14n to=40n
+let dg = gfin - g0
+let loop_overshoot_pct = 100*(gmax - gfin)/dg
+if dg < 0
+  let loop_overshoot_pct = 100*(gmin - gfin)/dg
+end
+let gerr = abs(v(xd.x) - gfin) - 0.1*abs(dg)
+meas tran tset when gerr=0 cross=last from=14n
+let loop_settle_ns = (tset - 14n)*1e9
+if tset < 14n
+  let loop_settle_ns = -1
+end
+let loop_dg_mv = 1000*dg
 * ---- prints (units in the names)
 let vl_mv = 1000*vl
 let vh_mv = 1000*vh
@@ -128,8 +159,26 @@ echo "itail_ma = $&itail_ma"
 echo "supply_ma = $&supply_ma"
 echo "steer_residue_peak_pct = $&res_on"
 echo "steer_residue_rest_pct = $&res_rest"
+echo "loop_dg_mv = $&loop_dg_mv"
+echo "loop_overshoot_pct = $&loop_overshoot_pct"
+echo "loop_settle_ns = $&loop_settle_ns"
 * Gaussian record for the tracking figure (benches/drv_levels_post.py)
 linearize v(ctlp) v(vc)
 wrdata drv_levels_track.txt v(ctlp) v(vc)
+* ---- start-up: VDD and IREF ramp from 0 in 1 ns, control at rest after 13 ns
+let vv = vddv
+alter @VDD[pwl] = [ 0 0 1e-9 $&vv ]
+alter @IREF[pwl] = [ 0 0 1e-9 100e-6 ]
+tran 0.2n 1000n 0 0.5n
+meas tran vcfin avg v(vc) from=990n to=1000n
+let serr = abs(v(vc) - vcfin) - 0.01
+meas tran tsu when serr=0 cross=last from=13n
+let startup_ns = (tsu - 1n)*1e9
+if tsu < 13n
+  let startup_ns = -1
+end
+let startup_vl_mv = 1000*vcfin
+echo "startup_ns = $&startup_ns"
+echo "startup_vl_mv = $&startup_vl_mv"
 .endc
 .end

@@ -4,7 +4,7 @@
 *
 * Control levels fixed over corners (from cells/ctl_driver.spice's header):
 .param ctl_lo = 0.0
-.param ctl_hi = 0.9
+.param ctl_hi = 0.62
 * Gaussian control pulse: sigma 0.4 ns (FWHM 0.94 ns)
 .param ctl_sig = 0.4n
 * Trim code pins (0 or 1 each); code 8 = mid-code unless a deck sets others

@@ -32,7 +32,12 @@ def deck_params(*names):
         m = re.search(r"\b" + n + r"\s*=\s*([0-9.eE+-]+)([a-zA-Z]*)", text)
         if not m:
             raise M.MeasureError(f"run.sp has no .param {n}")
-        scale = {"": 1, "n": 1e-9, "p": 1e-12, "u": 1e-6, "m": 1e-3, "g": 1e9}[m.group(2).lower()[:1]]
+        suffix = m.group(2).lower()
+        scale = 1e6 if suffix.startswith("meg") else \
+            {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+             "g": 1e9}.get(suffix[:1])
+        if scale is None:
+            raise M.MeasureError(f"run.sp: .param {n} has an unknown suffix '{suffix}'")
         out.append(float(m.group(1)) * scale)
     return out
 
@@ -93,9 +98,10 @@ def amp():
 
 
 def power():
-    t, (port, isup) = M.read_wrdata(path("power.wrdata"), 2)
-    t0, t1, vdd = deck_params("tp0", "tp1", "vsup")
+    t, (port, isup, vsup) = M.read_wrdata(path("power.wrdata"), 3)
+    t0, t1 = deck_params("tp0", "tp1")
     fit = settled_fit(t, port, t0, t1)
+    vdd = float(np.mean(M.window(t, vsup, t0, t1)[1]))
     p = M.mean_power(t, isup, vdd, fit["freq"], t0, t1)
     emit("on_mw", p * 1e3, "{:.3f}")
 

@@ -1,50 +1,89 @@
 * ctl_driver: control driver of the T-type attenuator (ORCA-KEYER).
-* FIRST CUT, schematic only, misses stated below (drv_levels bench, all five corners).
+* SECOND ITERATION, schematic only. ORCA-KEYER architecture, Blocks (ctl_driver);
+* ORCA-KEYER design review, R1 and R7. Figures: bench drv_levels, all five corners.
 *
-* NMOS differential pair M1/M2 with rppd loads RL (about 400 ohm) to VDD.
+* NMOS differential pair M1/M2 with rppd loads RL (about 370 ohm) to VDD.
 * VC (series gates) = drain of M1, gated by CTLN; VS (shunt gate) = drain of M2,
 * gated by CTLP. On state (CTLP high): VC = VDD, VS = VL = VDD - RL*Itail;
 * VC + VS = Vm = 2 VDD - RL*Itail.
-* Tail bias (replica, open loop): rppd RR (about 12 x RL) from VDD into diode MD,
-* plus a fixed injection (MPI, about 80 uA from the IREF mirror) into the same diode;
-* tail MT = 12 x MD, so RL*Itail = k (VDD - Vgs(MD)) + 12 RL I_inj with k = 12 RL/RR
-* about 1: VL = Vgs(MD) - 12 RL I_inj. The injection term grows with rppd (slow
-* corners), where Vgs(MD) grows too.
-* Level shift: PMOS source followers MFP/MFN (bulk to source) with PMOS current
-* sources MSP/MSN (150 uA each) from the NBIAS->PB mirror.
+* Tail bias: replica loop. A 1/24 replica half circuit (RLR = 24 RL, MR = on pair
+* device / 24, MTR = tail / 24, same G) makes X = VDD - RL*Itail; a one-stage PMOS-input
+* OTA drives the tail gate G until X = VREF. VREF = 0.167 VDD (rppd divider: four
+* equal units over a shorter one) + 8 uA (IREF mirror) x 6.7 kohm (rppd), so that
+* VL = 0.206 to 0.215 VDD, the rppd term lifting VL at the slow corners (tail
+* headroom at ss_hot) and lowering it at the fast ones (0.22 VDD limit at ff).
+* Loop: dominant pole at G (tail gate + 10 pF MIM, which also holds G against the
+* tail's Cgd when T moves); XMK charges G at power-up while the replica is still
+* off. Step response and
+* start-up are printed by the drv_levels bench (loop_overshoot_pct, loop_settle_ns,
+* startup_ns): overshoot about 3%, but a slow tail (10% settling about 20 ns) and a
+* start-up of 70 to 170 ns, too slow for the macro's 20 ns start-up row (open).
+* Level shift: PMOS source followers MFP/MFN (bulk to source) with 150 uA PMOS
+* sources from the NBIAS->PB mirror.
+* Balance: MIM XCB on VS (150 fF) makes up the attenuator's larger gate load on VC
+* (two series gates against one shunt gate, about 300 fF against 150 fF at mid
+* transition), so that VC and VS move with equal RC and VC + VS holds dynamically.
 *
 * Input levels (host, fixed over corners, each from 50 ohm): rest CTLP = 0.00 V,
-* CTLN = 0.90 V; peak CTLP = 0.90 V, CTLN = 0.00 V (common mode 0.45 V, 0.45 V each).
+* CTLN = 0.62 V; peak CTLP = 0.62 V, CTLN = 0.00 V (0.62 V swing, common mode 0.31 V).
+* Levels from lo/hi sweeps (0 to 0.3 V / 0.4 to 0.8 V) on the drv_levels bench: a higher
+* low level leaves more than 2% in the off device at ss_hot; a higher common mode
+* lifts T at mid transition above T at the ends (Itail moves, VC + VS with it); a
+* lower high level starves the on device and drops T below Vdsat at ss_hot. Full
+* steering was chosen over tracking: residue <= 1.1% at every corner.
+*
+* Met (drv_levels, schematic, real attenuator load): VL within 0.12 V to 0.22 VDD,
+* tail saturated, steering residue <= 2%, at all five corners; tau <= 130 ps at
+* ss_cold (125 ps; 134 ps at ss_hot); driver supply 3.0 mA at tt (2.4 to 3.7 mA).
+* NOT met: VC + VS constant within 2% (2.9 to 4.5% across the Gaussian):
+* the tail node T moves 15 to 30 mV across the transition (the on device enters
+* triode near the ends), the tail's output conductance turns that into a 3 to 5%
+* change of Itail, and the attenuator's gate capacitances are non-linear, so a
+* linear balance cap matches them only near mid transition. Tracking of normalised
+* VC against normalised CTLP: 10 to 14% (the pair's S-shaped transfer).
 *
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.
-*
-* Known misses of this first cut (drv_levels, schematic): VL above 0.22 VDD at
-* ss_hot/ss_cold; VC + VS moves 4 to 8% of Vm across the transition, because the
-* tail node moves 0.04 to 0.06 V and the tail sits below its Vdsat (triode) at
-* the steered ends; see the bench's printed figures.
+* rppd: R = 260 ohm/sq * l/w + 2 * 35 ohm.um / w (typical; -10% / +10% at fast / slow).
 .subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS
 * --- bias: 50 uA from NBIAS (half the 4u/0.5u unit at 100 uA) into a PMOS diode
 XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 x unit: 50 uA
-XMPB PB PB VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; PMOS unit, 50 uA, |Vgs| about 0.5 V
-* --- replica: RL*Itail = k (VDD - Vgs(MD)) + 12 RL I_inj
-XMPI G PB VDD VDD sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1.6 x unit: 80 uA injection, sets the VL offset 12*RL*80u = 0.38 V
-XRR VDD G VSS rppd w=1u l=18u b=0 ; about 4.7 kohm = 12 x RL: k = 12 RL/RR about 1, same rppd and VDD as RL
-XMD G G VSS VSS sg13_lv_nmos w=100u l=0.5u ng=5 as=34p ad=34p ps=203.4u pd=203.4u ; 1/12 of MT, same density (about 2 uA/um, near weak inversion)
+XMPB PB PB VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; PMOS unit, 50 uA (10 uA/um)
+* --- reference: VREF = VDD * R5/(R1+..+R5) + I(MRI) * (R1+..+R4)||R5
+XRD1 VDD R1 VSS rppd w=0.5u l=19u b=0 ; unit 10.0 kohm: divider current about 24 uA
+XRD2 R1 R2 VSS rppd w=0.5u l=19u b=0 ; unit
+XRD3 R2 R3 VSS rppd w=0.5u l=19u b=0 ; unit
+XRD4 R3 VREF VSS rppd w=0.5u l=19u b=0 ; unit
+XRD5 VREF VSS VSS rppd w=0.5u l=15.15u b=0 ; 8.0 kohm: ratio 0.167 of VDD
+XMRI VREF PB VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.16 x unit: 8 uA x 6.7 kohm = +53 mV, scales with rppd
+* --- replica half circuit, 1/24 of the driver's on side
+XRLR VDD X VSS rppd w=1u l=33.75u b=0 ; 24 x RL = 8.84 kohm
+XMR X VDD TR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1/24 of M1/M2, fully on: replica T near the main T
+XMTR TR G VSS VSS sg13_lv_nmos w=30u l=0.3u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 1/24 of MT (one of its 30 um fingers)
+Cw5 X VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
+* --- OTA: X on the mirror's diode side, VREF on the output side: X > VREF raises G
+XMOT S PB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.4 x unit: 20 uA OTA tail
+XMA DA X S S sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS input: inputs near 0.2 V; 10 uA, weak inversion, gm about 0.3 mS
+XMB G VREF S S sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMA
+XMLA DA DA VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load, long L for output resistance
+XMLB G DA VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMLA
+XCG G VSS cap_cmim w=82u l=82u ; 10 pF: dominant pole (loop) and holds G against the tail's Cgd
 Cw1 G VSS 10f ; estimated wire load, removed when drawn (100 um at 0.1 fF/um)
-* --- tail: 12 x MD, low density so that Vdsat stays near 0.13 to 0.16 V
-XMT T G VSS VSS sg13_lv_nmos w=1200u l=0.5u ng=60 as=408p ad=408p ps=2440.8u pd=2440.8u ; 12 x MD: Itail 2.4 to 2.7 mA
+XMK VDD X G VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X about 0.25 V, G about 0.33 V in operation)
+* --- tail: low density (about 4 uA/um) for Vdsat 0.11 to 0.16 V; l=0.3u keeps the drain junction (T's capacitance) small
+XMT T G VSS VSS sg13_lv_nmos w=720u l=0.3u ng=24 as=244.8p ad=244.8p ps=1456.32u pd=1456.32u ; Itail 2.1 to 3.1 mA over corners
 Cw2 T VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
 * --- level-shifting followers (bulk to source, no body effect)
 XMSP GP PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias
-XMFP VSS CTLP GP GP sg13_lv_pmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u ; wide: |Vgs| about 0.5 V at 150 uA, 1/gm about 200 ohm
+XMFP VSS CTLP GP GP sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u ; |Vgs| about 0.5 V; l=0.25u (swept against 0.13u and 0.5u): T at mid stays closest to T at the ends over corners
 XMSN GN PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias
-XMFN VSS CTLN GN GN sg13_lv_pmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u ; as XMFP
+XMFN VSS CTLN GN GN sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u ; as XMFP
 Cw3 GP VSS 3f ; estimated wire load, removed when drawn (30 um at 0.1 fF/um)
 Cw4 GN VSS 3f ; estimated wire load, removed when drawn (30 um at 0.1 fF/um)
 * --- pair and loads
-XM2 VS GP T VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; Vov about 0.2 V at Itail/2: linear range about +-0.3 V at the gates
-XM1 VC GN T VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; as XM2
-XRLC VDD VC VSS rppd w=4u l=5.9u b=0 ; RL about 400 ohm (1.47 sq + contacts): tau = RL C
-XRLS VDD VS VSS rppd w=4u l=5.9u b=0 ; RL, equal to XRLC so that VC + VS = 2 VDD - RL Itail
+XM2 VS GP T VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=16.32p ad=16.32p ps=101.44u pd=101.44u ; wide: on device in triode with Vds 60 to 100 mV at full Itail (48u beat 40u on tail margin, 56u/64u on tau)
+XM1 VC GN T VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=16.32p ad=16.32p ps=101.44u pd=101.44u ; as XM2
+XRLC VDD VC VSS rppd w=4u l=5.4u b=0 ; RL about 370 ohm (1.35 sq + contacts): tau = RL C <= 130 ps
+XRLS VDD VS VSS rppd w=4u l=5.4u b=0 ; RL, equal to XRLC so that VC + VS = 2 VDD - RL Itail
+XCB VS VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference at mid transition
 .ends ctl_driver

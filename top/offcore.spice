@@ -18,7 +18,7 @@ R2 n2 LN 3.77
 * Values set by the design (see the datasheet); Q as stated beside each.
 *   lsh: shunt inductor, Q = 10 at 4 GHz: R = 2*pi*4e9*lsh/10
 *   cse: series capacitor, Q = 50 at 4 GHz: R = 1/(2*pi*4e9*cse*50)
-.subckt lmatch RFO VRF PORT lsh=4.0n cse=0.80p
+.subckt lmatch RFO VRF PORT lsh=3.0n cse=1.2p
 L1 RFO n1 {lsh}
 R1 n1 VRF {2*3.14159265*4e9*lsh/10}
 C1 RFO n2 {cse}

@@ -1,0 +1,28 @@
+startup: oscillator start-up after the supply ramp (transistors, schematic)
+* ORCA-KEYER figures, startup.t_ns: VDD and IREF ramp from 0 in 1 ns; start-up kick
+* host_kick, 10 uA x 50 ps into LP at 1.1 ns (about 1 mV differential); control held
+* on; time from the end of the ramp to 90% of the settled envelope at the port
+* (settled: the median of the last 5 ns of a 150 ns run, long enough for the
+* control driver's replica loop and the trim bank's plate bias to settle).
+.include benches/host.inc
+.include top/offcore.spice
+.include top/orca_keyer.spice
+.param tramp=1n tstop=150n
+VDD vdd 0 PWL(0 0 1n {vdd})
+IIREF vdd iref PWL(0 0 1n 100u)
+XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
+XK lp host_kick
+VCP cp 0 {ctl_hi}
+RCP cp ctlp 50
+VCN cn 0 {ctl_lo}
+RCN cn ctln 50
+XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
+XTANK lp ln vdd ltank
+XMATCH rfo vrf port lmatch
+RPORT port 0 50
+.control
+save v(port)
+tran 2p 150n 0 2p uic
+wrdata startup.wrdata v(port)
+.endc
+.end
