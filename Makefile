@@ -2,13 +2,16 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test signoff keying trim-table pending clean
+.PHONY: all test check signoff keying trim-table pending clean
 
 all: test keying
 
 # product-code tests (measurement, trim)
 test:
 	$(PY) -m pytest -q tests
+
+# the README's test command: the tests, then the whole sign-off run
+check: test signoff
 
 # the main job: the whole macro keying a TH-PPM train at tt, bursts printed,
 # docs/plots/keying_tt.png drawn from the run's waveform

@@ -95,6 +95,9 @@ def amp():
     emit("on_mv", on["amp"] * 1e3, "{:.2f}")
     emit("freq_ghz", on["freq"] / 1e9, "{:.5f}")
     emit("iso_db", 20 * math.log10(on["amp"] / a_off), "{:.2f}")
+    # pulling: the off state's own carrier frequency against the on state's
+    off = M.fit_sine(off_t, off_v)
+    emit("pull_pct", abs(off["freq"] - on["freq"]) / on["freq"] * 100, "{:.4f}")
 
 
 def power():
@@ -172,7 +175,7 @@ def s11():
     out = M.s11_tones(tw, vw, iw, tones, fc=fc)
     for f, g in out:
         print(f"# tone {f / 1e9:.3f} GHz: |Gamma| {20 * math.log10(abs(g)):.2f} dB")
-    print(f"# carrier {fc / 1e9:.4f} GHz; tones within {1.5 / (t1 - t0) / 1e6:.0f} MHz of it not measured")
+    print(f"# carrier {fc / 1e9:.4f} GHz; tones within {3 / (t1 - t0) / 1e6:.0f} MHz of it not measured")
     emit("max_db", max(20 * math.log10(abs(g)) for _, g in out), "{:.2f}")
     emit("tones", len(out), "{:d}")
 

@@ -1,10 +1,11 @@
 s11: output S11 with the carrier running, control on (transistors, schematic)
 * ORCA-KEYER figures, s11.max_db. The 50 ohm port adds a probe of 11 tones, 3.75 to
-* 4.25 GHz in 50 MHz steps, 2 mV each at the source (the carrier at the port is about
+* 4.25 GHz in 50 MHz steps, 5 mV each at the source (the carrier at the port is about
 * 0.1 V: the tones sit far below it, clear of its windowed leakage once the fitted
 * carrier is taken out of the record); from the port voltage and the current into the
 * match, Gamma = b / a at each tone over a 40 ns record (6 to 46 ns: a whole number of
-* cycles of every tone); tones within 1.5 / 40 ns of the carrier are not measured;
+* cycles of every tone, Hann window); tones within 3 / 40 ns (three bins) of the carrier
+* are not measured;
 * the figure is the worst 20 log10 |Gamma|. The rest-point .ac over the band (the
 * oscillator at its operating point, not running) is printed beside it as rest_max_db,
 * a design aid, not the figure (ORCA-KEYER design review, R4).
@@ -12,7 +13,7 @@ s11: output S11 with the carrier running, control on (transistors, schematic)
 .include benches/host.inc
 .include top/offcore.spice
 .include top/orca_keyer.spice
-.param trec0=6n trec1=46n flo=3.75g fstep=50meg ntone=11 ta=2m
+.param trec0=6n trec1=46n flo=3.75g fstep=50meg ntone=11 ta=5m
 VDD vdd 0 {vdd}
 IIREF vdd iref 100u
 XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1

@@ -10,22 +10,24 @@
 * core with the real trim_bank, buffer, LN dummy, the macro's LP/LN wire loads and the
 * off-core ltank), at the corner named.
 *
-* Tank, per side: 1.5 nH with Q = 10 (Rp = Rs(1 + Q^2) = 371 ohm at 3.95 GHz, 318 ohm
-* at 3.65 GHz, code 15 at ss_hot). Small-signal tank C at code 8, tt: 1.09 pF per side
-* (.ac of the osc bench): fixed MIM 8 fF (this file), trim bank at code 8 about
+* Tank, per side: 1.5 nH with Q = 10 (Rp = Rs(1 + Q^2) = 371 ohm at 3.95 GHz, 323 ohm
+* at about 3.68 GHz, code 15 at ss_hot). Small-signal tank C at code 8, tt: 1.09 pF
+* per side (.ac of the osc bench): fixed MIM 8 fF (this file), trim bank at code 8 about
 * 0.34 pF, buffer input or its dummy about 83 fF, LP/LN wire 10 fF, and about 0.65 pF
 * of the pair's own Cgs, Cdb and Miller Cgd (4 Cgd in the differential half circuit)
 * and the damping resistor. Carrier at code 8, tt: 3.95 GHz, 1.25% below 4.00 GHz
 * (ORCA-KEYER design review, R5); the large-signal carrier sits above the small-signal
-* resonance, as the pair is off for part of each cycle.
+* resonance (3.94 GHz), as the pair is off for part of each cycle.
 *
-* Sizing. Tail: 21 x 100 uA (2.11 mA ss_hot to 2.32 mA ff_cold; target 2.0 to 2.5 mA;
-* 20 units would sit at the bottom edge at ss). Amplitude per side is about
-* (2/pi) Itail Rp; the lowest loop gain is at code 15 at ss_hot (lowest carrier, so the
-* lowest inductor Rp, and all bank switches on) and the largest amplitude at code 0
+* Sizing. Tail: 21 x 100 uA (2.11 mA at ss_cold and ss_hot to 2.32 mA at ff_cold;
+* target 2.0 to 2.5 mA; 20 units would give about 2.01 mA at ss_cold, scaled: the
+* edge). Amplitude per side is about (2/pi) Itail Rp. The lowest loop gain is at code
+* 15 at ss_hot (lowest carrier, so the lowest inductor Rp, and all bank switches on;
+* an .ac of all 16 codes at ss_hot, with 16 squares of damping, fell monotonically from
+* 3.83 at code 0 to 3.05 at code 15), and the largest amplitude at code 0
 * (highest carrier) at ss_cold (rppd +10%, so the least damping, and a cold pair that
 * switches fully). Both ends are set together: loop gain gm / (all losses of the half
-* circuit) at code 15, ss_hot, is 15.8 mS / 5.2 mS = 3.04 (losses: inductor 3.15 mS,
+* circuit) at code 15, ss_hot, is 15.8 mS / 5.2 mS = 3.04 (losses: inductor 3.1 mS,
 * damping rppd 0.46, the pair's gds 1.28, bank, buffer input, dummy and MIMs the rest),
 * and code 0 at ss_cold reaches 0.496 V peak. The damping rppd trades one against the
 * other (16 squares gave 3.06 and 0.499 V; 15 squares keep both about 1% inside).
@@ -53,10 +55,10 @@
 XRI IREF NBIAS VSS rppd w=2u l=4u b=0  $ 2 squares, about 0.55 kohm: joins the host pin to NBIAS (about 55 mV drop at 100 uA), keeps the pin's own capacitance off the diode
 XMD NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias diode, fixed by convention: VGS about 0.55 V at 100 uA, tt
 * -- tail: 21 repeated 4 um fingers of the diode's unit
-XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=84u l=0.5u ng=21 as=28.56p ad=28.56p ps=182.28u pd=182.28u  $ 21 x the diode: 2.21 mA at tt (2.11 ss_hot to 2.32 ff_cold, osc bench)
+XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=84u l=0.5u ng=21 as=28.56p ad=28.56p ps=182.28u pd=182.28u  $ 21 x the diode: 2.21 mA at tt (2.11 ss_cold to 2.32 ff_cold, osc bench)
 CwT TAIL VSS 3f  $ estimated wire load, removed when drawn: 30 um of pair-source to tail wiring at 0.1 fF/um
 * -- cross-coupled pair (drain on one tank node, gate on the other)
-XM1 LP LN TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120 as=81.6p ad=81.6p ps=561.6u pd=561.6u  $ 120 x 2 um at minimum L: gm 16.9 mS (tt), 15.8 mS (ss_hot) at about 1.05 mA: loop gain >= 3 at every code, ss_hot
+XM1 LP LN TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120 as=81.6p ad=81.6p ps=561.6u pd=561.6u  $ 120 x 2 um at minimum L: gm 16.9 mS (tt), 15.8 mS (ss_hot) at half the tail: loop gain >= 3 at every code, ss_hot
 XM2 LN LP TAIL VSS sg13_lv_nmos w=240u l=0.13u ng=120 as=81.6p ad=81.6p ps=561.6u pd=561.6u  $ same as XM1 (interdigitated with it when drawn)
 * -- tank: fixed MIM and amplitude-setting damping
 XCP LP VSS cap_cmim w=2.3u l=2.3u  $ 5.3 um2, about 8 fF: the trim of the centring, code 8 at 3.95 GHz at tt (osc bench) with the bank, buffer or dummy and wire above

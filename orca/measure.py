@@ -364,9 +364,12 @@ def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None):
     number of cycles of every tone.
 
     a = (V + Z0 I) / 2 sqrt(Z0), b = (V - Z0 I) / 2 sqrt(Z0), with V and I the
-    DFT of the record at the tone. The carrier (if fc is given) is fitted and
-    subtracted from both records first; tones within `guard` of fc (default
-    1.5 / record length) are not measured. Returns a list of (f, gamma complex).
+    Hann-windowed DFT of the record at the tone (tones on whole cycles of the record
+    and two or more bins apart do not leak into each other through the Hann window).
+    The carrier (if fc is given) is fitted and subtracted from both records first;
+    what is left of it leaks through the window's skirts, so tones within `guard` of
+    fc (default 3 / record length: three bins) are not measured. Returns a list of
+    (f, gamma complex).
     """
     t = np.asarray(t, float)
     span = t[-1] - t[0]
@@ -379,12 +382,13 @@ def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None):
     iu = np.interp(tu, t, np.asarray(i, float))
     tw = span
     if guard is None:
-        guard = 1.5 / tw
+        guard = 3.0 / tw
     if fc is not None:
         for arr in (vu, iu):
             res, (ca, cb, cc) = _linear_fit(tu, arr, fc)
             w = 2 * math.pi * fc
             arr -= ca * np.cos(w * tu) + cb * np.sin(w * tu)
+    hann = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(n - 1) / (n - 1))
     out = []
     for f in tones:
         cycles = f * tw
@@ -392,9 +396,9 @@ def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None):
             raise MeasureError(f"record of {tw * 1e9:.3f} ns is not a whole number of cycles of {f / 1e9:.4f} GHz")
         if fc is not None and abs(f - fc) < guard:
             continue
-        e = np.exp(-2j * math.pi * f * (tu - tu[0]))
-        V = np.sum(vu[:-1] * e[:-1])
-        I = np.sum(iu[:-1] * e[:-1])
+        e = np.exp(-2j * math.pi * f * (tu - tu[0]))[:-1] * hann
+        V = np.sum(vu[:-1] * e)
+        I = np.sum(iu[:-1] * e)
         a = V + z0 * I
         b = V - z0 * I
         if abs(a) == 0:
