@@ -10,8 +10,11 @@ drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and st
 * 8 uA injection into the divider): overshoot of the replica node X, which the loop
 * holds at VREF, and its settling to within 10% of the step (the step also moves the
 * OTA's and followers' bias by 10%, so it is a set-point step with a disturbance); its
-* start-up from a second transient in which VDD and IREF ramp from 0 in 1 ns (time
-* from the end of the ramp until VC, at rest, stays within 10 mV of its final VL).
+* start-up from a second transient in which VDD and IREF ramp from 0 in 1 ns with the
+* control held at rest (Gaussian gated off by VGAU, steps zeroed): time from the end of
+* the ramp until VC = VL stays within 1% of its final value (mean over 390 to 400 ns).
+* Loop stability is shown by that step response (overshoot, settling), not by a phase
+* margin: the loop is internal to the cell and can't be opened from a bench.
 .param lo=0 hi=0.62 sig=0.4n t0=3n
 .csparam swing={hi-lo}
 .csparam vddv={vdd}
@@ -20,11 +23,12 @@ VDDD vddd vdd 0 ; driver supply current probe
 IREF vdd nb PWL(0 100u 14n 100u 14.1n 110u 1 110u)
 XMR nb nb 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * CTLP: Gaussian + step (7 ns up, 10 ns down) + DC offset used for the static points
-BP p1 0 V = {lo} + ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)
+VGAU gau 0 DC 1
+BP p1 0 V = {lo} + ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)*v(gau)
 VPS p2 p1 PULSE(0 {hi-lo} 7n 100p 100p 2.9n 2000n)
 VPDC p3 p2 DC 0
 RP p3 ctlp 50
-BN n1 0 V = {hi} - ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)
+BN n1 0 V = {hi} - ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)*v(gau)
 VNS n2 n1 PULSE(0 {lo-hi} 7n 100p 100p 2.9n 2000n)
 VNDC n3 n2 DC 0
 RN n3 ctln 50
@@ -165,16 +169,19 @@ echo "loop_settle_ns = $&loop_settle_ns"
 * Gaussian record for the tracking figure (benches/drv_levels_post.py)
 linearize v(ctlp) v(vc)
 wrdata drv_levels_track.txt v(ctlp) v(vc)
-* ---- start-up: VDD and IREF ramp from 0 in 1 ns, control at rest after 13 ns
+* ---- start-up: VDD and IREF ramp from 0 in 1 ns, control at rest throughout
 let vv = vddv
 alter @VDD[pwl] = [ 0 0 1e-9 $&vv ]
 alter @IREF[pwl] = [ 0 0 1e-9 100e-6 ]
-tran 0.2n 1000n 0 0.5n
-meas tran vcfin avg v(vc) from=990n to=1000n
-let serr = abs(v(vc) - vcfin) - 0.01
-meas tran tsu when serr=0 cross=last from=13n
+alter VGAU dc = 0
+alter @VPS[pulse] = [ 0 0 7n 100p 100p 2.9n 2000n ]
+alter @VNS[pulse] = [ 0 0 7n 100p 100p 2.9n 2000n ]
+tran 0.05n 400n 0 0.1n
+meas tran vcfin avg v(vc) from=390n to=400n
+let serr = abs(v(vc) - vcfin) - 0.01*vcfin
+meas tran tsu when serr=0 cross=last from=1.05n
 let startup_ns = (tsu - 1n)*1e9
-if tsu < 13n
+if tsu < 1.05n
   let startup_ns = -1
 end
 let startup_vl_mv = 1000*vcfin

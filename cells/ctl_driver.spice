@@ -1,5 +1,5 @@
 * ctl_driver: control driver of the T-type attenuator (ORCA-KEYER).
-* SECOND ITERATION, schematic only. ORCA-KEYER architecture, Blocks (ctl_driver);
+* THIRD ITERATION, schematic only. ORCA-KEYER architecture, Blocks (ctl_driver);
 * ORCA-KEYER design review, R1 and R7. Figures: bench drv_levels, all five corners.
 *
 * NMOS differential pair M1/M2 with rppd loads RL (about 370 ohm) to VDD.
@@ -12,64 +12,72 @@
 * equal units over a shorter one) + 8 uA (IREF mirror) x 6.7 kohm (rppd), so that
 * VL = 0.206 to 0.215 VDD, the rppd term lifting VL at the slow corners (tail
 * headroom at ss_hot) and lowering it at the fast ones (0.22 VDD limit at ff).
-* Loop: dominant pole at G (tail gate + 10 pF MIM, which also holds G against the
-* tail's Cgd when T moves); XMK charges G at power-up while the replica is still
-* off. Step response and
-* start-up are printed by the drv_levels bench (loop_overshoot_pct, loop_settle_ns,
-* startup_ns): overshoot about 3%, but a slow tail (10% settling about 20 ns) and a
-* start-up of 70 to 170 ns, too slow for the macro's 20 ns start-up row (open).
+* Loop (third iteration, for the macro's 20 ns start-up row): no compensation MIM on G
+* (the second cut's 10 pF made a 6 MHz loop, slew-limited at 2 mV/ns, start-up 70 to
+* 230 ns); the OTA runs at 100 uA with short, wide inputs, and G's own capacitance
+* (about 4 pF) is the dominant pole. Opened-loop .ac (loop cut at XMA's gate, DC closed
+* through 1 GH, schematic, a scratch run outside the committed benches): unity gain
+* 132 to 193 MHz, phase margin 71 to 76 deg, DC gain 37 to 43 dB over the five corners.
+* The drv_levels bench prints the closed-loop step (loop_overshoot_pct, loop_settle_ns)
+* and the start-up after a 1 ns VDD and IREF ramp (startup_ns: VL within 1% of its
+* final value): about 4 to 5 ns. XMK charges G at power-up while the replica is off;
+* the PB bias diode carries 100 uA so that VREF's PB term settles with it.
+* Cost: without the 10 pF, the tail's Cgd moves G when T moves during the transition,
+* and VC + VS moves about 1% more (see NOT met below).
 * Level shift: PMOS source followers MFP/MFN (bulk to source) with 150 uA PMOS
 * sources from the NBIAS->PB mirror.
-* Balance: MIM XCB on VS (150 fF) makes up the attenuator's larger gate load on VC
-* (two series gates against one shunt gate, about 300 fF against 150 fF at mid
-* transition), so that VC and VS move with equal RC and VC + VS holds dynamically.
+* Balance: MIM XCB on VS (150 fF, behind XRB, about 125 ohm) makes up the attenuator's
+* larger gate load on VC (two series gates against one shunt gate, about 300 fF against
+* 150 fF at mid transition), so that VC and VS move with equal RC and VC + VS holds
+* dynamically.
 *
 * Input levels (host, fixed over corners, each from 50 ohm): rest CTLP = 0.00 V,
 * CTLN = 0.62 V; peak CTLP = 0.62 V, CTLN = 0.00 V (0.62 V swing, common mode 0.31 V).
-* Levels from lo/hi sweeps (0 to 0.3 V / 0.4 to 0.8 V) on the drv_levels bench: a higher
-* low level leaves more than 2% in the off device at ss_hot; a higher common mode
-* lifts T at mid transition above T at the ends (Itail moves, VC + VS with it); a
-* lower high level starves the on device and drops T below Vdsat at ss_hot. Full
-* steering was chosen over tracking: residue <= 1.1% at every corner.
+* Levels from lo/hi sweeps (0 to 0.3 V / 0.4 to 0.8 V) on the drv_levels bench (second
+* iteration): a higher low level leaves more than 2% in the off device at ss_hot; a
+* higher common mode lifts T at mid transition above T at the ends (Itail moves,
+* VC + VS with it); a lower high level starves the on device and drops T below Vdsat
+* at ss_hot. Full steering was chosen over tracking.
 *
-* Met (drv_levels, schematic, real attenuator load): VL within 0.12 V to 0.22 VDD,
-* tail saturated, steering residue <= 2%, at all five corners; tau <= 130 ps at
-* ss_cold (125 ps; 134 ps at ss_hot); driver supply 3.0 mA at tt (2.4 to 3.7 mA).
-* NOT met: VC + VS constant within 2% (2.9 to 4.5% across the Gaussian):
-* the tail node T moves 15 to 30 mV across the transition (the on device enters
-* triode near the ends), the tail's output conductance turns that into a 3 to 5%
-* change of Itail, and the attenuator's gate capacitances are non-linear, so a
-* linear balance cap matches them only near mid transition. Tracking of normalised
-* VC against normalised CTLP: 10 to 14% (the pair's S-shaped transfer).
+* Met (drv_levels, schematic, real attenuator load, all five corners): VL within
+* 0.12 V to 0.22 VDD (225 to 281 mV), tail saturated (margin 6.6 mV at ss_hot), steering
+* residue <= 2% (1.3% at ss_hot), tau <= 130 ps at ss_cold (VC 122, VS 123 ps; 131 ps
+* at ss_hot), start-up about 5 ns or less; driver supply 3.15 mA at tt (2.6 to 3.8 mA).
+* NOT met: VC + VS constant within 2% (3.1 to 5.1% across the Gaussian). A scratch
+* run with an ideal tail current (tt, 10 pF on G) still gave 3.2%: most of it is the
+* attenuator's non-linear gate capacitance against a linear balance cap, with the
+* tail's output conductance and its Cgd onto G adding the rest. Tracking of normalised
+* VC against normalised CTLP: 11 to 16% (the pair's S-shaped transfer).
 *
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.
 * rppd: R = 260 ohm/sq * l/w + 2 * 35 ohm.um / w (typical; -10% / +10% at fast / slow).
 .subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS
 * --- bias: 50 uA from NBIAS (half the 4u/0.5u unit at 100 uA) into a PMOS diode
-XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.5 x unit: 50 uA
-XMPB PB PB VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; PMOS unit, 50 uA (10 uA/um)
+XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 x unit: 100 uA, so that PB (about 0.4 pF of mirror gates) settles about 3 ns after the ramp
+XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; PMOS diode, 100 uA (10 uA/um, the density of every PB mirror)
 * --- reference: VREF = VDD * R5/(R1+..+R5) + I(MRI) * (R1+..+R4)||R5
 XRD1 VDD R1 VSS rppd w=0.5u l=19u b=0 ; unit 10.0 kohm: divider current about 24 uA
 XRD2 R1 R2 VSS rppd w=0.5u l=19u b=0 ; unit
 XRD3 R2 R3 VSS rppd w=0.5u l=19u b=0 ; unit
 XRD4 R3 VREF VSS rppd w=0.5u l=19u b=0 ; unit
 XRD5 VREF VSS VSS rppd w=0.5u l=15.15u b=0 ; 8.0 kohm: ratio 0.167 of VDD
-XMRI VREF PB VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.16 x unit: 8 uA x 6.7 kohm = +53 mV, scales with rppd
+XMRI VREF PB VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8u at 10 uA/um: 8 uA x 6.7 kohm = +53 mV, scales with rppd
 * --- replica half circuit, 1/24 of the driver's on side
 XRLR VDD X VSS rppd w=1u l=33.75u b=0 ; 24 x RL = 8.84 kohm
 XMR X VDD TR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1/24 of M1/M2, fully on: replica T near the main T
 XMTR TR G VSS VSS sg13_lv_nmos w=30u l=0.3u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 1/24 of MT (one of its 30 um fingers)
 Cw5 X VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
-* --- OTA: X on the mirror's diode side, VREF on the output side: X > VREF raises G
-XMOT S PB VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 0.4 x unit: 20 uA OTA tail
-XMA DA X S S sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; PMOS input: inputs near 0.2 V; 10 uA, weak inversion, gm about 0.3 mS
-XMB G VREF S S sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMA
-XMLA DA DA VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mirror load, long L for output resistance
-XMLB G DA VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XMLA
-XCG G VSS cap_cmim w=82u l=82u ; 10 pF: dominant pole (loop) and holds G against the tail's Cgd
+* --- OTA: X on the mirror's diode side, VREF on the output side: X > VREF raises G.
+* No compensation MIM: the dominant pole is G's own capacitance (tail and replica gates,
+* about 4 pF) against the OTA's output resistance; unity gain 130 to 190 MHz.
+XMOT S PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; 100 uA OTA tail: slews G (about 4 pF) at 25 mV/ns
+XMA DA X S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; PMOS input (inputs near 0.25 V); 50 uA, gm about 0.55 mS at tt; wider (32u) put X's pole in the loop: PM 65 deg
+XMB G VREF S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; as XMA
+XMLA DA DA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load; 0.5u (not 1u) keeps the DA pole well above the unity gain
+XMLB G DA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMLA
 Cw1 G VSS 10f ; estimated wire load, removed when drawn (100 um at 0.1 fF/um)
-XMK VDD X G VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X about 0.25 V, G about 0.33 V in operation)
+XMK VDD X G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X about 0.25 V, G about 0.34 V in operation); 8u/16u overshot G
 * --- tail: low density (about 4 uA/um) for Vdsat 0.11 to 0.16 V; l=0.3u keeps the drain junction (T's capacitance) small
 XMT T G VSS VSS sg13_lv_nmos w=720u l=0.3u ng=24 as=244.8p ad=244.8p ps=1456.32u pd=1456.32u ; Itail 2.1 to 3.1 mA over corners
 Cw2 T VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
@@ -85,5 +93,6 @@ XM2 VS GP T VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=16.32p ad=16.32p ps=101.44u p
 XM1 VC GN T VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=16.32p ad=16.32p ps=101.44u pd=101.44u ; as XM2
 XRLC VDD VC VSS rppd w=4u l=5.4u b=0 ; RL about 370 ohm (1.35 sq + contacts): tau = RL C <= 130 ps
 XRLS VDD VS VSS rppd w=4u l=5.4u b=0 ; RL, equal to XRLC so that VC + VS = 2 VDD - RL Itail
-XCB VS VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference at mid transition
+XRB VS VB VSS rppd w=1.5u l=0.46u b=0 ; about 125 ohm: the balance cap lags like the attenuator's gates behind their 250 to 500 ohm gate resistors (250 ohm cost tau_vs 130.5 ps at ss_cold)
+XCB VB VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference at mid transition
 .ends ctl_driver

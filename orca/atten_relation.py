@@ -11,6 +11,9 @@ The network (cells/atten.spice), at the carrier, with the source and the load:
     Y3 = 1/Rh  + g3,   g3 = k'_h (W3/L3) (VS - Vrf - Vt_h)    shunt M3 || hold
     VS = Vm - VC                                              (control driver)
 
+(The driver's two outputs sum to Vm only within a few per cent across the
+transition, so `transfer` takes VC and VS as the bench reads them.)
+
 A MOS in deep triode (VDS -> 0) has Ron = 1/g, and g = 0 below threshold. Solving
 the three node equations (RFIN, MID, RFO) with no term dropped:
 
@@ -29,7 +32,8 @@ device's gds (VDS = 0) at each static control level, and a least-squares
 line g = beta (VG - Vrf - Vt) through the levels in strong inversion
 (extract_beta_vt below); k' = beta / (W/L). Rp1, Rp2 and Rh are the rppd's own
 resistance at the corner (the kit model's operating point). Zs and ZL are the
-bench's source and the off-core match's input impedance (lmatch_zin).
+bench's source and the off-core match's input impedance (the atten_rel bench
+reads it from an .ac of lmatch; lmatch_zin is the same in closed form).
 
 Optionally (smooth > 0) the threshold corner is rounded as in a charge-based
 (EKV-type) model: g = beta * s * ln(1 + exp((VG - Vrf - Vt)/s)), s = 2 n kT/q;
@@ -62,21 +66,24 @@ def t_network(y1, y2, y3, zs, zl):
     return ys * y1 * y2 / d
 
 
-def transfer(vc, vm, p):
-    """H(VC) = Vo/Vs. p: dict with vrf, beta_s1, vt_s1, beta_s2, vt_s2, beta_h,
-    vt_h (beta = k'(W/L) in S/V), rp1, rp2, rh (ohm), zs, zl (ohm, complex) and
+def transfer(vc, vsh, p):
+    """H(VC) = Vo/Vs at the series gate voltage VC and the shunt gate voltage VS
+    (vsh), both as read from the control driver (VS = Vm - VC for an ideal driver).
+    p: dict with vrf, beta_s1, vt_s1, beta_s2, vt_s2, beta_h, vt_h
+    (beta = k'(W/L) in S/V), rp1, rp2, rh (ohm), zs, zl (ohm, complex) and
     optionally smooth (V)."""
     vc = np.asarray(vc, dtype=float)
+    vsh = np.asarray(vsh, dtype=float)
     s = p.get("smooth", 0.0)
     y1 = 1.0 / p["rp1"] + g_triode(vc, p["vrf"], p["beta_s1"], p["vt_s1"], s)
     y2 = 1.0 / p["rp2"] + g_triode(vc, p["vrf"], p["beta_s2"], p["vt_s2"], s)
-    y3 = 1.0 / p["rh"] + g_triode(vm - vc, p["vrf"], p["beta_h"], p["vt_h"], s)
+    y3 = 1.0 / p["rh"] + g_triode(vsh, p["vrf"], p["beta_h"], p["vt_h"], s)
     return t_network(y1, y2, y3, p["zs"], p["zl"])
 
 
-def envelope(vc, vm, vs_peak, p):
+def envelope(vc, vsh, vs_peak, p):
     """Output amplitude A(VC) = |H| Vs (V peak)."""
-    return np.abs(transfer(vc, vm, p)) * vs_peak
+    return np.abs(transfer(vc, vsh, p)) * vs_peak
 
 
 def window_deviation(vc, a, vm, fs):
@@ -113,9 +120,11 @@ def extract_beta_vt(vg, g, vrf, frac=0.3):
     return float(beta), float(-c0 / beta)
 
 
-def lmatch_zin(f, lsh=4.0e-9, cse=0.80e-12, ql=10.0, qc=50.0, r0=50.0, f0=4e9):
+def lmatch_zin(f, lsh=3.0e-9, cse=1.2e-12, ql=10.0, qc=50.0, r0=50.0, f0=4e9):
     """Input impedance at RFO of the off-core high-pass L-match (shunt L with
-    series R for Q = ql at f0, to VRF; series C with R for Q = qc at f0, to R0)."""
+    series R for Q = ql at f0, to VRF; series C with R for Q = qc at f0, to R0).
+    Defaults: top/offcore.spice's lmatch, 3.0 nH and 1.2 pF (61.6 + j16.6 ohm
+    at 4.00 GHz)."""
     w = 2 * np.pi * f
     w0 = 2 * np.pi * f0
     zl = 1j * w * lsh + w0 * lsh / ql

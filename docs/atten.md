@@ -36,8 +36,12 @@ and the position of the two knees (series turn-on at VC = Vrf + Vt1; shunt
 turn-off at VC = Vm - Vrf - Vt3) against the window.
 
 Source and load used: Zs = 75 ohm + 1/(j w 2 pF) (the buffer's load and coupling cap);
-ZL = the off-core lmatch (4.0 nH, Q 10, to VRF; 0.8 pF, Q 50, to 50 ohm), whose input
-is 90.6 + j0.4 ohm at 4.00 GHz; the match values were not changed.
+ZL = the off-core lmatch of top/offcore.spice (3.0 nH, Q 10, to VRF; 1.2 pF, Q 50, to
+50 ohm, tuned to the macro's output impedance), whose input is 61.6 + j16.6 ohm at
+4.00 GHz; the atten_rel bench reads ZL from an .ac of lmatch, so the relation and the
+loss follow the match file. With the real driver, VC + VS is not exactly constant (Vm
+moves 0.9 to 2.7% over the levels, atten_rel, schematic), so the relation is evaluated
+at the VC and VS read at each level (`transfer(vc, vs, p)`), not at Vm - VC.
 
 `orca/atten_relation.py` holds these equations (`t_network`, `transfer`). Inputs per
 corner: k'(W/L) and Vt of each device come from the device's own DC operating
@@ -67,14 +71,32 @@ decoupled by 6 pF (6.6 ohm at 4 GHz), the return of the match's shunt inductor.
 ## Bench
 
 `benches/atten_rel.sp` with `benches/atten_rel_post.py`:
-`signoff sim signoff/orca_keyer.toml atten_rel --corner CORNER`. Control: 13
-static levels VC = 0.2 Vm .. 0.8 Vm plus full on and off, each an op, an .ac at
-4.00 GHz and a 3 ns transient at the full swing (0.45 V peak open circuit); VC and
-VS are ideal levels behind 400 ohm rppd with VL = 0.20 V (stand-in for ctl_driver).
-loss_db = 10 log10(Pav/PL), Pav = Vs^2/(8 x 75 ohm), PL into the match's input.
-tau = Elmore delay at the slowest gate for a control step through 400 ohm.
+`signoff sim signoff/orca_keyer.toml atten_rel --corner CORNER`. Control: the real
+control driver, `XDRV ctlp ctln VC VS NB VDD 0 ctl_driver`, with NBIAS made by an
+ideal 100 uA from VDD into a diode-connected sg13_lv_nmos 4u/0.5u (the bias convention)
+and CTLP = x, CTLN = ctl_lo + ctl_hi - x from static levels through 50 ohm each
+(ctl_lo = 0 V, ctl_hi = 0.62 V, from benches/host.inc). A .dc sweep of x in 1 mV
+steps reads VC(x) and VS(x); 13 levels are put at VC = 0.20, 0.25, .. 0.80 Vm by
+inverting it (dense in x where the pair's transfer is steep: x from about 0.09 to
+0.54 V), plus full on (x = 0.62 V) and off (x = 0); Vm is the mean of V(VC) + V(VS)
+over the 15 levels, read. If VC does not reach 0.2 Vm or 0.8 Vm the run fails with
+that reason; the window is never narrowed, and fewer than 9 levels inside it fail too.
+At each level: an op (the VC, VS reached, gds, rppd resistance), an .ac at 4.00 GHz
+and a 3 ns transient at the full swing (0.45 V peak open circuit, from 75 ohm through
+2 pF). loss_db = 10 log10(Pav/PL), Pav = Vs^2/(8 x 75 ohm), PL into the match's input.
+Time constants: the same circuit, RF silent, CTLP and CTLN stepped with 100 ps edges;
+tau = Elmore delay at the slower series gate (G1, G2) and at the shunt gate (G3) from
+the input edge's midpoint, so it holds the driver's own delay as well as the RC; the
+10-90% times are printed beside it. vc_rf_off_mv / vc_rf_on_mv: the 4 GHz amplitude
+on the VC net itself, the RF carried by it (ORCA-KEYER design review, R6).
 
-## Results (atten_rel, schematic, final sizes)
+## Results with the stand-in control (atten_rel's first deck, schematic, superseded)
+
+These figures came from the bench's first deck, written while ctl_driver was a stub:
+VC and VS were ideal levels behind 400 ohm rppd with VL = 0.20 V, and the match was
+the earlier 4.0 nH / 0.8 pF (input 90.6 + j0.4 ohm). They are kept as the record of
+the sizing; the next section holds the figures with the real driver and the present
+match.
 
 | corner | lin_dev % FS (tran / ac) | iso dB | loss dB | rel_err % (shape) | tau VC / VS ps | trough mV | max VG-S/D mV |
 |---|---|---|---|---|---|---|---|

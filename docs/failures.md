@@ -1,0 +1,122 @@
+# Design failures
+
+One note a failure met while designing: symptom, cause, fix. Every figure is from a
+schematic simulation (ngspice, IHP SG13G2 models) of the named bench or of a scratch
+run of the same circuit; none is from a layout.
+
+## atten (T-type attenuator)
+
+Six attempts, each run at all five corners (atten_rel bench, .ac at 4 GHz and a 3 ns
+transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
+
+| # | sizes | worst linearity (% FS) | worst isolation (dB) | symptom |
+|---|---|---|---|---|
+| 1 | series 40u/0.13u, shunt 40u/0.13u, Rp 500 ohm, Vrf 0.2 V | 19.8 (ff_cold) | 41.6 | S-curve as the design review predicted (R3); on-state loss 3.7 dB at ss_hot |
+| 2 | series 40u/0.2u, shunt 10u/0.3u, Rp 2 kohm, Vrf 0 | 13.6 (ss_cold) | 33.9 | loss 3.4 dB; tau on VC 152 ps |
+| 3 | series 60u/0.16u and 60u/0.2u, shunt 30u/0.5u, Rp 2 kohm | 15.2 (ss_cold) | 35.7 | tau 213 / 228 ps |
+| 4 (kept) | series 50u/0.16u x 2, shunt 10u/0.3u, Rp 4 kohm, gate rppd 500 / 250 ohm | 16.1 (ss_cold) | 36.7 | linearity only |
+| 5 | as 4 with Rp 2 kohm | 15.6 | 34.9 | isolation under the 35 dB aim |
+| 6 | series 50u/0.16u and 40u/0.2u, shunt 20u/0.5u | 16.1 | 35.7 | loss 3.3 dB at ss_hot |
+
+- **Static linearity out of reach so far.** Symptom: 14.5% FS at ss_cold on the whole
+  macro (lin bench, first full run), 8.3 to 10.9% elsewhere. Cause: at ss_cold the
+  series threshold (about 0.53 V) sits well above the window's start (0.2 Vm, about
+  0.27 V), so the bottom of the window is flat and the transition is squeezed into
+  0.45 to 0.9 V; a lower threshold needs a longer series device, whose gate
+  capacitance breaks the 130 ps time constant. A scratch search of 800 size sets
+  (.ac at 4 GHz, all corners) found none under 15.0% at ss_cold within the time
+  constant, loss and isolation targets. Fix: not found; the row stays pending with
+  its best figure (ORCA-KEYER design review, R3 foresaw this).
+- **A non-zero RF DC level made linearity worse.** Symptom: same sizes, worst
+  linearity 20.7% FS at Vrf = 0.15 V against 13.7% at Vrf = 0 (isolation 3 to 9 dB
+  better). Cause: Vrf adds to the series turn-on (with body effect), pushing it
+  further into the window. Fix: Vrf = 0; the VRF port stays for the match's return.
+  Cost: off series devices conduct at the RF trough at the fast corners (up to
+  about 100 mV over Vt at ff_hot); isolation is carried by the shunt.
+
+## ctl_driver (control driver)
+
+- **Tail mirror short (first cut).** Symptom: VL 333 mV at tt, Itail 12% short.
+  Cause: the replica diode at Vds 0.43 V against the tail at 0.14 V, with a strong
+  drain-voltage effect in the model. Fix tried: longer L.
+- **Tail in triode at every corner (first cut).** Symptom: model Vdsat 0.12 to 0.24 V
+  against a tail Vds of 0.09 to 0.14 V; VC + VS moving 9 to 15% of Vm across the
+  transition. Cause: no headroom under a VL of at most 0.238 V (0.22 VDD at 1.08 V)
+  for both the tail and the pair. Fix (second cut): a 720u/0.3u low-density tail,
+  followers at l = 0.25u so the tail node moves less, and a replica loop.
+- **Plain diode replica tracks the wrong way.** Symptom: VL at ss_cold 60 mV above
+  ss_hot, while ss_hot needs VL >= 0.21 V for tail headroom and ss_cold allows at
+  most 0.238 V. Cause: a weak-inversion Vgs reference falls about 1 mV/K. Fix: a
+  replica loop with VREF = 0.167 VDD plus an rppd term.
+- **Unequal loads on VC and VS.** Symptom: tau_vc 140 to 150 ps against tau_vs 55 to
+  75 ps; sum deviation 9 to 15%. Cause: the attenuator loads VC with about 300 fF
+  and VS with about 150 fF at mid transition. Fix: a 150 fF balance MIM on VS.
+- **The driver squares the Gaussian.** Symptom: normalised VC off the normalised CTLP
+  pulse by 17 to 21% (first cut), 10 to 14% (second cut, driver bench), 15 to 21% in
+  the whole macro (keying bench). Cause: the pair's linear range is narrower than the
+  input swing needed to steer fully at every corner; no headroom is left for
+  degeneration. Fix: not found; full steering was kept, the tracking row is pending.
+- **VC + VS not constant within 2%.** Symptom: 2.9 to 4.5% of Vm (second cut). Cause:
+  the tail node moves 20 to 30 mV across the transition as the on device enters
+  triode, and the tail's output conductance turns that into 3 to 5% of Itail; the
+  attenuator's gate load is non-linear. Fix: not found yet; pending.
+- **Slow start-up of the replica loop.** Symptom: the macro's start-up row read 17.6
+  ns at tt, 24.3 ns at ss_hot and 55.4 ns at ss_cold (limit 20 ns; startup bench,
+  first full run), while the oscillator alone starts in about 2 to 3 ns. Cause: the
+  driver's VL settles in 70 to 170 ns behind a 10 pF compensation cap, and the port
+  amplitude follows VL. Fix: see the third pass of the driver (below, or the row in
+  signoff/pending while it stays open).
+
+## osc_core and trim_bank
+
+- **Loop gain short with a narrow pair.** Symptom: pair 24 to 48 um: loop gain 2.6 to
+  3.0 at tt, amplitude 0.485 V at tt and 0.54 V at ff_cold (limit 0.5 V). Cause: the
+  inductor's Rp (371 ohm) with a 2 mA tail gives about 0.5 V per side, and a narrow
+  pair has too little gm per mA. Fix: a differential rppd across the tank (lower Rp)
+  and a wide pair (gm/Id about 14).
+- **Tail of 20 units short at ss.** Symptom: 1.95 mA (target 2.0 to 2.5). Fix: 21 units.
+- **Loop gain below 3 at code 15.** Symptom: 2.83 at ss_hot, 2.86 at ff_hot
+  (trim_sweep bench) with the real trim bank, where the stand-in capacitors had shown
+  3.3. Cause: the bank's on-switch loss and the inductor's lower Rp at the lowest
+  carrier. Fix: pair 240 um, fixed MIM re-centred to 8 fF, damping rppd 15 squares:
+  3.04 at ss_hot, code 15 (osc bench); the largest amplitude is then 496 mV (code 0,
+  ss_cold), so the two targets leave no more room in this structure.
+- **Longer pair L lowers the loop gain.** Symptom: 0.15 to 0.25 um pairs: loop gain at
+  code 15 2.66 to 2.88. Cause: gm falls faster than gds. Fix: L stays 0.13 um.
+- **Trim bank not monotonic after a supply ramp.** Symptom: f7 = 3.9945 GHz,
+  f8 = 3.9999 GHz at tt. Cause: the on plates sat about 0.9 V high after a 1 ns supply
+  ramp and drained through 40 kohm with tau about 20 ns, so bit 3's switches were
+  half off. Fix: pull-down devices on the plates themselves.
+- **Non-binary steps.** Symptom: largest step 1.22% at ss_hot (7 to 8). Cause: a fixed
+  per-bit plate capacitance (about 4 fF) in every bit. Fix: the plate feed and the
+  pull-down scale with the bit's weight.
+
+## Macro
+
+- **Operating point failed.** Symptom: 'singular matrix: check node xdut.lndum', then
+  a pseudo-transient operating point running for minutes. Cause: the LN dummy's
+  middle node (two MIMs in series) had no DC path. Fix: a 21 kohm rppd to VSS, as
+  the buffer's own gate feed.
+- **S11 over the limit at the band edge.** Symptom: -8.8 dB at 4.0 GHz with a match
+  sized for 100 ohm (4.0 nH, 0.8 pF). Cause: the macro's output impedance at RFO is
+  61 - j23 ohm at 4 GHz (rest point, tt), not the 100 ohm assumed. Fix: the L-match
+  recalculated for that impedance: 3.0 nH shunt, 1.2 pF series (rest-point S11
+  -20.9 dB, tt).
+- **S11 figure read the carrier's leakage.** Symptom: the probe tone 50 MHz from the
+  carrier read -9.8 dB at ff_cold while its neighbours read -17 to -20 dB. Cause: the
+  fitted carrier subtracted from a 40 ns record leaves skirts (its amplitude and
+  frequency move slightly), which a rectangular window spreads over the near tones.
+  Fix: Hann window over the record, tones kept three bins clear of the carrier, probe
+  tones raised from 2 to 5 mV.
+
+## Measurement (orca/measure.py)
+
+- **Envelope edge read 50 to 90 ps long.** Symptom: a known 150 ps edge read as 200
+  to 240 ps. Cause: the I/Q image at 2 fc needs a low-pass of at least T/2 = 125 ps,
+  and a one-period baseband average subtracted before the mixer leaks a ramping
+  carrier into the envelope. Fix: the T/2 average taken three times after the mixer
+  (image nulls of third order), the baseband taken out by a one-period average taken
+  four times, and rise_corrected, which takes the detector's known share out in
+  quadrature (exact for Gaussian-like edges). One test case (150 ps edge at phase
+  1.9 rad) still reads 6.1 ps long against the 5 ps bound: listed in
+  tests/known_misses.txt. The rise row is judged on the raw (longer) reading.
