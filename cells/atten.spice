@@ -22,13 +22,14 @@
 * ss_cold, a little below minimum L's) brings the series turn-on towards the window's
 * bottom (0.2 Vm); W = 50 um gives Ron about 13 ohm at VGS = VDD (tt), 19 at ss_hot;
 * gate capacitance about 85 fF each, so the Elmore delay at a series gate,
-* 400 ohm x (C1 + C2) + Rg x C, is about 110 ps (limit 130 ps).
+* 400 ohm x (C1 + C2) + Rg x C, is about 110 ps from a 400 ohm source (limit 130 ps;
+* with the real driver, drv_levels reads tau on VC 117 to 131 ps over the corners).
 XM1 RFIN G1 MID VSS sg13_lv_nmos w=50u l=0.16u ng=10 as=17p ad=17p ps=106.8u pd=106.8u
 XM2 MID G2 RFO VSS sg13_lv_nmos w=50u l=0.16u ng=10 as=17p ad=17p ps=106.8u pd=106.8u
 * shunt: weak and longer (Ron about 100 to 115 ohm at VS = VDD, Vt 0.18 to 0.42 V)
 * so that it keeps conducting towards VC = 0.8 Vm and the output's top knee stays
 * soft; off-state isolation comes from it with the two series paths at Rp
-* (37 to 39 dB, atten_rel, schematic).
+* (33 dB at ff_hot, 48 to 51 dB elsewhere, atten_rel with the real driver, schematic).
 XM3 MID G3 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 * parallel resistors: 4 kohm, large against Ron, so they set only the off-state floor
 * (a smaller Rp gained nothing in linearity and cost isolation). l = (4000-70)/260 um.
@@ -36,7 +37,7 @@ XRP1 RFIN MID VSS rppd w=1u l=15.1u b=0
 XRP2 MID RFO VSS rppd w=1u l=15.1u b=0
 * series gate resistors, 500 ohm each: above 1/(w Cg) = 470 ohm at 4 GHz, so RF on
 * one series gate is not carried by VC to the other (R6; isolation checked with the
-* 400 ohm driver impedance), and small enough for the 130 ps gate delay.
+* real control driver in atten_rel), and small enough for the 130 ps gate delay.
 * l = (500-140)*0.5/260 um.
 XRG1 VC G1 VSS rppd w=0.5u l=0.69u b=0
 XRG2 VC G2 VSS rppd w=0.5u l=0.69u b=0
@@ -45,7 +46,7 @@ XRG3 VS G3 VSS rppd w=1u l=0.69u b=0
 * MID held at VRF's DC when M3 is off: 20 kohm, negligible against the RF path.
 XRH MID VRF VSS rppd w=0.5u l=38.2u b=0
 * RF reference: 0 V DC through 1 kohm, decoupled by 6 pF (6.6 ohm at 4 GHz, small
-* against the match's 100 ohm shunt inductor reactance). l = (1000-140)*0.5/260 um.
+* against the match's 75 ohm shunt inductor reactance, 3.0 nH at 4 GHz). l = (1000-140)*0.5/260 um.
 XRV VRF VSS VSS rppd w=0.5u l=1.65u b=0
 XCV VRF VSS cap_cmim w=63u l=63u
 * estimated wire load, removed when drawn: MID strap between the three devices, 40 um

@@ -26,9 +26,9 @@ Node equations at RFIN, MID and RFO, solved with no term dropped:
     H(VC) = Vo / Vs = Ys Y1 Y2 / D
 
 Checks: Y3 = 0 and Y1, Y2 large give H = ZL/(Zs + ZL); Y1 = Y2 = 0 gives H = 0.
-Envelope A(VC) = |H(VC)| Vs. FS = A at full on (VC = VDD, VS = VL). Linearity
-window: VC in [0.2 Vm, 0.8 Vm]; deviation = max |A - line| / FS x 100, the line
-being the least-squares line through A over the window. Without the shunt,
+Envelope A(VC) = |H(VC)| Vs. FS = A at full on (the driver's on levels, VC about VDD,
+VS = VL). Linearity window: VC in [0.2 Vm, 0.8 Vm]; deviation = max |A - line| / FS
+x 100, the line being the least-squares line through A over the window. Without the shunt,
 H = Ys G / (G (Ys + YL) + 2 Ys YL) for G1 = G2 = G: the series pair alone gives a
 concave (saturating) curve, half-way at G = 2/(Rs + RL) = 1/(88 ohm); the shunt
 alone gives a convex one, Ys/(Ys + YL + Y3). Linearity is the balance of the two
@@ -60,12 +60,13 @@ series device: at ff_hot the series Vt (L = 0.16 um) is 0.29 V, so "off at the
 trough" (VL + v - Vrf <= Vt - 0.1 V) with VL = 0.2 V and v about 0.35 V needs
 Vrf above 0.35 V, outside 0 to 0.3 V, and at ss_cold "series turn-on inside the
 window" needs Vrf + Vt1 near 0.2 Vm = 0.26 V, i.e. Vrf below 0. Measured
-(atten_rel's deck, schematic, same sizes: series 40/0.2 um, shunt 10/0.3 um,
+(atten_rel's first deck with the stand-in control, schematic, sizes of attempt 2: series 40/0.2 um, shunt 10/0.3 um,
 Rp 2 kohm): Vrf = 0 gave worst-corner linearity 13.7% FS, Vrf = 0.15 V (divider,
 7 pF decoupling) 20.7%; isolation rose 3 to 9 dB with Vrf. Linearity is the
 binding row, so Vrf = 0; isolation is carried by the shunt instead, and the off
 series devices do conduct at the trough at the fast corners (off_trough_vgs_mv
-below, up to 100 mV over Vt at ff_hot). The VRF port stays: 0 V through 1 kohm,
+below: 100 mV over Vt at ff_hot with the stand-in's VL = 0.20 V, 164 mV with the
+real driver's VL = 0.28 V). The VRF port stays: 0 V through 1 kohm,
 decoupled by 6 pF (6.6 ohm at 4 GHz), the return of the match's shunt inductor.
 
 ## Bench
@@ -90,12 +91,51 @@ the input edge's midpoint, so it holds the driver's own delay as well as the RC;
 10-90% times are printed beside it. vc_rf_off_mv / vc_rf_on_mv: the 4 GHz amplitude
 on the VC net itself, the RF carried by it (ORCA-KEYER design review, R6).
 
+## Relation against simulation, with the real driver
+
+Bench atten_rel (schematic: cells/ctl_driver.spice, third iteration, driving
+cells/atten.spice, final sizes; match 3.0 nH / 1.2 pF), run by
+`signoff sim signoff/orca_keyer.toml atten_rel --corner C` at all five corners. 13
+levels inside [0.2 Vm, 0.8 Vm] at every corner, at x = 0.075 to 0.534 V; Vm and VL
+as read from the driver. Linearity from the transient at the full swing / the .ac /
+the derived relation at the VC, VS read; rel_err: largest gap between the derived
+and the .ac envelope over the window, % FS (shape: each curve on its own FS).
+
+| corner | Vm mV (span %) | VL mV | lin % FS tran / ac / derived | rel_err % (shape) | iso dB (ac) | loss dB | FS mV | tau VC / VS ps (10-90% ps) | RF on VC off / on mV | trough mV | max VG-S/D mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1435 (1.4) | 253 | 10.48 / 11.07 / 10.77 | 7.36 (4.45) | 49.46 (51.55) | 2.41 | 159.9 | 167 / 149 (313 / 251) | 13.4 / 101.9 | 43 | 1272 |
+| ss_hot | 1275 (2.7) | 232 | 11.63 / 10.66 / 10.35 | 7.67 (3.82) | 48.92 (50.97) | 3.01 | 149.4 | 174 / 163 (331 / 281) | 14.2 / 102.4 | 23 | 1153 |
+| ss_cold | 1280 (2.3) | 225 | 16.81 / 15.15 / 13.74 | 7.38 (3.59) | 51.14 (52.28) | 2.47 | 159.0 | 165 / 158 (316 / 267) | 13.1 / 103.4 | -18 | 1156 |
+| ff_hot | 1585 (0.9) | 281 | 10.74 / 13.19 / 13.45 | 11.74 (9.77) | 33.08 (34.78) | 2.71 | 154.5 | 168 / 147 (310 / 261) | 15.7 / 99.2 | 164 | 1386 |
+| ff_cold | 1595 (1.0) | 275 | 10.54 / 10.33 / 11.75 | 12.13 (10.37) | 48.31 (50.80) | 2.22 | 163.6 | 160 / 140 (300 / 251) | 13.4 / 100.2 | 108 | 1390 |
+
+Against the limits and targets: static linearity (limit 10% FS) is missed at every
+corner on this block bench, worst 16.81% at ss_cold (the cause is the one under
+Attempts below: the series threshold against the window's start). Isolation (limit 30
+dB) is met at every corner, worst 33.08 dB at ff_hot, under the 35 dB aim; ff_hot is
+also where the off series devices conduct most at the RF trough (164 mV over Vt, with
+VL = 281 mV). On-state loss (at most 3 dB) is missed at ss_hot by 0.01 dB (3.01 dB).
+tau at the gates, through the driver, is 140 to 174 ps against the 130 ps target (at
+ss_cold 165 / 158 ps); this figure is an Elmore delay from the input edge's midpoint
+and holds the driver's own delay, so it is not the same figure as drv_levels' tau on
+VC (10-90% / 2.2 at the VC node). The relation follows the simulation's shape within
+3.6 to 4.5% FS at tt and the slow corners, 9.8 to 10.4% at the fast ones, and sits 7
+to 12% FS above it in level, as expected from what the relation leaves out (the
+devices' and wires' capacitances, above): the derived envelope lies above the .ac one
+over the window at every corner, except within 1 mV at its bottom at the slow corners.
+Compared with the stand-in deck, isolation is 10 to 12 dB higher at four corners and
+3.6 dB lower at ff_hot, where the real VL is 0.28 V against the stand-in's 0.20 V;
+with the driver, the RF on the VC net is 13 to 16 mV in the off state. The match also
+changed between the two decks (90.6 + j0.4 ohm then, 61.6 + j16.6 ohm now), and the
+shares of the driver and of the match in these changes were not separated. Not run:
+the whole-macro lin and amp benches with this driver, a mismatch run.
+
 ## Results with the stand-in control (atten_rel's first deck, schematic, superseded)
 
 These figures came from the bench's first deck, written while ctl_driver was a stub:
 VC and VS were ideal levels behind 400 ohm rppd with VL = 0.20 V, and the match was
 the earlier 4.0 nH / 0.8 pF (input 90.6 + j0.4 ohm). They are kept as the record of
-the sizing; the next section holds the figures with the real driver and the present
+the sizing; the section above holds the figures with the real driver and the present
 match.
 
 | corner | lin_dev % FS (tran / ac) | iso dB | loss dB | rel_err % (shape) | tau VC / VS ps | trough mV | max VG-S/D mV |
@@ -106,12 +146,13 @@ match.
 | ff_hot | 10.8 / 12.7 | 36.7 | 2.53 | 10.7 (8.3) | 109 / 23 | 100 | 1395 |
 | ff_cold | 10.9 / 10.3 | 38.5 | 2.12 | 11.2 (8.7) | 110 / 23 | 54 | 1393 |
 
-Limits: linearity 10% FS (aim 8) is missed at every corner, worst 16.1% at
-ss_cold; isolation (limit 30, aim 35), loss (at most 3 dB) and tau (130 ps) are met;
+Limits (stand-in deck): linearity 10% FS (aim 8) is missed at every corner, worst 16.1%
+at ss_cold; isolation (limit 30, aim 35), loss (at most 3 dB) and tau (130 ps) were met
+there (with the real driver, loss and tau are not: section above);
 gate stress is at most 1.40 V (limit 1.65 V). VL sensitivity (stand-in, ss_cold):
 VL = 0.15 / 0.26 V gives 17.2 / 14.6% FS.
 
-## Attempts (atten_rel, all five corners, schematic)
+## Attempts (atten_rel's first deck, stand-in control, all five corners, schematic)
 
 | # | sizes (W/L um; Rp; Rg series/shunt; Vrf) | worst lin % FS | worst iso dB | other |
 |---|---|---|---|---|

@@ -64,8 +64,17 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   ns at tt, 24.3 ns at ss_hot and 55.4 ns at ss_cold (limit 20 ns; startup bench,
   first full run), while the oscillator alone starts in about 2 to 3 ns. Cause: the
   driver's VL settles in 70 to 170 ns behind a 10 pF compensation cap, and the port
-  amplitude follows VL. Fix: see the third pass of the driver (below, or the row in
-  signoff/pending while it stays open).
+  amplitude follows VL. Fix (third pass): the 10 pF compensation MIM on the tail
+  gate removed, a faster OTA (100 uA tail, 16u/0.25u inputs; opened-loop .ac in a
+  scratch run: unity gain 132 to 193 MHz, phase margin 71 to 76 degrees), the bias
+  mirror doubled: VL within 1% of final 3.9 to 5.1 ns after the ramp (drv_levels),
+  macro start-up 4.5 ns at ss_hot and 5.5 ns at ss_cold (startup bench).
+- **Faster loop moved VC + VS more.** Symptom: removing the 10 pF alone raised the
+  sum deviation from 3.1 to 4.0% at tt. Cause: the tail's Cgd moves its gate when the
+  tail node moves, and the cap no longer holds it. Fix: the faster OTA holds the gate
+  (3.9% at tt); the rest of the deviation comes from the attenuator's non-linear gate
+  capacitance (3.2% with an ideal tail), which a linear balance cap can't match: a
+  MOS balance load was not tried. Pending.
 
 ## osc_core and trim_bank
 
