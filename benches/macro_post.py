@@ -53,6 +53,15 @@ def settled_fit(t, v, t0, t1):
     return M.fit_sine(tw, vw)
 
 
+def settled_envelope(t, v, t_end, fit_span, level_span):
+    """Carrier fitted over the last fit_span of the record, the envelope at it, and
+    the envelope's settled level (the median over the last level_span)."""
+    fit = settled_fit(t, v, t_end - fit_span, t_end)
+    tu, env = M.envelope(t, v, fit["freq"])
+    level = float(np.median(env[tu > t_end - level_span]))
+    return fit["freq"], tu, env, level
+
+
 # ------------------------------------------------------------------ benches
 
 def keying():
@@ -112,9 +121,7 @@ def power():
 def startup():
     t, (port,) = M.read_wrdata(path("startup.wrdata"), 1)
     t_ramp, t_end = deck_params("tramp", "tstop")
-    fit = settled_fit(t, port, t_end - 6e-9, t_end)
-    tu, env = M.envelope(t, port, fit["freq"])
-    settled = float(np.median(env[tu > t_end - 5e-9]))
+    _, tu, env, settled = settled_envelope(t, port, t_end, 6e-9, 5e-9)
     t90 = M.crossing(tu, env, 0.9 * settled, int(np.searchsorted(tu, t_ramp)))
     if t90 is None:
         raise M.MeasureError("envelope never reaches 90% of its settled value")
@@ -125,12 +132,10 @@ def startup():
 def rise():
     t, (port,) = M.read_wrdata(path("rise.wrdata"), 1)
     t_step, t_end = deck_params("tstep", "tstop")
-    fit = settled_fit(t, port, t_end - 5.5e-9, t_end)
-    tu, env = M.envelope(t, port, fit["freq"])
-    on = float(np.median(env[tu > t_end - 4e-9]))
+    fc, tu, env, on = settled_envelope(t, port, t_end, 5.5e-9, 4e-9)
     r = M.rise_10_90(tu, env, on, t_from=t_step - 0.5e-9)
     emit("t_ps", r * 1e12, "{:.1f}")
-    emit("t_corrected_ps", M.rise_corrected(r, fit["freq"]) * 1e12, "{:.1f}")
+    emit("t_corrected_ps", M.rise_corrected(r, fc) * 1e12, "{:.1f}")
     emit("on_mv", on * 1e3, "{:.2f}")
 
 
