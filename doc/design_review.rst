@@ -47,9 +47,9 @@ new macro port VRF, and every bench returns the match's shunt inductor to that p
 with no ideal bias source. The case's premise that the level must be above 0 V was
 tried and did not hold for this design: at Vrf = 0.15 V the worst-corner linearity
 went from 13.7 to 20.7% FS (attenuator block bench), so Vrf = 0 was kept. The cost
-is that the off series devices conduct at the RF trough at the fast corners (up to
-about 100 mV over Vt at ff_hot), so the plan's off-at-trough inequality is not met;
-isolation is carried by the shunt and met (whole macro, amp bench: 35.7 dB at
-ff_hot, 50 dB or more elsewhere; limit 30). State: **fixed in part**: the port and
+is that the off series devices conduct at the RF trough at the fast corners (their
+VGS at the trough 164 mV over Vt at ff_hot, 108 mV at ff_cold), so the plan's off-at-trough inequality is not met;
+isolation is carried by the shunt and met (whole macro, amp bench: 36.3 dB at
+ff_hot, 51 dB or more elsewhere; limit 30). State: **fixed in part**: the port and
 its use are built; the off-at-trough inequality is **still open, listed**
 (``atten_off_rule``).

@@ -32,7 +32,8 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   better). Cause: Vrf adds to the series turn-on (with body effect), pushing it
   further into the window. Fix: Vrf = 0; the VRF port stays for the match's return.
   Cost: off series devices conduct at the RF trough at the fast corners (up to
-  about 100 mV over Vt at ff_hot); isolation is carried by the shunt.
+  about 100 mV over Vt at ff_hot with the stand-in driver, 164 mV with the real
+  driver, atten_rel); isolation is carried by the shunt.
 
 ## ctl_driver (control driver)
 
