@@ -1,5 +1,6 @@
 """Device stress over a whole-macro transient: the largest |VGS|, |VGD| and |VDS| of
-every MOS in the macro, from the stress bench's raw file (all node voltages).
+every MOS in the macro, from the stress bench's raw file (all node voltages). The
+figures are the worst over the macro; the log lists the worst device of each block.
 
 The device list comes from the run's netlists: the cells (cells.spice in the run
 folder) and the macro (top/orca_keyer.spice) are parsed, each MOS's terminals are
@@ -136,18 +137,24 @@ def main():
             raise StressError(f"node {n} is not in the raw file")
 
         worst = {"vgs": (0.0, ""), "vgd": (0.0, ""), "vds": (0.0, "")}
+        per_block = {}
         for name, d, g, s in devs:
             vd, vg, vs = v(d), v(g), v(s)
+            block = name.split(".")[1]
             for key, x in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
                 m = float(np.max(np.abs(x[settle])))
                 if m > worst[key][0]:
                     worst[key] = (m, name)
+                if m > per_block.get((block, key), (0.0, ""))[0]:
+                    per_block[(block, key)] = (m, name)
     except (StressError, OSError, ValueError) as exc:
         print(f"error: stress: {exc}", file=sys.stderr)
         return 1
     print(f"# {len(devs)} MOS devices read")
     for key, (m, name) in worst.items():
         print(f"# largest |{key.upper()}| {m:.3f} V on {name}")
+    for (block, key), (m, name) in sorted(per_block.items()):
+        print(f"# {block}: largest |{key.upper()}| {m:.3f} V on {name}")
     for key, (m, _) in worst.items():
         print(f"{key}_max_mv = {m * 1e3:.1f}")
     return 0
