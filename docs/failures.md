@@ -73,9 +73,17 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
 - **Faster loop moved VC + VS more.** Symptom: removing the 10 pF alone raised the
   sum deviation from 3.1 to 4.0% at tt. Cause: the tail's Cgd moves its gate when the
   tail node moves, and the cap no longer holds it. Fix: the faster OTA holds the gate
-  (3.9% at tt); the rest of the deviation comes from the attenuator's non-linear gate
-  capacitance (3.2% with an ideal tail), which a linear balance cap can't match: a
-  MOS balance load was not tried. Pending.
+  (3.9% at tt). Pending.
+- **Equal MOS gate loads on VC and VS made the sum worse.** Symptom: copies of the two
+  series gates on VS and of the shunt gate on VC, in place of the 150 fF balance MIM:
+  sum deviation 4.35% at tt (from 3.90), 5.90% at ss_cold (from 4.47), and tau on VC
+  133.7 ps at ss_cold (limit 130). Cause: balance needs C_VS(v) = C_VC(Vm - v), and
+  an NMOS gate's capacitance steps at Vt, not at Vm / 2, so equal C(V) on both nets
+  is the wrong symmetry; and a linear, balanced load in place of the attenuator gives
+  the same sum deviation (3.95% at tt), so the attenuator's non-linearity is not the
+  cause: the tail node rises about 22 mV during the pulse and the replica loop
+  recovers slowly. Fix: not kept (the MIM stays); the next fix belongs in the
+  driver's tail. Pending.
 
 ## osc_core and trim_bank
 

@@ -72,7 +72,8 @@ What they say, plainly:
   the amplitude scale, which leaves out the devices' capacitance).
 - The driver holds VL inside its window at every corner, but squares the Gaussian
   (tracking 11 to 16% on the block, 15 to 21% in the macro) and lets VC + VS move 3
-  to 5%: both stay pending.
+  to 5% (the tail node's motion and the replica loop's recovery, not the
+  attenuator's load): both stay pending.
 
 ## Other runs
 
