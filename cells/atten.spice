@@ -20,12 +20,14 @@
 .subckt atten RFIN RFO VC VS VRF VDD VSS
 * series devices: L = 0.16 um (Vt from the triode fit 0.29 V at ff_hot to 0.53 V at
 * ss_cold, a little below minimum L's) brings the series turn-on towards the window's
-* bottom (0.2 Vm); W = 50 um gives Ron about 13 ohm at VGS = VDD (tt), 19 at ss_hot;
-* gate capacitance about 85 fF each, so the Elmore delay at a series gate,
+* bottom (0.2 Vm); W = 54 um gives Ron about 12 ohm at VGS = VDD (tt), 17.5 at ss_hot
+* (50 um left the block's on-state loss at 3.01 dB at ss_hot, 54 um 2.85 dB, and 58 um
+* put tau on VC at 135 ps at ss_cold: atten_rel and drv_levels, schematic);
+* gate capacitance about 92 fF each, so the Elmore delay at a series gate,
 * 400 ohm x (C1 + C2) + Rg x C, is about 110 ps from a 400 ohm source (limit 130 ps;
 * with the real driver, drv_levels reads tau on VC 117 to 131 ps over the corners).
-XM1 RFIN G1 MID VSS sg13_lv_nmos w=50u l=0.16u ng=10 as=17p ad=17p ps=106.8u pd=106.8u
-XM2 MID G2 RFO VSS sg13_lv_nmos w=50u l=0.16u ng=10 as=17p ad=17p ps=106.8u pd=106.8u
+XM1 RFIN G1 MID VSS sg13_lv_nmos w=54u l=0.16u ng=10 as=18.36p ad=18.36p ps=114.8u pd=114.8u
+XM2 MID G2 RFO VSS sg13_lv_nmos w=54u l=0.16u ng=10 as=18.36p ad=18.36p ps=114.8u pd=114.8u
 * shunt: weak and longer (Ron about 100 to 115 ohm at VS = VDD, Vt 0.18 to 0.42 V)
 * so that it keeps conducting towards VC = 0.8 Vm and the output's top knee stays
 * soft; off-state isolation comes from it with the two series paths at Rp

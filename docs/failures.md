@@ -35,6 +35,13 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   about 100 mV over Vt at ff_hot with the stand-in driver, 164 mV with the real
   driver, atten_rel); isolation is carried by the shunt.
 
+- **Block on-state loss over 3 dB at ss_hot.** Symptom: 3.01 dB (atten_rel with the
+  real driver, schematic; the plan's bound 3 dB). Cause: series Ron about 19 ohm at
+  ss_hot with 50 um devices. Fix: 54 um series devices: 2.85 dB at ss_hot; tau on VC
+  128.5 ps at ss_cold (limit 130), macro linearity at ss_cold 13.9% (from 14.5),
+  isolation at ff_hot 35.2 dB macro, 32.2 dB block. 58 um gave 2.71 dB but tau on VC
+  135 ps at ss_cold, and was not kept.
+
 ## ctl_driver (control driver)
 
 - **Tail mirror short (first cut).** Symptom: VL 333 mV at tt, Itail 12% short.
