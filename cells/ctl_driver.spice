@@ -41,13 +41,26 @@
 *
 * Met (drv_levels, schematic, real attenuator load, all five corners): VL within
 * 0.12 V to 0.22 VDD (225 to 281 mV), tail saturated (margin 6.6 mV at ss_hot), steering
-* residue <= 2% (1.3% at ss_hot), tau <= 130 ps at ss_cold (VC 122, VS 123 ps; 131 ps
-* at ss_hot), start-up about 5 ns or less; driver supply 3.15 mA at tt (2.6 to 3.8 mA).
-* NOT met: VC + VS constant within 2% (3.1 to 5.1% across the Gaussian). A scratch
+* residue <= 2% (1.3% at ss_hot), tau <= 130 ps at ss_cold (VC 128, VS 123 ps; VC 137 ps
+* at ss_hot), start-up about 5 ns or less; driver supply 3.16 mA at tt (2.6 to 3.8 mA).
+* (Figures with the attenuator's 54 um series devices.)
+* NOT met: VC + VS constant within 2% (3.7 to 4.8% across the Gaussian). A scratch
 * run with an ideal tail current (tt, 10 pF on G) still gave 3.2%: most of it is the
 * attenuator's non-linear gate capacitance against a linear balance cap, with the
 * tail's output conductance and its Cgd onto G adding the rest. Tracking of normalised
-* VC against normalised CTLP: 11 to 16% (the pair's S-shaped transfer).
+* VC against normalised CTLP: 11 to 16% (the pair's S-shaped transfer); whole macro
+* (keying bench, tt) 17.7%.
+* Split tail weighed and rejected (fourth pass, drv_levels, schematic): two sources of I0
+* joined by an rppd Rdeg would make the transfer linear, but the off side's source sits
+* I0*Rdeg below the on side's, and the on side's already has only 6.6 mV over Vdsat at
+* ss_hot (VL 232 of at most 238 mV, on device Vds 70 mV, tail Vdsat 156 mV), so Rdeg
+* fits at about 6 ohm (1/gm is about 100 ohm). With Rdeg 50 ohm (two 360u sources):
+* source margin -24 mV, residue 2.9%, VL 256 mV at ss_hot (311 mV at ff_hot); tracking
+* 9.5 to 14.5%, sum 3.8 to 5.4%, tau VC 130 to 144 ps. A 96u pair and two 720u sources
+* buy the headroom but give tau VC 168 to 180 ps and a sum of 9 to 11% (tt, ss_hot). A
+* small swing (0.3 to 0.62 V) leaves 19 to 23% in the off device: 98% steering needs
+* about 0.5 V at CTLP (2% at 0.075 V, 98% at 0.56 V, tt, CTLN complementary).
+* Tau alone sets a floor: a single pole of 125 ps on the 0.4 ns Gaussian gives 3.6%.
 *
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.

@@ -92,6 +92,16 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   recovers slowly. Fix: not kept (the MIM stays); the next fix belongs in the
   driver's tail. Pending.
 
+- **Split tail with rppd degeneration does not fit (fourth pass).** Symptom: two
+  360u/0.3u sources joined by 50 ohm: worst source margin -24 mV at ss_hot, steering
+  residue 2.9%, VL 256 mV (over 0.22 VDD); tracking only 12 to 15% (from 14 to 16%).
+  Cause: 6.6 mV over Vdsat at ss_hot leaves room for about 6 ohm of degeneration
+  against 1/gm of about 97 ohm; and one 122 ps pole on the 0.4 ns Gaussian already
+  costs 3.4 to 3.6% of tracking. Variants (20 ohm, a 96u pair, a 0.3 to 0.62 V swing,
+  a 1440u single tail) were worse on the sum, tau or residue. Fix: not adopted; the
+  tracking and sum rows stay pending; a different topology (input pre-distortion, or
+  an output stage with more headroom) was not weighed.
+
 ## osc_core and trim_bank
 
 - **Loop gain short with a narrow pair.** Symptom: pair 24 to 48 um: loop gain 2.6 to
