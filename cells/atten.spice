@@ -25,13 +25,14 @@
 * put tau on VC at 135 ps at ss_cold: atten_rel and drv_levels, schematic);
 * gate capacitance about 92 fF each, so the Elmore delay at a series gate,
 * 400 ohm x (C1 + C2) + Rg x C, is about 110 ps from a 400 ohm source (limit 130 ps;
-* with the real driver, drv_levels reads tau on VC 117 to 131 ps over the corners).
+* with the real driver, drv_levels reads tau on VC 123 to 137 ps over the corners,
+* 128.5 ps at ss_cold where the row holds it).
 XM1 RFIN G1 MID VSS sg13_lv_nmos w=54u l=0.16u ng=10 as=18.36p ad=18.36p ps=114.8u pd=114.8u
 XM2 MID G2 RFO VSS sg13_lv_nmos w=54u l=0.16u ng=10 as=18.36p ad=18.36p ps=114.8u pd=114.8u
 * shunt: weak and longer (Ron about 100 to 115 ohm at VS = VDD, Vt 0.18 to 0.42 V)
 * so that it keeps conducting towards VC = 0.8 Vm and the output's top knee stays
 * soft; off-state isolation comes from it with the two series paths at Rp
-* (33 dB at ff_hot, 48 to 51 dB elsewhere, atten_rel with the real driver, schematic).
+* (32 dB at ff_hot, 47 to 50 dB elsewhere, atten_rel with the real driver, schematic).
 XM3 MID G3 VSS VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 * parallel resistors: 4 kohm, large against Ron, so they set only the off-state floor
 * (a smaller Rp gained nothing in linearity and cost isolation). l = (4000-70)/260 um.

@@ -18,7 +18,7 @@ the train (aligned by the mean delay), held by the project's own row
 the same measure (``track_err_pct``). State: **still open, listed** in
 signoff/pending. The driver's input levels (0 / 0.62 V) were set with its linear
 range so that it still steers fully (within 2%) at every corner; that costs 15 to
-21% of tracking in the whole macro. Three driver passes are recorded in
+21% of tracking in the whole macro. Four driver passes are recorded in
 docs/failures.md. The model, when built, is to be driven from CTLP/CTLN (its pending
 row says so).
 
@@ -48,8 +48,8 @@ with no ideal bias source. The case's premise that the level must be above 0 V w
 tried and did not hold for this design: at Vrf = 0.15 V the worst-corner linearity
 went from 13.7 to 20.7% FS (attenuator block bench), so Vrf = 0 was kept. The cost
 is that the off series devices conduct at the RF trough at the fast corners (their
-VGS at the trough 164 mV over Vt at ff_hot, 108 mV at ff_cold), so the plan's off-at-trough inequality is not met;
-isolation is carried by the shunt and met (whole macro, amp bench: 36.3 dB at
-ff_hot, 51 dB or more elsewhere; limit 30). State: **fixed in part**: the port and
+VGS at the trough 161 mV over Vt at ff_hot, 105 mV at ff_cold), so the plan's off-at-trough inequality is not met;
+isolation is carried by the shunt and met (whole macro, amp bench: 35.2 dB at
+ff_hot, 50 dB or more elsewhere; limit 30). State: **fixed in part**: the port and
 its use are built; the off-at-trough inequality is **still open, listed**
 (``atten_off_rule``).

@@ -42,22 +42,22 @@ at several.
 | row (specification) | limit | figure, worst corner first | bench | state |
 |---|---|---|---|---|
 | Main function: TH-PPM keying, 3 bursts | 3 at tt; 3 at every corner | 3 bursts at all five corners | keying | met |
-| Start-up | at most 20 ns | 5.50 ns ss_cold, 4.47 ss_hot, 3.14 tt, 2.74 ff_hot, 2.35 ff_cold | startup | met |
-| Carrier error after trim (27 C) | at most 0.75% | 0.389% ss_hot, 0.389% tt, 0.383% ff_hot (codes 7, 7, 6) | trim | met |
-| Carrier error after trim, 10 mismatch samples (tt, 27 C) | at most 0.75% | 0.477% worst sample (0.038 to 0.477%) | trim | met |
-| Untrimmed carrier error (code 8, 27 C) | reported | -1.31% ss_hot, -1.20% ff_hot, -1.20% tt | trim | reported |
-| On-state amplitude, ss_hot | at least 100 mV | 110.9 mV | amp | met |
-| Off-state carrier below on | at least 30 dB | 36.3 dB ff_hot, 51.0 to 53.1 dB elsewhere | amp | met |
-| Static envelope linearity | at most 10% FS | 14.46% ss_cold, 12.13 ss_hot, 10.88 ff_hot, 10.10 ff_cold, 8.27 tt | lin | **missed** (pending) |
-| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -16.9 dB ff_cold, -20.5 ff_hot, -21.6 tt, -24.8 ss_cold, -25.8 ss_hot | s11 | met |
-| Envelope rise 10-90%, ss_cold | at most 500 ps | 326 ps (283 ps with the detector's share taken out) | rise | met |
-| On-state supply power, tt | at most 16 mW | 14.42 mW | power | met |
-| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.100% ss_hot at 85 C (0.0001 to 0.100%) | drift | met |
+| Start-up | at most 20 ns | 5.50 ns ss_cold, 4.47 ss_hot, 3.14 tt, 2.73 ff_hot, 2.35 ff_cold | startup | met |
+| Carrier error after trim (27 C) | at most 0.75% | 0.386% ss_hot, 0.386% tt, 0.385% ff_hot (codes 7, 7, 6) | trim | met |
+| Carrier error after trim, 10 mismatch samples (tt, 27 C) | at most 0.75% | 0.475% worst sample (0.036 to 0.475%) | trim | met |
+| Untrimmed carrier error (code 8, 27 C) | reported | -1.30% ss_hot, -1.20% ff_hot, -1.19% tt | trim | reported |
+| On-state amplitude, ss_hot | at least 100 mV | 113.2 mV | amp | met |
+| Off-state carrier below on | at least 30 dB | 35.2 dB ff_hot, 50.3 to 52.4 dB elsewhere | amp | met |
+| Static envelope linearity | at most 10% FS | 13.89% ss_cold, 11.91 ss_hot, 11.78 ff_hot, 10.51 ff_cold, 9.04 tt | lin | **missed** (pending) |
+| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -16.0 dB ff_cold, -19.4 ff_hot, -20.0 tt, -22.7 ss_cold, -26.8 ss_hot | s11 | met |
+| Envelope rise 10-90%, ss_cold | at most 500 ps | 327.5 ps (284.5 ps with the detector's share taken out) | rise | met |
+| On-state supply power, tt | at most 16 mW | 14.43 mW | power | met |
+| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.100% ss_hot at 85 C (0.0002 to 0.100%) | drift | met |
 | Model against transistors | within 1 dB | model not built | model | **pending** |
 
 The S11 figure is read from 8 of the 11 probe tones: the tones within 75 MHz of the
 running carrier (3.94 to 3.95 GHz) are not measured; the rest-point .ac over the
-whole band, a design aid, reads -16.5 dB at ff_cold and -19.1 to -25.3 dB elsewhere.
+whole band, a design aid, reads -15.9 dB at ff_cold and -18.3 to -26.5 dB elsewhere.
 The run ends `SIGNOFF OPEN`: everything that failed is in `signoff/pending`.
 
 The design's own rows (device stress, driver levels, oscillator loop gain and
