@@ -99,8 +99,7 @@ def amp():
     on = settled_fit(t, port, t_on0, t_on1)
     off_t, off_v = M.window(t, port, t_off0, t_off1)
     # the off carrier is fitted at the on state's frequency (it is the same carrier)
-    res, (ca, cb, cc) = M._linear_fit(off_t, off_v, on["freq"])
-    a_off = math.hypot(ca, cb)
+    a_off = M.amplitude_at(off_t, off_v, on["freq"])
     emit("on_mv", on["amp"] * 1e3, "{:.2f}")
     emit("freq_ghz", on["freq"] / 1e9, "{:.5f}")
     emit("iso_db", 20 * math.log10(on["amp"] / a_off), "{:.2f}")
@@ -143,24 +142,16 @@ def lin():
     t, (port, vc, vs) = M.read_wrdata(path("lin.wrdata"), 3)
     (nlev, t_first, t_hold, t_settle) = deck_params("nlev", "tfirst", "thold", "tsettle")
     nlev = int(round(nlev))
-    ctrl, vms = [], []
-    for k in range(nlev):
-        t0 = t_first + k * t_hold + t_settle
-        t1 = t_first + (k + 1) * t_hold
+    windows = [(t_first + k * t_hold + t_settle, t_first + (k + 1) * t_hold) for k in range(nlev)]
+    # the carrier frequency: fitted on the last (fully on) level, then held for all
+    f_on = settled_fit(t, port, *windows[-1])["freq"]
+    ctrl, vms, amps = [], [], []
+    for t0, t1 in windows:
         vc_k = float(np.mean(M.window(t, vc, t0, t1)[1]))
         vs_k = float(np.mean(M.window(t, vs, t0, t1)[1]))
         ctrl.append(vc_k)
         vms.append(vc_k + vs_k)
-    # the carrier frequency: fitted on the last (fully on) level, then held for all
-    tw, pw = M.window(t, port, t_first + (nlev - 1) * t_hold + t_settle, t_first + nlev * t_hold)
-    f_on = M.fit_sine(tw, pw)["freq"]
-    amps = []
-    for k in range(nlev):
-        t0 = t_first + k * t_hold + t_settle
-        t1 = t_first + (k + 1) * t_hold
-        tw, pw = M.window(t, port, t0, t1)
-        res, (ca, cb, cc) = M._linear_fit(tw, pw, f_on)
-        amps.append(math.hypot(ca, cb))
+        amps.append(M.amplitude_at(*M.window(t, port, t0, t1), f_on))
     vm = float(np.mean(vms))
     fs = max(amps)
     for x, a in zip(ctrl, amps):

@@ -107,6 +107,12 @@ def _linear_fit(t, v, f):
     return float(np.dot(res, res)), coef
 
 
+def amplitude_at(t, v, f):
+    """Least-squares amplitude of a sine at the fixed frequency f (offset fitted too)."""
+    _, (ca, cb, _) = _linear_fit(np.asarray(t, float), np.asarray(v, float), f)
+    return math.hypot(ca, cb)
+
+
 def fit_sine(t, v, f_guess=None, min_cycles=20):
     """Least-squares sine fit. Returns dict(freq, amp, phase, offset, cycles, rms_res).
 

@@ -283,3 +283,11 @@ def test_power_whole_periods():
     assert abs(p - 0.012) < 1e-6
     with pytest.raises(M.MeasureError):
         M.mean_power(t, i, 1.2, fc, 2e-9, 2.1e-9)
+
+
+def test_amplitude_at_fixed_frequency():
+    t = np.arange(0, 6e-9, 1e-12)
+    v = 0.07 * np.sin(2 * np.pi * 3.95e9 * t + 1.1) + 0.2
+    assert abs(M.amplitude_at(t, v, 3.95e9) - 0.07) < 1e-6
+    # a tone far off the given frequency reads near zero, not its own amplitude
+    assert M.amplitude_at(t, v, 3.0e9) < 0.01
