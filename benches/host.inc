@@ -23,8 +23,9 @@ VT3 s3 0 {b3*vdd}
 RT3 s3 t3 1k
 .ends host_trim
 
-* start-up kick: 10 uA for 50 ps into LP at 1.1 ns, about 1 mV differential on the
-* tank (0.5 pC into about 1 pF); ngspice devices are silent, so the tank needs it
+* start-up kick: 20 uA for 50 ps (10 ps edges) into LP at 1.1 ns: 1.2 fC into the
+* tank's 1.1 pF per side, about 1 mV on LP, stated as the 1 mV kick of every
+* whole-macro bench; ngspice devices are silent, so the tank needs it
 .subckt host_kick lp
-IKICK 0 lp PULSE(0 10u 1.1n 10p 10p 50p 1)
+IKICK 0 lp PULSE(0 20u 1.1n 10p 10p 50p 1)
 .ends host_kick

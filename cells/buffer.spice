@@ -7,10 +7,12 @@
 * NBIAS gate of the IREF diode in osc_core (100 uA at W/L = 4u/0.5u)
 *
 * Hand calculation (tt): M1 at 6.0 mA and VGS about 0.72 V gives gm about 60 mS;
-* with the 75 ohm load the open-circuit gain is about 4.5, so 0.12 V peak at the
-* gate gives about 0.45 V peak open circuit behind about 75 ohm: 250 uW available
-* needs 0.39 V. DC drop on the load 6 mA x 75 = 0.45 V (0.50 V at slow rppd),
-* leaving the drain at about 0.7 V, above the gate's peak minus Vt.
+* the load is 82 ohm by the rppd rule (0.29 sq x 260 + 2 x 35/10), so the
+* open-circuit gain is about 4.9 (less the device's own output conductance) and
+* 0.12 V peak at the gate gives about 0.5 V peak open circuit behind about 82 ohm:
+* 250 uW available needs 0.40 V. DC drop on the load 6 mA x 82 = 0.49 V (about
+* 0.54 V at slow rppd, over the plan's 0.5 V target), leaving the drain at about
+* 0.7 V at tt, above the gate's peak minus Vt.
 * Junction areas: 0.34 um diffusion length, as = ad = W x 0.34u,
 * ps = pd = 2 x (W + ng x 0.34u).
 .subckt buffer IN OUT NBIAS VDD VSS
@@ -27,7 +29,7 @@ XRB gate nb VSS rppd w=0.5u l=40u b=0  $ 80 squares, about 21 kohm: bias feed, f
 XCS IN gate cap_cmim w=9u l=9u  $ 81 um2, about 122 fF: series arm of the divider
 * -- the amplifier
 XM1 drain gate VSS VSS sg13_lv_nmos w=120u l=0.13u ng=60 as=40.8p ad=40.8p ps=281u pd=281u  $ 60 fingers of 2 um: 6.0 mA class A, gm about 60 mS
-XRL VDD drain VSS rppd w=10u l=2.9u b=0  $ 0.29 squares, about 75 ohm load: output resistance of the source the attenuator sees
+XRL VDD drain VSS rppd w=10u l=2.9u b=0  $ 0.29 squares + contacts, about 82 ohm load: output resistance of the source the attenuator sees
 XCO drain OUT cap_cmim w=50u l=50u  $ 2500 um2, about 3.75 pF: 11 ohm at 4 GHz, AC coupling to RFIN
 Cw1 drain VSS 15f  $ estimated wire load, removed when drawn: drain, load and coupling cap, about 150 um
 Cw2 gate VSS 5f  $ estimated wire load, removed when drawn: gate net, about 50 um

@@ -6,8 +6,8 @@
 *   TRIM0..3     static trim code, CMOS levels; code 8 = mid-code
 *   LP LN        tank nodes, to the off-core inductor (centre tap to VDD)
 *   RFO          attenuator output, to the off-core L-match
-*   VRF          the RF path's DC level, made in the attenuator from VDD and
-*                decoupled there; the match's shunt inductor returns to it (a later
+*   VRF          the RF path's DC reference, made and decoupled inside the attenuator
+*                (0 V DC through an rppd to VSS); the match's shunt inductor returns to it (a later
 *                review of the plan found that no block made this bias and no pin
 *                carried it)
 * The LN side carries a capacitive dummy equal to the buffer's gate divider on LP,
