@@ -2,9 +2,27 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test check signoff keying trim-table pending clean
+.PHONY: all test check signoff keying trim-table pending clean gds layout-png
+
+# the drawn core: one KLayout Python script a block places the kit's PCells and
+# wires them; the GDS is built here, never committed
+DRAWN   := osc_core trim_bank ctl_driver atten
+GDS     := $(DRAWN:%=build/gds/%.gds)
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
 all: test keying
+
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/draw.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r $< -rd out=$@
+	@test -s $@ || { echo "make: $< wrote no GDS" >&2; exit 1; }
+
+layout-png: $(GDS)
+	for b in $(DRAWN); do $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$b.gds -rd png=docs/plots/layout_$$b.png; done
 
 # product-code tests (measurement, trim)
 test:
@@ -25,9 +43,13 @@ trim-table:
 	signoff sim $(CONFIG) trim_table --corner tt
 	cp build/signoff/orca_keyer.sim.trim_table/spec/trim_table/tt/trim_table.csv orca/trim_table.csv
 
-# the whole sign-off run (what CI runs after the tests)
-signoff:
-	signoff run $(CONFIG)
+# the whole sign-off run (what CI runs after the tests): the macro's configuration
+# (kind models, the drawn blocks extracted) and each drawn block's own (kind analog:
+# DRC, LVS, extraction and its row); every configuration runs, and the first
+# failure is the exit status
+signoff: gds
+	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	  signoff run $$c || status=1; done; exit $$status
 
 pending:
 	cat signoff/pending
