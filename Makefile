@@ -2,7 +2,7 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test check signoff keying trim-table pending clean gds layout-png
+.PHONY: all test check signoff keying trim-table pending clean gds layout-png crossings
 
 # the drawn core: one KLayout Python script a block places the kit's PCells and
 # wires them; the GDS is built here, never committed
@@ -50,6 +50,11 @@ trim-table:
 signoff: gds
 	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
 	  signoff run $$c || status=1; done; exit $$status
+
+# crossings outside CI (slow and cold at both supplies, fast and hot at the low
+# supply, passives against transistors): logs and a summary in build/crossings/
+crossings: gds
+	bash benches/crossings.sh
 
 pending:
 	cat signoff/pending

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# ORCA-KEYER crossings, outside CI (`make crossings`): each block's shortest bench,
+# and the whole-macro amp, lin and s11 benches, at the crossings that the
+# specification's ranges allow. Every run's output goes to build/crossings/, one log
+# a bench and crossing; the lines that judge rows are collected into
+# build/crossings/summary.txt. A run that fails to simulate stops the script.
+#   slow and cold at both supplies:      ss_cold at 1.08 V (a locked corner) and 1.32 V
+#   fast and hot at the low supply:      ff_hot at 1.08 V
+#   passives against transistors:        ss MOS with bcs passives, ff MOS with wcs
+#                                        passives, each at 1.08 / 1.32 V and -20 / 85 C
+set -euo pipefail
+cd "$(dirname "$0")/.."
+CFG=benches/crossings.toml
+OUT=build/crossings
+mkdir -p "$OUT"
+: > "$OUT/summary.txt"
+BLOCK_BENCHES=${BLOCK_BENCHES:-"osc drv_levels loop atten_rel"}
+MACRO_BENCHES=${MACRO_BENCHES:-"amp lin s11"}
+
+run() {  # bench tag signoff-sim-arguments...
+  local bench=$1 tag=$2; shift 2
+  echo "== $bench $tag: signoff sim $CFG $bench $*" | tee -a "$OUT/summary.txt"
+  signoff sim "$CFG" "$bench" "$@" > "$OUT/${bench}_${tag}.log" 2>&1 || {
+    echo "crossings: $bench $tag failed (see $OUT/${bench}_${tag}.log)" >&2; exit 1; }
+  grep -E "^$bench |^row " "$OUT/${bench}_${tag}.log" >> "$OUT/summary.txt" || true
+}
+
+for b in $BLOCK_BENCHES; do
+  run "$b" ss_cold_1v32 --corner ss_cold --at vdd=1.32
+  run "$b" ff_hot_1v08 --corner ff_hot --at vdd=1.08
+  run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85
+  run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85
+done
+for b in $MACRO_BENCHES; do
+  run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85
+  run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85
+done
+echo "crossings: done; summary in $OUT/summary.txt"
