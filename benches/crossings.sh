@@ -25,11 +25,14 @@ run() {  # bench tag signoff-sim-arguments...
   grep -E "^$bench |^row " "$OUT/${bench}_${tag}.log" >> "$OUT/summary.txt" || true
 }
 
+# block benches on the schematic (the crossings close the corners before drawing);
+# the whole-macro benches on what the configuration simulates (the drawn blocks
+# extracted, once they have their layout key)
 for b in $BLOCK_BENCHES; do
-  run "$b" ss_cold_1v32 --corner ss_cold --at vdd=1.32
-  run "$b" ff_hot_1v08 --corner ff_hot --at vdd=1.08
-  run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85
-  run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85
+  run "$b" ss_cold_1v32 --corner ss_cold --at vdd=1.32 --schematic
+  run "$b" ff_hot_1v08 --corner ff_hot --at vdd=1.08 --schematic
+  run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85 --schematic
+  run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85 --schematic
 done
 for b in $MACRO_BENCHES; do
   run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85
