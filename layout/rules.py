@@ -24,7 +24,8 @@ The specification asks for a script of the project's own, beside the kit's DRC d
 Use:
     rules.py GDS [GDS ...]          a line of figures for each file, exit 1 on a break
     rules.py --bench BLOCK [...]    the sign-off bench: reads build/gds/BLOCK.gds and
-                                    prints BLOCK_lub = N, BLOCK_wide_space = N
+                                    prints BLOCK_lub = N, BLOCK_wide_space = N and
+                                    BLOCK_breaks = N (their sum, the row's figure)
 A file that is missing or unreadable, or has no top cell, fails (exit 2).
 """
 import math
@@ -153,6 +154,7 @@ def main(argv):
         print(f"{key}_lub = {lub.count()}")
         print(f"{key}_lub_area_um2 = {area:.3f}")
         print(f"{key}_wide_space = {nwide}")
+        print(f"{key}_breaks = {lub.count() + nwide}")
         for rule, pairs in sorted(wide.items()):
             for ep in list(pairs.each())[:5]:
                 b = ep.bbox()
