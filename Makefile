@@ -2,7 +2,7 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test check signoff keying trim-table pending clean gds layout-png crossings
+.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings
 
 # the drawn core: one KLayout Python script a block places the kit's PCells and
 # wires them; the GDS is built here, never committed
@@ -15,6 +15,16 @@ export KLAYOUT_PATH
 all: test keying
 
 gds: $(GDS)
+
+# the extracted core for simulation: Magic's extraction (signoff extract, which
+# also runs the layout-against-schematic match) with each MOS's fingers merged
+# into one device (layout/pex_merge.py); the configurations point `extracted` here
+PEX := $(DRAWN:%=build/pex/%.spice)
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/pex_merge.py
+	signoff extract signoff/$*.toml $*
+	$(PY) layout/pex_merge.py build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/gds
@@ -47,13 +57,13 @@ trim-table:
 # (kind models, the drawn blocks extracted) and each drawn block's own (kind analog:
 # DRC, LVS, extraction and its row); every configuration runs, and the first
 # failure is the exit status
-signoff: gds
+signoff: gds pex
 	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
 	  signoff run $$c || status=1; done; exit $$status
 
 # crossings outside CI (slow and cold at both supplies, fast and hot at the low
 # supply, passives against transistors): logs and a summary in build/crossings/
-crossings: gds
+crossings: gds pex
 	bash benches/crossings.sh
 
 pending:
