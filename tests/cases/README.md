@@ -5,3 +5,8 @@ docstring (the same expressions as `_known_carrier`): a 3.97 GHz, 100 mV carrier
 sampled every 1 ps over 6 ns (`carrier_3p97ghz.wrdata`), the same file cut inside
 a line (`truncated.wrdata`) and with a line that is not numbers (`garbled.wrdata`),
 and an empty file (`empty.wrdata`). The other cases are made in the tests.
+
+`pex_fingers.spice`: written by hand for tests/test_pex_merge.py, in the form of
+Magic's extraction (one instance a finger, channel nets in either order): a
+three-finger nmos, a one-finger nmos of another length, a two-finger pmos, an rppd,
+a MIM and a wiring capacitance.
