@@ -3,8 +3,9 @@ drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and st
 * Host: CTLP/CTLN from ideal sources behind 50 ohm each (complementary Gaussian,
 * sigma 0.4 ns, levels 0 / 0.62 V fixed over corners), then a step with 100 ps edges.
 * NBIAS: ideal 100 uA from {vdd} into the bench's own 4u/0.5u diode (bias convention).
-* Load: the attenuator's first cut (cells/atten.spice): RFIN through 75 ohm and 10 pF
-* to ground, RFO 100 ohm to VRF.
+* Load as in the macro (top/orca_keyer.spice): the attenuator (cells/atten.spice), its
+* RFIN through 75 ohm and 10 pF to ground, RFO 100 ohm to VRF; the macro's wire loads
+* on the driver's ports, CwVC 15 fF, CwVS 10 fF, CwNB 20 fF (ORCA-KEYER design review, D2).
 * Replica loop (inside ctl_driver): its step response comes from a +10% IREF step with
 * a 100 ps edge at 14 ns, which steps the loop's set point VREF by about +5 mV (the
 * 8 uA injection into the divider): overshoot of the replica node X, which the loop
@@ -33,19 +34,23 @@ VNS n2 n1 PULSE(0 {lo-hi} 7n 100p 100p 2.9n 2000n)
 VNDC n3 n2 DC 0
 RN n3 ctln 50
 XD ctlp ctln vc vs nb vddd 0 ctl_driver
-* load: the attenuator (first cut)
+* load: the attenuator
 XA rfin rfo vc vs vrf vdd 0 atten
 RS rfsrc rfin 75
 CS rfsrc 0 10p
 RO rfo vrf 100
+* the macro's wire loads on the driver's ports
+CwVC vc 0 15f
+CwVS vs 0 10f
+CwNB nb 0 20f
 .control
 * ---- rest (CTLP low): Vm, steering residue of M2, tail margin
 op
 let vm_rest = v(vc)+v(vs)
 let vc_rest = v(vc)
-let it_r = @n.xd.xmt.nsg13_lv_nmos[ids]
-let res_rest = 100*@n.xd.xm2.nsg13_lv_nmos[ids]/it_r
-let mg_rest = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
+let it_r = @n.xd.xc.xmt.nsg13_lv_nmos[ids]
+let res_rest = 100*@n.xd.xc.xm2.nsg13_lv_nmos[ids]/it_r
+let mg_rest = v(xd.xc.t) - @n.xd.xc.xmt.nsg13_lv_nmos[vdss]
 set s_vm = "$&vm_rest"
 set s_res_rest = "$&res_rest"
 set s_mg_rest = "$&mg_rest"
@@ -57,9 +62,9 @@ alter VNDC dc = $&swn
 op
 let vl = v(vs)
 let vh = v(vc)
-let it_on = @n.xd.xmt.nsg13_lv_nmos[ids]
-let res_on = 100*@n.xd.xm1.nsg13_lv_nmos[ids]/it_on
-let mg_on = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
+let it_on = @n.xd.xc.xmt.nsg13_lv_nmos[ids]
+let res_on = 100*@n.xd.xc.xm1.nsg13_lv_nmos[ids]/it_on
+let mg_on = v(xd.xc.t) - @n.xd.xc.xmt.nsg13_lv_nmos[vdss]
 let isup = -i(VDDD)
 set s_vl = "$&vl"
 set s_vh = "$&vh"
@@ -73,7 +78,7 @@ let swn = -swing/2
 alter VPDC dc = $&swp
 alter VNDC dc = $&swn
 op
-let mg_mid = v(xd.t) - @n.xd.xmt.nsg13_lv_nmos[vdss]
+let mg_mid = v(xd.xc.t) - @n.xd.xc.xmt.nsg13_lv_nmos[vdss]
 set s_mg_mid = "$&mg_mid"
 alter VPDC dc = 0
 alter VNDC dc = 0

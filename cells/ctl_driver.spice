@@ -65,7 +65,7 @@
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.
 * rppd: R = 260 ohm/sq * l/w + 2 * 35 ohm.um / w (typical; -10% / +10% at fast / slow).
-.subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS
+.subckt ctl_driver_core CTLP CTLN VC VS NBIAS VDD VSS X XI
 * --- bias: 50 uA from NBIAS (half the 4u/0.5u unit at 100 uA) into a PMOS diode
 XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 x unit: 100 uA, so that PB (about 0.4 pF of mirror gates) settles about 3 ns after the ramp
 XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; PMOS diode, 100 uA (10 uA/um, the density of every PB mirror)
@@ -85,7 +85,7 @@ Cw5 X VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
 * No compensation MIM: the dominant pole is G's own capacitance (tail and replica gates,
 * about 4 pF) against the OTA's output resistance; unity gain 130 to 190 MHz.
 XMOT S PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; 100 uA OTA tail: slews G (about 4 pF) at 25 mV/ns
-XMA DA X S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; PMOS input (inputs near 0.25 V); 50 uA, gm about 0.55 mS at tt; wider (32u) put X's pole in the loop: PM 65 deg
+XMA DA XI S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; PMOS input (inputs near 0.25 V); 50 uA, gm about 0.55 mS at tt; wider (32u) put X's pole in the loop: PM 65 deg
 XMB G VREF S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; as XMA
 XMLA DA DA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load; 0.5u (not 1u) keeps the DA pole well above the unity gain
 XMLB G DA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMLA
@@ -108,4 +108,8 @@ XRLC VDD VC VSS rppd w=4u l=5.4u b=0 ; RL about 370 ohm (1.35 sq + contacts): ta
 XRLS VDD VS VSS rppd w=4u l=5.4u b=0 ; RL, equal to XRLC so that VC + VS = 2 VDD - RL Itail
 XRB VS VB VSS rppd w=1.5u l=0.46u b=0 ; about 125 ohm: the balance cap lags like the attenuator's gates behind their 250 to 500 ohm gate resistors (250 ohm cost tau_vs 130.5 ps at ss_cold)
 XCB VB VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference at mid transition
+.ends ctl_driver_core
+
+.subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS
+XC CTLP CTLN VC VS NBIAS VDD VSS X X ctl_driver_core
 .ends ctl_driver
