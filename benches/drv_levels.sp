@@ -14,8 +14,14 @@ drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and st
 * start-up from a second transient in which VDD and IREF ramp from 0 in 1 ns with the
 * control held at rest (Gaussian gated off by VGAU, steps zeroed): time from the end of
 * the ramp until VC = VL stays within 1% of its final value (mean over 390 to 400 ns).
-* Loop stability is shown by that step response (overshoot, settling), not by a phase
-* margin: the loop is internal to the cell and can't be opened from a bench.
+* The loop's phase margin comes from the loop bench (opened at the OTA input, .ac); the
+* step response here is a check of it in the time domain.
+* Static points (.op at rest, on and mid transition): VL is VS's low level in the on
+* state (vl_mv, the driver_vl_* rows) and VC's at rest (vl_c_mv); vl_hi_mv and vl_lo_mv
+* are the higher and lower of the two (the mismatch rows: the two sides differ by the
+* loads' and the pair's mismatch). Itail = ids of M1 + M2. The tail margin is V(T) -
+* Vdsat, the least over the tail's 24 units (XMT1..XMT24, listed below; the deck stops
+* if their currents do not add up to the pair's) and over the three states.
 .param lo=0 hi=0.62 sig=0.4n t0=3n
 .csparam swing={hi-lo}
 .csparam vddv={vdd}
@@ -44,27 +50,57 @@ CwVC vc 0 15f
 CwVS vs 0 10f
 CwNB nb 0 20f
 .control
-* ---- rest (CTLP low): Vm, steering residue of M2, tail margin
+* tail units of ctl_driver (the tail is repeated instances XMT1..XMT24 of one unit):
+* the margin is the least over the units; their summed current must equal the pair's
+* (ids of M1 + M2), or the list is out of date with the cell and the run stops
+set tunits = ( xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt9 xmt10 xmt11 xmt12 xmt13 xmt14 xmt15 xmt16 xmt17 xmt18 xmt19 xmt20 xmt21 xmt22 xmt23 xmt24 )
+let mgu = 0
+let itu = 0
+let mgx = 0
+let itp = 0
+* ---- rest (CTLP low): Vm, VC's low level, steering residue of M2, tail margin
 op
+let itp = @n.xd.xc.xm1.nsg13_lv_nmos[ids] + @n.xd.xc.xm2.nsg13_lv_nmos[ids]
+let mgx = 1
+let itu = 0
+foreach u $tunits
+  let mgu = v(xd.xc.t) - @n.xd.xc.{$u}.nsg13_lv_nmos[vdss]
+  let itu = itu + @n.xd.xc.{$u}.nsg13_lv_nmos[ids]
+  if mgu < mgx
+    let mgx = mgu
+  end
+end
+if abs(itu - itp) > 0.005*itp
+  echo "error: drv_levels: tail units carry $&itu A, the pair $&itp A: unit list out of date"
+  quit 1
+end
 let vm_rest = v(vc)+v(vs)
-let vc_rest = v(vc)
-let it_r = @n.xd.xc.xmt.nsg13_lv_nmos[ids]
-let res_rest = 100*@n.xd.xc.xm2.nsg13_lv_nmos[ids]/it_r
-let mg_rest = v(xd.xc.t) - @n.xd.xc.xmt.nsg13_lv_nmos[vdss]
+let vlc = v(vc)
+let res_rest = 100*@n.xd.xc.xm2.nsg13_lv_nmos[ids]/itp
+let mg_rest = mgx
 set s_vm = "$&vm_rest"
+set s_vlc = "$&vlc"
 set s_res_rest = "$&res_rest"
 set s_mg_rest = "$&mg_rest"
-* ---- on (CTLP high, static): VL, VH, Itail, supply, steering residue of M1
+* ---- on (CTLP high, static): VL (VS's low level), VH, Itail, supply, residue of M1
 let swp = swing
 let swn = -swing
 alter VPDC dc = $&swp
 alter VNDC dc = $&swn
 op
+let itp = @n.xd.xc.xm1.nsg13_lv_nmos[ids] + @n.xd.xc.xm2.nsg13_lv_nmos[ids]
+let mgx = 1
+foreach u $tunits
+  let mgu = v(xd.xc.t) - @n.xd.xc.{$u}.nsg13_lv_nmos[vdss]
+  if mgu < mgx
+    let mgx = mgu
+  end
+end
 let vl = v(vs)
 let vh = v(vc)
-let it_on = @n.xd.xc.xmt.nsg13_lv_nmos[ids]
-let res_on = 100*@n.xd.xc.xm1.nsg13_lv_nmos[ids]/it_on
-let mg_on = v(xd.xc.t) - @n.xd.xc.xmt.nsg13_lv_nmos[vdss]
+let it_on = itp
+let res_on = 100*@n.xd.xc.xm1.nsg13_lv_nmos[ids]/itp
+let mg_on = mgx
 let isup = -i(VDDD)
 set s_vl = "$&vl"
 set s_vh = "$&vh"
@@ -78,7 +114,14 @@ let swn = -swing/2
 alter VPDC dc = $&swp
 alter VNDC dc = $&swn
 op
-let mg_mid = v(xd.xc.t) - @n.xd.xc.xmt.nsg13_lv_nmos[vdss]
+let mgx = 1
+foreach u $tunits
+  let mgu = v(xd.xc.t) - @n.xd.xc.{$u}.nsg13_lv_nmos[vdss]
+  if mgu < mgx
+    let mgx = mgu
+  end
+end
+let mg_mid = mgx
 set s_mg_mid = "$&mg_mid"
 alter VPDC dc = 0
 alter VNDC dc = 0
@@ -96,6 +139,7 @@ let mg_on = $s_mg_on
 let mg_rest = $s_mg_rest
 let mg_mid = $s_mg_mid
 let isup = $s_isup
+let vlc = $s_vlc
 meas tran smax max vsum from=0.5n to=6n
 meas tran smin min vsum from=0.5n to=6n
 let dev_hi = abs(smax - vm_rest)
@@ -148,6 +192,15 @@ end
 let loop_dg_mv = 1000*dg
 * ---- prints (units in the names)
 let vl_mv = 1000*vl
+let vl_c_mv = 1000*vlc
+let vl_hi_mv = vl_mv
+if vl_c_mv > vl_hi_mv
+  let vl_hi_mv = vl_c_mv
+end
+let vl_lo_mv = vl_mv
+if vl_c_mv < vl_lo_mv
+  let vl_lo_mv = vl_c_mv
+end
 let vh_mv = 1000*vh
 let vm_mv = 1000*vm_rest
 let tail_vds_margin_mv = 1000*mg
@@ -156,6 +209,9 @@ let tail_margin_mid_mv = 1000*mg_mid
 let itail_ma = 1000*it_on
 let supply_ma = 1000*isup
 echo "vl_mv = $&vl_mv"
+echo "vl_c_mv = $&vl_c_mv"
+echo "vl_hi_mv = $&vl_hi_mv"
+echo "vl_lo_mv = $&vl_lo_mv"
 echo "vh_mv = $&vh_mv"
 echo "vm_mv = $&vm_mv"
 echo "vsum_dev_pct = $&vsum_dev_pct"

@@ -10,12 +10,14 @@ loop: ctl_driver replica-bias loop opened at the OTA input, .ac of the loop gain
 *    1 Hz, XI follows the source and X is free);
 *  - loop gain LG = -V(X)/V(XI); negative feedback gives LG > 0 at DC.
 * X's own load: breaking the wire takes XMA's gate off X. A copy of XMA (XMAD,
-* 16u/0.25u ng=4, as in the cell) hangs on X in its place, its source, drain and
-* bulk held at XMA's own DC source and drain voltages from the operating point
-* (ideal sources, set after the .op; no DC current flows through a gate, so the
-* point does not move). Its source at AC ground counts all of XMA's gate-source
-* capacitance, where in the closed loop S moves with X: the stand-in errs towards
-* a lower margin.
+* 24u/0.35u ng=4, as in the cell; the deck stops if the two differ) hangs on X in
+* its place, its source, drain and bulk held at XMA's own DC source and drain
+* voltages from the operating point (ideal sources, set after the .op; no DC current
+* flows through a gate, so the point does not move). Its source at AC ground counts
+* all of XMA's gate-source capacitance, where in the closed loop S moves with X: the
+* stand-in errs towards a lower margin (without it, X's pole moves up and the margin
+* reads about 10 deg higher: a scratch run at ss_cold on the third pass, 52 against
+* 41 deg).
 * Load of the driver as in the macro (top/orca_keyer.spice): the real attenuator
 * (RFIN through 75 ohm and 10 pF to ground, RFO 100 ohm to VRF, as drv_levels),
 * CwVC 15 fF, CwVS 10 fF, CwNB 20 fF. NBIAS: ideal 100 uA from {vdd} into the
@@ -48,7 +50,7 @@ LBRK x xi 1k
 CINJ inj xi 1
 VINJ inj 0 DC 0 AC 1
 * XMA's gate load on X in its place (see above)
-XMAD dd x ds ds sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XMAD dd x ds ds sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u
 VDS ds 0 DC 0.8
 VDD2 dd 0 DC 0.4
 * the macro's loads on the driver's ports
@@ -87,6 +89,18 @@ let pm = 0
 let xsh = 0
 let xsh_max = 0
 let k = 0
+* the stand-in must be the cell's XMA (width, length, fingers)
+op
+let wa = @n.xl.xma.nsg13_lv_pmos[w]
+let wd = @n.xmad.nsg13_lv_pmos[w]
+let la = @n.xl.xma.nsg13_lv_pmos[l]
+let ld = @n.xmad.nsg13_lv_pmos[l]
+let na = @n.xl.xma.nsg13_lv_pmos[nf]
+let nd = @n.xmad.nsg13_lv_pmos[nf]
+if abs(wa - wd) > 1e-9 or abs(la - ld) > 1e-9 or abs(na - nd) > 0.5
+  echo "error: loop: XMAD is not the cell's XMA"
+  quit 1
+end
 while st < 3
   if st = 0
     let vp = 0

@@ -1,35 +1,32 @@
 * ctl_driver: control driver of the T-type attenuator (ORCA-KEYER).
-* THIRD ITERATION, schematic only. ORCA-KEYER architecture, Blocks (ctl_driver);
-* ORCA-KEYER design review, R1 and R7. Figures: bench drv_levels, all five corners.
+* FOURTH ITERATION, schematic only. ORCA-KEYER architecture, Blocks (ctl_driver);
+* ORCA-KEYER design review, R1, R7, D2, D5, D6, D11 and D12.
+* Figures: benches drv_levels and loop, all five corners, schematic.
 *
-* NMOS differential pair M1/M2 with rppd loads RL (about 370 ohm) to VDD.
+* NMOS differential pair M1/M2 with rppd loads RL (about 316 ohm typical) to VDD.
 * VC (series gates) = drain of M1, gated by CTLN; VS (shunt gate) = drain of M2,
 * gated by CTLP. On state (CTLP high): VC = VDD, VS = VL = VDD - RL*Itail;
 * VC + VS = Vm = 2 VDD - RL*Itail.
-* Tail bias: replica loop. A 1/24 replica half circuit (RLR = 24 RL, MR = on pair
-* device / 24, MTR = tail / 24, same G) makes X = VDD - RL*Itail; a one-stage PMOS-input
-* OTA drives the tail gate G until X = VREF. VREF = 0.167 VDD (rppd divider: four
-* equal units over a shorter one) + 8 uA (IREF mirror) x 6.7 kohm (rppd), so that
-* VL = 0.206 to 0.215 VDD, the rppd term lifting VL at the slow corners (tail
-* headroom at ss_hot) and lowering it at the fast ones (0.22 VDD limit at ff).
-* Loop (third iteration, for the macro's 20 ns start-up row): no compensation MIM on G
-* (the second cut's 10 pF made a 6 MHz loop, slew-limited at 2 mV/ns, start-up 70 to
-* 230 ns); the OTA runs at 100 uA with short, wide inputs, and G's own capacitance
-* (about 4 pF) is the dominant pole. Opened-loop .ac (loop cut at XMA's gate, DC closed
-* through 1 GH, schematic, a scratch run outside the committed benches): unity gain
-* 132 to 193 MHz, phase margin 71 to 76 deg, DC gain 37 to 43 dB over the five corners.
-* The drv_levels bench prints the closed-loop step (loop_overshoot_pct, loop_settle_ns)
-* and the start-up after a 1 ns VDD and IREF ramp (startup_ns: VL within 1% of its
-* final value): about 4 to 5 ns. XMK charges G at power-up while the replica is off;
-* the PB bias diode carries 100 uA so that VREF's PB term settles with it.
-* Cost: without the 10 pF, the tail's Cgd moves G when T moves during the transition,
-* and VC + VS moves about 1% more (see NOT met below).
+* Tail bias: replica loop. A 1/12 replica half circuit (RLR = 12 RL, MR = on pair
+* device / 12, MTR = 2 of the tail's 24 units, same G) makes X = VDD - RL*Itail; a
+* one-stage PMOS-input OTA drives the tail gate G until X = VREF. VREF = 0.160 VDD
+* (rppd divider: four equal units over a shorter one) + 8 uA (IREF mirror) x 6.4 kohm
+* (rppd), so that VL = 0.206 to 0.209 VDD: the rppd term lifts VL at the slow corners
+* (tail headroom at ss_hot) and lowers it at the fast ones.
+* The cell is ctl_driver_core (every device) wrapped by ctl_driver, which ties the OTA's
+* input XI to X; the loop bench instantiates the core with XI apart and opens the loop
+* there (ORCA-KEYER design review, D5).
+* Loop: no compensation MIM; G's own capacitance (26 units of 72u/0.6u, about 15 pF)
+* is the dominant pole against the 200 uA OTA's output resistance.
+* XMK charges G at power-up while the replica is off; the PB bias diode carries
+* 100 uA so that VREF's PB term settles with it.
 * Level shift: PMOS source followers MFP/MFN (bulk to source) with 150 uA PMOS
 * sources from the NBIAS->PB mirror.
-* Balance: MIM XCB on VS (150 fF, behind XRB, about 125 ohm) makes up the attenuator's
-* larger gate load on VC (two series gates against one shunt gate, about 300 fF against
-* 150 fF at mid transition), so that VC and VS move with equal RC and VC + VS holds
-* dynamically.
+* Balance: MIM XCB on VS (150 fF, behind XRB, 125 ohm) makes up the attenuator's
+* larger gate load on VC: .ac at 200 MHz on the attenuator alone (scratch run,
+* schematic, tt, ss_cold, ff_cold) reads 110 to 230 fF on VC (two series gates
+* behind 500 ohm each, rising with VC) against 15 to 43 fF on VS (the shunt gate),
+* about 140 to 180 fF apart over mid transition.
 *
 * Input levels (host, fixed over corners, each from 50 ohm): rest CTLP = 0.00 V,
 * CTLN = 0.62 V; peak CTLP = 0.62 V, CTLN = 0.00 V (0.62 V swing, common mode 0.31 V).
@@ -39,77 +36,136 @@
 * VC + VS with it); a lower high level starves the on device and drops T below Vdsat
 * at ss_hot. Full steering was chosen over tracking.
 *
-* Met (drv_levels, schematic, real attenuator load, all five corners): VL within
-* 0.12 V to 0.22 VDD (225 to 281 mV), tail saturated (margin 6.6 mV at ss_hot), steering
-* residue <= 2% (1.3% at ss_hot), tau <= 130 ps at ss_cold (VC 128, VS 123 ps; VC 137 ps
-* at ss_hot), start-up about 5 ns or less; driver supply 3.16 mA at tt (2.6 to 3.8 mA).
-* (Figures with the attenuator's 54 um series devices.)
-* NOT met: VC + VS constant within 2% (3.7 to 4.8% across the Gaussian). A scratch
-* run with an ideal tail current (tt, 10 pF on G) still gave 3.2%: most of it is the
-* attenuator's non-linear gate capacitance against a linear balance cap, with the
-* tail's output conductance and its Cgd onto G adding the rest. Tracking of normalised
-* VC against normalised CTLP: 11 to 16% (the pair's S-shaped transfer); whole macro
-* (keying bench, tt) 17.7%.
-* Split tail weighed and rejected (fourth pass, drv_levels, schematic): two sources of I0
-* joined by an rppd Rdeg would make the transfer linear, but the off side's source sits
-* I0*Rdeg below the on side's, and the on side's already has only 6.6 mV over Vdsat at
-* ss_hot (VL 232 of at most 238 mV, on device Vds 70 mV, tail Vdsat 156 mV), so Rdeg
-* fits at about 6 ohm (1/gm is about 100 ohm). With Rdeg 50 ohm (two 360u sources):
-* source margin -24 mV, residue 2.9%, VL 256 mV at ss_hot (311 mV at ff_hot); tracking
-* 9.5 to 14.5%, sum 3.8 to 5.4%, tau VC 130 to 144 ps. A 96u pair and two 720u sources
-* buy the headroom but give tau VC 168 to 180 ps and a sum of 9 to 11% (tt, ss_hot). A
-* small swing (0.3 to 0.62 V) leaves 19 to 23% in the off device: 98% steering needs
-* about 0.5 V at CTLP (2% at 0.075 V, 98% at 0.56 V, tt, CTLN complementary).
+* Fourth iteration (design review D2, D5, D6): with the macro's wire loads on VC and
+* VS, tau on VC read 132.6 ps at ss_cold (limit 130); the opened loop read 41 deg of
+* phase margin at ss_cold in the mid-transition state; ten mismatch samples at ss_hot
+* (drv_levels) spread VL over 218.7 to 237.5 mV (sigma 6.8 mV; bound 237.6) and put the
+* tail 5.7 mV into triode, the replica's one 30u/0.3u unit against the 720u tail giving
+* 7 to 10 mV of sigma(VL) alone (scratch split of the mismatch by device group). Fixes,
+* each from the two benches (schematic): RL 368 -> 316 ohm (tau; Itail +17%), pair
+* 48u -> 64u and tail 720u/0.3u -> 1728u/0.6u (tail margin at ss_hot 6.6 -> 12.7 mV),
+* followers 40u -> 60u (tau on VC -8 ps), replica 1/24 -> 1/12 of two tail units with
+* the tail 24 repeated units of 72u/0.6u (sigma from the replica ratio about 3 mV at
+* ss_hot), OTA 16u/0.25u over 4u/0.5u -> 24u/0.35u over 12u/1u at 200 uA (offset;
+* start-up), RL as four units and RLR as twelve of the same unit, divider 1 um wide.
+* Met (drv_levels and loop, schematic, the real attenuator and the macro's wire loads
+* on VC, VS and NBIAS, all five corners): VL 226.1 mV ss_hot, 223.5 ss_cold, 248.6 tt,
+* 272.0 ff_hot, 272.8 ff_cold (0.12 V to 0.22 VDD); tail saturated (margin 12.7 mV at
+* ss_hot, 23.5 to 66.0 mV elsewhere); steering residue <= 0.67%; tau on VC 122.8 ps at
+* ss_cold, where the row holds it (126.0 tt, 120.2 ff_cold; 134.2 ss_hot and 131.7
+* ff_hot, where no row holds it); VL within 1% of final 5.8 to 8.4 ns after the ramp;
+* loop phase margin 50.3 deg ss_cold to 62.9 ff_hot, unity gain 90 to 150 MHz, DC gain
+* 34 to 45 dB (mid-transition state, the worst of rest, mid and on); ten fixed-seed
+* mismatch samples: the higher low level at most 231.5 mV at ss_hot, 231.1 at ss_cold
+* (bound 237.6), 254.7 at tt (264); tail margin at least 8.6 mV at ss_hot. A 30-seed
+* scratch run of the operating points (not the committed seeds) read sigma(VL) 4.1 mV
+* at ss_hot, 5.5 at ss_cold, 5.0 at tt, one sample of 30 at ss_cold 3.1 mV over the
+* bound. Driver supply 3.84 mA at tt (3.13 to 4.64 mA); macro power 15.25 mW at tt
+* (power bench, schematic; 14.43 mW with the third pass).
+* NOT met: VC + VS constant within 2% (2.96 to 5.10% of Vm across the Gaussian): at
+* mid transition T sits about 20 mV under its level at the ends and the tail's current
+* falls with it (1.3% of Vm, static, ff_cold), and VC rises slower than VS falls, by a
+* ratio that moves over corners, so no one balance cap fits every corner. Tracking of
+* normalised VC against normalised CTLP: 10.8 to 16.2% (the pair's S-shaped transfer);
+* whole macro (keying bench, tt) 18.7%.
+* Split tail with rppd degeneration weighed and rejected (fourth pass of the third
+* iteration): the on side's source has no headroom for it (docs/failures.md).
 * Tau alone sets a floor: a single pole of 125 ps on the 0.4 ns Gaussian gives 3.6%.
 *
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.
 * rppd: R = 260 ohm/sq * l/w + 2 * 35 ohm.um / w (typical; -10% / +10% at fast / slow).
 .subckt ctl_driver_core CTLP CTLN VC VS NBIAS VDD VSS X XI
-* --- bias: 50 uA from NBIAS (half the 4u/0.5u unit at 100 uA) into a PMOS diode
-XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 x unit: 100 uA, so that PB (about 0.4 pF of mirror gates) settles about 3 ns after the ramp
+* --- bias: 100 uA from NBIAS into a PMOS diode (PB: the gates of every PMOS source)
+XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 x the 4u/0.5u NBIAS unit: 100 uA, so that PB (about 0.5 pF of mirror gates) settles about 3 ns after the ramp
 XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; PMOS diode, 100 uA (10 uA/um, the density of every PB mirror)
 * --- reference: VREF = VDD * R5/(R1+..+R5) + I(MRI) * (R1+..+R4)||R5
-XRD1 VDD R1 VSS rppd w=0.5u l=19u b=0 ; unit 10.0 kohm: divider current about 24 uA
-XRD2 R1 R2 VSS rppd w=0.5u l=19u b=0 ; unit
-XRD3 R2 R3 VSS rppd w=0.5u l=19u b=0 ; unit
-XRD4 R3 VREF VSS rppd w=0.5u l=19u b=0 ; unit
-XRD5 VREF VSS VSS rppd w=0.5u l=15.15u b=0 ; 8.0 kohm: ratio 0.167 of VDD
-XMRI VREF PB VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8u at 10 uA/um: 8 uA x 6.7 kohm = +53 mV, scales with rppd
-* --- replica half circuit, 1/24 of the driver's on side
-XRLR VDD X VSS rppd w=1u l=33.75u b=0 ; 24 x RL = 8.84 kohm
-XMR X VDD TR VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 1/24 of M1/M2, fully on: replica T near the main T
-XMTR TR G VSS VSS sg13_lv_nmos w=30u l=0.3u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u ; 1/24 of MT (one of its 30 um fingers)
+XRD1 VDD R1 VSS rppd w=1u l=38.27u b=0 ; unit 10.0 kohm; 1 um wide, so a width error weighs half what it does at 0.5 um
+XRD2 R1 R2 VSS rppd w=1u l=38.27u b=0 ; unit
+XRD3 R2 R3 VSS rppd w=1u l=38.27u b=0 ; unit
+XRD4 R3 VREF VSS rppd w=1u l=38.27u b=0 ; unit
+XRD5 VREF VSS VSS rppd w=1u l=29.15u b=0 ; 7.65 kohm: ratio 0.160 of VDD (centres VL at ss_hot between its bound and the tail's need)
+XMRI VREF PB VDD VDD sg13_lv_pmos w=0.8u l=0.5u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; 0.8u at 10 uA/um: 8 uA x 6.4 kohm = +51 mV, scales with rppd
+* --- replica half circuit: 1/12 of the driver's on side, built from the same units
+XRLR1 VDD XR1 VSS rppd w=4u l=4.6u b=0 ; 12 series units of RL's unit (4u/4.6u, 316 ohm): 12 x RL = 3.80 kohm, contacts included
+XRLR2 XR1 XR2 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR3 XR2 XR3 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR4 XR3 XR4 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR5 XR4 XR5 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR6 XR5 XR6 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR7 XR6 XR7 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR8 XR7 XR8 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR9 XR8 XR9 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR10 XR9 XR10 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR11 XR10 XR11 VSS rppd w=4u l=4.6u b=0 ; unit
+XRLR12 XR11 X VSS rppd w=4u l=4.6u b=0 ; unit
+XMR X VDD TR VSS sg13_lv_nmos w=5.33u l=0.13u ng=1 as=1.812p ad=1.812p ps=11.34u pd=11.34u ; 1/12 of M1/M2, fully on: replica T near the main T
+XMTR1 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; two units of the tail (as XMT1): replica current Itail/12; two units halve the ratio's mismatch variance of one
+XMTR2 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
 Cw5 X VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
 * --- OTA: X on the mirror's diode side, VREF on the output side: X > VREF raises G.
-* No compensation MIM: the dominant pole is G's own capacitance (tail and replica gates,
-* about 4 pF) against the OTA's output resistance; unity gain 130 to 190 MHz.
-XMOT S PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; 100 uA OTA tail: slews G (about 4 pF) at 25 mV/ns
-XMA DA XI S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; PMOS input (inputs near 0.25 V); 50 uA, gm about 0.55 mS at tt; wider (32u) put X's pole in the loop: PM 65 deg
-XMB G VREF S S sg13_lv_pmos w=16u l=0.25u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u ; as XMA
-XMLA DA DA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror load; 0.5u (not 1u) keeps the DA pole well above the unity gain
-XMLB G DA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XMLA
-Cw1 G VSS 10f ; estimated wire load, removed when drawn (100 um at 0.1 fF/um)
-XMK VDD X G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X about 0.25 V, G about 0.34 V in operation); 8u/16u overshot G
-* --- tail: low density (about 4 uA/um) for Vdsat 0.11 to 0.16 V; l=0.3u keeps the drain junction (T's capacitance) small
-XMT T G VSS VSS sg13_lv_nmos w=720u l=0.3u ng=24 as=244.8p ad=244.8p ps=1456.32u pd=1456.32u ; Itail 2.1 to 3.1 mA over corners
-Cw2 T VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
+* No compensation MIM: the dominant pole is G's own capacitance (26 tail units, about
+* 15 pF) against the OTA's output resistance.
+XMOT S PB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u ; 4 x unit: 200 uA OTA tail (100 uA: start-up 14.6 ns at ss_hot against the 20 ns row)
+XMA DA XI S S sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u ; PMOS input (inputs near 0.23 V); 8.4 um2 for about 1 mV of offset; a larger one loads X, whose pole sets the phase margin
+XMB G VREF S S sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u ; as XMA
+XMLA DA DA VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mirror load, 12 um2 for its share of the offset (the third pass's 4u/0.5u gave about 3 mV of sigma(VL))
+XMLB G DA VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; as XMLA
+Cw1 G VSS 20f ; estimated wire load, removed when drawn (200 um along the tail array at 0.1 fF/um)
+XMK VDD X G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X 0.20 to 0.26 V, G 0.22 to 0.36 V in operation)
+* --- tail: 24 repeated units of 72u/0.6u (each its own mismatch draw), 1728u/0.6u in all:
+* low density for Vdsat 0.11 to 0.16 V; 0.6u (not 0.3u) for four times the unit area at
+* about the same W/L, which the replica's matching needs, and a lower Vdsat at ss_hot
+XMT1 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; Itail 2.5 to 3.7 mA over corners
+XMT2 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT3 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT4 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT5 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT6 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT7 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT8 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT9 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT10 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT11 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT12 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT13 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT14 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT15 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT16 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT17 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT18 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT19 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT20 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT21 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT22 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT23 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT24 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+Cw2 T VSS 15f ; estimated wire load, removed when drawn (150 um from the tail array to the pair at 0.1 fF/um)
 * --- level-shifting followers (bulk to source, no body effect)
-XMSP GP PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias
-XMFP VSS CTLP GP GP sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u ; |Vgs| about 0.5 V; l=0.25u (swept against 0.13u and 0.5u): T at mid stays closest to T at the ends over corners
+XMSP GP PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias (100 uA: tau on VC +9 ps at ss_cold)
+XMFP VSS CTLP GP GP sg13_lv_pmos w=60u l=0.25u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u ; |Vgs| 0.40 to 0.45 V; 60u (not 40u): its gate-source capacitance carries CTLP's edge onto GP: tau on VC -8 ps at ss_cold, VC + VS about 3 points nearer constant at ss_hot and ss_cold
 XMSN GN PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias
-XMFN VSS CTLN GN GN sg13_lv_pmos w=40u l=0.25u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u ; as XMFP
+XMFN VSS CTLN GN GN sg13_lv_pmos w=60u l=0.25u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u ; as XMFP
 Cw3 GP VSS 3f ; estimated wire load, removed when drawn (30 um at 0.1 fF/um)
 Cw4 GN VSS 3f ; estimated wire load, removed when drawn (30 um at 0.1 fF/um)
 * --- pair and loads
-XM2 VS GP T VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=16.32p ad=16.32p ps=101.44u pd=101.44u ; wide: on device in triode with Vds 60 to 100 mV at full Itail (48u beat 40u on tail margin, 56u/64u on tau)
-XM1 VC GN T VSS sg13_lv_nmos w=48u l=0.13u ng=8 as=16.32p ad=16.32p ps=101.44u pd=101.44u ; as XM2
-XRLC VDD VC VSS rppd w=4u l=5.4u b=0 ; RL about 370 ohm (1.35 sq + contacts): tau = RL C <= 130 ps
-XRLS VDD VS VSS rppd w=4u l=5.4u b=0 ; RL, equal to XRLC so that VC + VS = 2 VDD - RL Itail
-XRB VS VB VSS rppd w=1.5u l=0.46u b=0 ; about 125 ohm: the balance cap lags like the attenuator's gates behind their 250 to 500 ohm gate resistors (250 ohm cost tau_vs 130.5 ps at ss_cold)
-XCB VB VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference at mid transition
+XM2 VS GP T VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u ; wide: on device in triode, Vds about 60 mV at full Itail at ss_hot, for the tail's margin (48u: 19 mV less margin, 7 ps less tau)
+XM1 VC GN T VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u ; as XM2
+* RL: two by two units of 4u/4.6u (316 ohm each, typical): RL 316 ohm (348 at wcs), tau = RL C
+XRLC1 VDD RMC VSS rppd w=4u l=4.6u b=0 ; four units: a quarter of one unit's mismatch variance
+XRLC2 VDD RMC VSS rppd w=4u l=4.6u b=0 ; unit
+XRLC3 RMC VC VSS rppd w=4u l=4.6u b=0 ; unit
+XRLC4 RMC VC VSS rppd w=4u l=4.6u b=0 ; unit
+XRLS1 VDD RMS VSS rppd w=4u l=4.6u b=0 ; RL on VS, equal to RL on VC so that VC + VS = 2 VDD - RL Itail
+XRLS2 VDD RMS VSS rppd w=4u l=4.6u b=0 ; unit
+XRLS3 RMS VS VSS rppd w=4u l=4.6u b=0 ; unit
+XRLS4 RMS VS VSS rppd w=4u l=4.6u b=0 ; unit
+XRB VS VB VSS rppd w=1.6u l=0.5u b=0 ; 125 ohm at 0.5 um long, the kit's shortest (the third pass's 0.46 um could not be drawn): the balance cap lags like the attenuator's gates behind their 250 to 500 ohm gate resistors
+XCB VB VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference (96 and 216 fF gave a worse VC + VS)
 .ends ctl_driver_core
 
+* The block the macro instantiates: the core with the OTA's input XI tied to the
+* replica node X (the loop bench opens the loop there).
 .subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS
 XC CTLP CTLN VC VS NBIAS VDD VSS X X ctl_driver_core
 .ends ctl_driver

@@ -58,7 +58,9 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   replica loop with VREF = 0.167 VDD plus an rppd term.
 - **Unequal loads on VC and VS.** Symptom: tau_vc 140 to 150 ps against tau_vs 55 to
   75 ps; sum deviation 9 to 15%. Cause: the attenuator loads VC with about 300 fF
-  and VS with about 150 fF at mid transition. Fix: a 150 fF balance MIM on VS.
+  and VS with about 150 fF at mid transition (first-cut attenuator; the present one,
+  .ac at 200 MHz in a scratch run: 110 to 230 fF on VC, 15 to 43 fF on VS, 140 to
+  180 fF apart over mid transition). Fix: a 150 fF balance MIM on VS.
 - **The driver squares the Gaussian.** Symptom: normalised VC off the normalised CTLP
   pulse by 17 to 21% (first cut), 10 to 14% (second cut, driver bench), 15 to 21% in
   the whole macro (keying bench). Cause: the pair's linear range is narrower than the
@@ -74,7 +76,9 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   driver's VL settles in 70 to 170 ns behind a 10 pF compensation cap, and the port
   amplitude follows VL. Fix (third pass): the 10 pF compensation MIM on the tail
   gate removed, a faster OTA (100 uA tail, 16u/0.25u inputs; opened-loop .ac in a
-  scratch run: unity gain 132 to 193 MHz, phase margin 71 to 76 degrees), the bias
+  scratch run: unity gain 132 to 193 MHz, phase margin 71 to 76 degrees; that run
+  opened the rest state only and left XMA's gate load off X, see the fourth
+  iteration below: 41 to 55 deg), the bias
   mirror doubled: VL within 1% of final 3.9 to 5.1 ns after the ramp (drv_levels),
   macro start-up 4.5 ns at ss_hot and 5.5 ns at ss_cold (startup bench).
 - **Faster loop moved VC + VS more.** Symptom: removing the 10 pF alone raised the
@@ -101,6 +105,71 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   a 1440u single tail) were worse on the sum, tau or residue. Fix: not adopted; the
   tracking and sum rows stay pending; a different topology (input pre-distortion, or
   an output stage with more headroom) was not weighed.
+
+Fourth iteration (ORCA-KEYER design review, D2, D5, D6, D11): drv_levels with the
+macro's wire loads, the new loop bench, and ten fixed-seed mismatch samples; every
+figure schematic.
+
+- **Tau over its row with the macro's wire loads (D2).** Symptom: tau on VC 132.6 ps
+  at ss_cold (drv_levels with CwVC 15 fF, CwVS 10 fF, CwNB 20 fF; limit 130; 128.5 ps
+  without them). Cause: 15 fF more on VC behind RL (405 ohm at wcs). Fix: RL 368 ->
+  316 ohm (Itail +17%) and 60u followers (below): 122.8 ps at ss_cold (134.2 ps at
+  ss_hot and 131.7 at ff_hot, where no row holds tau). Cost: driver supply 3.16 ->
+  3.84 mA at tt, macro power 14.43 -> 15.25 mW at tt (power bench; limit 16).
+- **Phase margin 41 deg in the mid-transition state (D5).** Symptom: loop bench, loop
+  opened at the OTA input: 41.0 deg at ss_cold and 44.2 at ff_cold in the mid state
+  (61 to 69 deg at rest and on). Cause: at rest and on, T hangs on VC or VS through
+  the on device in triode, and the tail's Cgd is multiplied by gm x RL onto G; at mid
+  transition both pair devices are saturated, T is a low-impedance node, G's
+  capacitance falls and the unity gain rises (161 -> 244 MHz at tt) into the pole at
+  X (RLR against XMA's gate). Leaving XMA's gate load off X, as the third pass's
+  scratch run did, reads about 11 deg more (52 deg at ss_cold). Fix: the tail as 24
+  units of 72u/0.6u (G about 15 pF; done for the mismatch below), a 1/12 replica
+  (RLR 3.8 kohm, X's pole up) and a 200 uA OTA: 50.3 deg (ss_cold) to 62.9 deg.
+- **Start-up 14.6 ns with the larger tail.** Symptom: startup_ns 14.6 at ss_hot,
+  12.6 at ss_cold (drv_levels; limit 20) with the 15 pF gate and the 100 uA OTA.
+  Cause: XMK leaves G about 25 mV short, and the OTA's small-signal settling on 15
+  pF is slow. Fix: OTA tail 200 uA: 5.8 to 8.4 ns.
+- **Mismatch moves VL out of its window (D6).** Symptom: ten samples at ss_hot
+  (drv_levels --samples 10, third pass): VL 218.7 to 237.5 mV (sigma 6.8 mV, bound
+  237.6) and tail margin -5.7 to 12.4 mV. Cause (scratch split of the mismatch by
+  device group, operating points only, 12 to 40 seeds): the replica's single
+  30u/0.3u tail unit against the 720u tail, 7 to 10 mV of sigma(VL) alone (VL =
+  VDD - RL Itail, so a 1% current ratio error is 8.5 mV), the OTA's 4u/0.5u mirror
+  3 mV, the reference 1.5 to 2 mV, the loads 1.5 mV; and a window of only 12 mV at
+  ss_hot between VL's bound and the tail's need. Fix: tail 24 repeated units of
+  72u/0.6u, replica two of them (1/12) with twelve series units of RL's own unit,
+  OTA 24u/0.35u over 12u/1u, RL as four units, divider 1 um wide; pair 64u and
+  followers 60u widen the window to about 24 mV; VREF re-centred. Ten fixed seeds:
+  the higher low level at most 231.5 mV at ss_hot, 231.1 at ss_cold (237.6), 254.7 at
+  tt (264); tail margin at least 8.6 mV at ss_hot. Left: sigma(VL) 4.1 mV at ss_hot,
+  5.5 at ss_cold, 5.0 at tt (30-seed scratch run of the operating points, other seeds
+  than the rows'), one of those 30 samples 3.1 mV over the bound at ss_cold; three
+  replica units (1/8, +0.13 mA) read no better (5.3 mV at ss_cold), the rest being
+  spread over the OTA, the reference and the loads.
+- **A replica longer than the tail does not track it.** Symptom: a 90u/0.6u replica
+  for a 45u/0.3u tail unit (same W/L, four times the area for the same current) gave
+  Itail 0.96 mA in place of 3.0 mA at tt (scratch, drv_levels). Cause: the threshold
+  moves strongly with L between 0.3 and 0.6 um. Fix: replica and tail share one unit;
+  the unit itself went to 0.6 um.
+- **Follower current is not a free lever.** Symptom: followers at 100 uA: tau on VC
+  +9 ps at ss_cold; at 200 uA: steering residue 2.5% at ss_hot and VC + VS 9.4%
+  (drv_levels). Cause: GP's rise is slewed by the 150 uA source; more current shifts
+  both gates up. Fix: 150 uA kept, followers 40u -> 60u: their gate-source
+  capacitance carries the input edge onto GP and GN (tau on VC -8 ps at ss_cold, VC +
+  VS about 3 points nearer constant at ss_hot and ss_cold); 80u cost tail margin and
+  moved VC + VS back up at ss_cold (4.4%).
+- **XRB could not be drawn (D11).** Symptom: 1.5u x 0.46u rppd, under the kit's 0.50
+  um minimum length. Fix: 1.6u x 0.5u, 125 ohm as before.
+- **VC + VS still not constant (one attempt recorded).** Symptom: 2.96
+  to 5.10% of Vm across the Gaussian (drv_levels, all five corners; limit 2%; 5.10% at
+  ff_cold). Attempt: the balance MIM re-swept on the fourth-iteration candidate
+  (before the tail's final fingering and VREF), 96 / 150 / 216 fF: 4.2 to 7.4% / 3.0
+  to 5.7% / 4.5 to 7.0% (tt, ss_hot, ss_cold, ff_cold): 150 fF stays. Cause: at mid transition T sits about 20 mV under its level at the
+  ends and the tail current falls with it (Vm +20 mV static at ff_cold, 1.3%); and VC
+  rises slower than VS falls by a ratio that moves over corners (tau_vs/tau_vc 0.79 at
+  ff_cold, 0.95 at ss_cold), so no one cap balances every corner. Not fixed; the row
+  stays missed.
 
 ## osc_core and trim_bank
 
