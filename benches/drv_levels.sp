@@ -108,7 +108,7 @@ set s_it = "$&it_on"
 set s_res_on = "$&res_on"
 set s_mg_on = "$&mg_on"
 set s_isup = "$&isup"
-* ---- balance (mid-transition, static)
+* ---- mid transition (static): tail margin
 let swp = swing/2
 let swn = -swing/2
 alter VPDC dc = $&swp
@@ -125,7 +125,7 @@ let mg_mid = mgx
 set s_mg_mid = "$&mg_mid"
 alter VPDC dc = 0
 alter VNDC dc = 0
-* ---- transient: Gaussian (0..6 ns), step up at 7 ns, down at 10 ns, VDD step at 14 ns
+* ---- transient: Gaussian (0..6 ns), step up at 7 ns, down at 10 ns, IREF step at 14 ns
 save vc vs ctlp xd.x
 tran 2p 40n 0 5p
 let vsum = v(vc)+v(vs)

@@ -4,7 +4,7 @@ Reads drv_levels_track.txt (wrdata: time, v(ctlp), time, v(vc)) written by
 benches/drv_levels.sp in $SIGNOFF_DIR. Over the Gaussian (0.5 to 6 ns) each trace is
 normalised to 0..1 (rest value at 0.5 ns, extreme over the pulse), VC is shifted by the
 mean delay (difference of the two centroids), and the figure is
-max |VCn(t + d) - CTLPn(t)| x 100 over t0 +- 3 sigma (2.2 to 3.8 ns).
+max |VCn(t + d) - CTLPn(t)| x 100 over t0 +- 3 sigma (1.8 to 4.2 ns).
 Exits non-zero on a missing or garbled record.
 """
 import os
