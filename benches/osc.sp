@@ -1,44 +1,61 @@
 * osc bench: osc_core free-running in its tank with the real blocks on LP/LN,
-* schematic. ORCA-KEYER architecture, Blocks, osc_core; figures printed as
-* osc.<name>: freq_ghz, amp_mv, itail_ma, startup_ns, loopgain (trim code 8),
-* loopgain15, amp15_mv (code 15: all bits on, lowest carrier, most bank loss),
-* amp0_mv (code 0: highest carrier, largest amplitude), vgs_max_mv, vgd_max_mv.
+* schematic. ORCA-KEYER architecture, Blocks, osc_core; ORCA-KEYER design review
+* (landing), D2 (the macro's loads) and D3 (the worst code). Figures printed as
+* osc.<name>: freq_ghz, amp_mv, itail_ma, startup_ns, loopgain (trim code 8);
+* loopgain15, amp15_mv (code 15: all bits on, lowest carrier, most bank loss: the
+* lowest loop gain and amplitude); amp0_mv, loopgain0 (code 0: highest carrier, the
+* largest amplitude); vgs_max_mv, vgd_max_mv.
 *
-* Loads, as in the macro netlist (top/orca_keyer.spice):
+* Loads, as in the macro netlist (top/orca_keyer.spice), every port of the blocks:
 * - trim_bank on LP/LN, TRIM0..3 from ideal 0 / {vdd} levels (params b0..b3) through
 *   1 kohm (the host's source resistance), static for each run;
-* - buffer with IN on LP and its OUT into 100 ohm (the buffer has its own coupling MIM);
+* - buffer with IN on LP; its OUT into RFIN of the real attenuator (cells/atten.spice),
+*   whose RFO drives the L-match and 50 ohm port (top/offcore.spice, lmatch) and whose
+*   VC/VS come from the real control driver (cells/ctl_driver.spice), its CTLP/CTLN from
+*   the host's fixed levels through 50 ohm (benches/host.inc); NBIAS feeds the buffer's
+*   and the driver's mirrors, as in the macro;
 * - the LN dummy of the buffer's input: XCD1 9u x 9u, XCD2 13u x 13u, XRDUM rppd;
-* - the macro's estimated wire loads of LP and LN (10 fF each), so that the tank here
-*   is the macro's tank.
+* - the macro's estimated wire loads: LP and LN (8.5 fF each), RFIN, RFO, VC, VS, NBIAS.
+* Control state. The attenuator's state changes the buffer's load and, through its
+* Miller capacitance, the tank: at rest (keyer off) the tank is loaded a little
+* more (code 15's loop gain 0.3 to 0.7% and amplitude 0.1 to 0.9% lower than on),
+* and code 0's amplitude is higher in the on state at four corners but not at
+* ff_cold (0.03% lower: all five corners, schematic, a scratch run of this bench in
+* each state). So codes 15 and 0
+* run in both states and each figure is the worse of the two; code 8 runs on (the
+* production trim measures the carrier in the on state).
 * Host: VDD at {vdd}; the tank's centre tap from its own {vdd} source Vtank, whose
 * mean current is the tail current (no other block draws DC from LP/LN); IREF an
 * ideal 100 uA from {vdd}. Inductor: top/offcore.spice, ltank (2 x 1.5 nH, Q = 10).
 * Start: each transient starts from the .op (no supply ramp), since the trim bank's
-* off-plate bias needs about 0.1 us to settle after a supply ramp; a trimmed part
+* off-plate bias needs tens of ns to settle after a supply ramp; a trimmed part
 * runs with it settled. Start-up kick: a 10 uA differential current pulse into LP
 * out of LN, 50 ps wide (5 ps edges) at 1.1 ns, 0.5 fC: about 1 mV differential.
 * The same source carries the AC drive of the loop-gain check.
 *
-* For each code (8, 15, 0): reset, 20 ns transient from the .op; settled window
-* 10 to 20 ns (about 37 to 43 carrier cycles).
+* For each run (code 8 on; codes 15 and 0 on and at rest): reset, 20 ns transient
+* from the .op; settled window 10 to 20 ns (about 37 to 43 carrier cycles).
 * - freq_ghz: 30 cycles between rising zero crossings of V(LP) - V(LN) from 10 ns.
 * - amp_mv, amp15_mv, amp0_mv: peak per side, half the peak-to-peak of V(LP) and of
-*   V(LN) over the window, the larger.
+*   V(LN) over the window, the larger; amp15_mv the smaller of code 15's two states,
+*   amp0_mv the larger of code 0's.
 * - itail_ma: mean current of Vtank over the 30 whole cycles (code 8).
 * - startup_ns: from the kick (1.1 ns) to the first time |V(LP) - V(LN)| reaches
 *   90% of its settled peak (code 8).
-* - loopgain, loopgain15: gm1 / (gm1 + 2 Re Ydiff(f0)), Ydiff the small-signal
-*   admittance into LP-LN of the whole bench at the .op, at that code's carrier f0
-*   from its transient, gm1 the .op gm of one pair device: Re Ydiff = (Gloss - gm1)/2,
-*   so this is gm1 over all losses of the half circuit (inductor, damping rppd, gds,
-*   trim bank, buffer input or dummy, MIMs), i.e. gm x Rp.
+* - loopgain, loopgain15, loopgain0: gm1 / (gm1 + 2 Re Ydiff(f0)), Ydiff the
+*   small-signal admittance into LP-LN of the whole bench at the .op, at that code's
+*   carrier f0 from its transient, gm1 the .op gm of one pair device (loopgain15 and
+*   loopgain0 the smaller of the code's two states):
+*   Re Ydiff = (Gloss - gm1)/2, so this is gm1 over all losses of the half circuit
+*   (inductor, gds, trim bank switches and plate feeds, buffer input or dummy, MIMs),
+*   i.e. gm x Rp.
 * - vgs_max_mv, vgd_max_mv: largest |VGS|, |VGD| over the settled window on every
-*   MOS of osc_core (XM1, XM2, XMT, XMD), the largest over the three codes run
-*   (code 0 has the largest swing).
+*   MOS of osc_core (XM1, XM2, XMT, XMD), the largest over the five runs (code 0 has
+*   the largest swing).
+.include benches/host.inc
 .include top/offcore.spice
 
-.param b0=0 b1=0 b2=0 b3=1
+.param ctl_on=1
 Vdd VDD 0 dc {vdd}
 Vtank VDDT 0 dc {vdd}
 Iref VDD IREF dc 100u
@@ -53,31 +70,52 @@ Rs3 S3 T3 1k
 XL LP LN VDDT ltank
 XO LP LN IREF NBIAS 0 osc_core
 XT LP LN T0 T1 T2 T3 VDD 0 trim_bank
-XB LP OUT NBIAS VDD 0 buffer
-Rout OUT 0 100
+XB LP RFIN NBIAS VDD 0 buffer
+XA RFIN RFO VC VS VRF VDD 0 atten
+XDRV CTLP CTLN VC VS NBIAS VDD 0 ctl_driver
+VCP CP 0 dc {ctl_on*ctl_hi + (1-ctl_on)*ctl_lo}
+RCP CP CTLP 50
+VCN CN 0 dc {ctl_on*ctl_lo + (1-ctl_on)*ctl_hi}
+RCN CN CTLN 50
+XMATCH RFO VRF PORT lmatch
+RPORT PORT 0 50
 XCD1 LN LNDUM cap_cmim w=9u l=9u
 XCD2 LNDUM 0 cap_cmim w=13u l=13u
 XRDUM LNDUM 0 0 rppd w=0.5u l=40u b=0
-CwLP LP 0 10f
-CwLN LN 0 10f
+CwLP LP 0 8.5f
+CwLN LN 0 8.5f
+CwRFIN RFIN 0 8f
+CwRFO RFO 0 10f
+CwVC VC 0 15f
+CwVS VS 0 10f
+CwNB NBIAS 0 20f
 Ikick LN LP dc 0 ac 1 PULSE(0 10u 1.1n 5p 5p 50p 1)
 
 .control
 set errs = 0
-let codes = vector(3)
+let codes = vector(5)
+let ons = vector(5)
+* runs: code 8 on; code 15 on and at rest; code 0 on and at rest (header)
 let codes[0] = 8
+let ons[0] = 1
 let codes[1] = 15
-let codes[2] = 0
-let fv = vector(3)
-let av = vector(3)
-let lgv = vector(3)
-let gmv = vector(3)
+let ons[1] = 1
+let codes[2] = 15
+let ons[2] = 0
+let codes[3] = 0
+let ons[3] = 1
+let codes[4] = 0
+let ons[4] = 0
+let fv = vector(5)
+let av = vector(5)
+let lgv = vector(5)
+let gmv = vector(5)
 let vgsw = 0
 let vgdw = 0
 let itl = 0
 let tsun = 0
 let k = 0
-while k < 3
+while k < 5
   let code = codes[k]
   let c0 = code - 2*floor(code/2)
   let c1 = floor(code/2) - 2*floor(code/4)
@@ -87,6 +125,8 @@ while k < 3
   alterparam b1 = $&c1
   alterparam b2 = $&c2
   alterparam b3 = $&c3
+  let con = ons[k]
+  alterparam ctl_on = $&con
   reset
   save v(lp) v(ln) v(nbias) v(xo.tail) i(vtank)
   op
@@ -137,7 +177,7 @@ while k < 3
     let ydr = real(1/(v(lp) - v(ln)))
     let lgv[k] = gmv[k]/(gmv[k] + 2*ydr)
   else
-    echo "osc: ERROR: no carrier in the settled window at code $&code"
+    echo "osc: ERROR: no carrier in the settled window at code $&code (control state $&con)"
     set errs = 1
   end
   destroy all
@@ -149,9 +189,10 @@ if $errs = 0
   let itail_ma = itl*1e3
   let startup_ns = tsun
   let loopgain = lgv[0]
-  let loopgain15 = lgv[1]
-  let amp15_mv = av[1]*1e3
-  let amp0_mv = av[2]*1e3
+  let loopgain15 = min(lgv[1], lgv[2])
+  let loopgain0 = min(lgv[3], lgv[4])
+  let amp15_mv = min(av[1], av[2])*1e3
+  let amp0_mv = max(av[3], av[4])*1e3
   let vgs_max_mv = vgsw*1e3
   let vgd_max_mv = vgdw*1e3
   echo "freq_ghz = $&freq_ghz"
@@ -160,6 +201,7 @@ if $errs = 0
   echo "startup_ns = $&startup_ns"
   echo "loopgain = $&loopgain"
   echo "loopgain15 = $&loopgain15"
+  echo "loopgain0 = $&loopgain0"
   echo "amp15_mv = $&amp15_mv"
   echo "amp0_mv = $&amp0_mv"
   echo "vgs_max_mv = $&vgs_max_mv"

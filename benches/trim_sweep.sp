@@ -1,15 +1,21 @@
 * trim_sweep bench: the trim bank in the tank as it sits in the macro, all 16 codes,
-* schematic. ORCA-KEYER architecture, Blocks, trim_bank; design review R5 and R12.
+* schematic. ORCA-KEYER architecture, Blocks, trim_bank; design review R5 and R12;
+* ORCA-KEYER design review (landing), D2 (the macro's loads).
 *
-* Tank as in the macro: osc_core + trim_bank + ltank (top/offcore.spice) + buffer on
-* LP (its OUT into 100 ohm) + the buffer's equal dummy on LN: two cap_cmim in series,
-* LN -> 9u x 9u -> DMY -> 13u x 13u -> VSS (about 83 fF, the buffer's input is about
-* 82 fF); Rdmy (1 Gohm, invisible at 4 GHz) only gives the floating midpoint a DC
-* path for the .op. LP/LN wiring between blocks belongs to the macro netlist, not added here.
+* Tank and loads as in the macro (top/orca_keyer.spice), every port of the blocks:
+* osc_core + trim_bank + ltank (top/offcore.spice) + buffer on LP, its OUT into RFIN of
+* the real attenuator (cells/atten.spice), whose RFO drives the L-match and 50 ohm port
+* (top/offcore.spice, lmatch) and whose VC/VS come from the real control driver
+* (cells/ctl_driver.spice) held on, CTLP/CTLN at the host's fixed levels through
+* 50 ohm (benches/host.inc): the state in which the production trim measures the
+* carrier, so these frequencies are the ones the trim table describes. The buffer's
+* equal dummy on LN as in the macro: LN -> XCD1 9u x 9u -> LNDUM -> XCD2 13u x 13u ->
+* VSS, with its rppd XRDUM (about 21 kohm) to VSS. The macro's wire loads: LP and LN
+* (8.5 fF each), RFIN, RFO, VC, VS, NBIAS.
 * Host:
 * - VDD at {vdd}; IREF an ideal 100 uA from VDD into the IREF pin. No supply ramp:
 *   each transient starts from the .op, so the bank's static plate bias (VDD/2 off,
-*   VSS on; it settles in about 0.1 us after a fast supply step) is in place, as in a
+*   VSS on; it settles in tens of ns after a fast supply step) is in place, as in a
 *   trimmed part. Start-up time is not a figure here (the osc bench has it).
 * - TRIM0..3 from ideal 0 / {vdd} levels (params b0..b3 = 0 or 1) through 1 kohm
 *   (the host's source resistance); static for each run.
@@ -21,21 +27,24 @@
 * the carrier is settled from about 5 ns):
 * - f_codeN_ghz: 20 cycles between rising zero crossings of V(LP) - V(LN) from 7 ns.
 * - amplitude: peak per side, half the peak-to-peak of V(LP) and of V(LN) over 7 to
-*   13.5 ns, the larger; amp8_mv at code 8, amp_min_mv and amp_max_mv over all codes.
+*   13.5 ns, the larger; amp8_mv at code 8, amp_min_mv and amp_max_mv over all codes
+*   (they fall on codes 15 and 0, where the osc bench reads its amplitude rows).
 * - stress: |VGS|, |VGD|, |VDS| of every trim_bank MOS (unit switches XSn_k between
 *   PPn and PNn, gate TRIMn; plate pull-downs XMPn, XMNn to VSS), 7 to 13.5 ns; the
-*   largest over all codes: vgs_max_mv, vgd_max_mv, vds_max_mv (limit 1650 mV).
+*   largest over all codes: vgs_max_mv, vgd_max_mv, vds_max_mv (limit 1650 mV). The
+*   bank's odd units are mirrored (source on PPn), which swaps their VGS and VGD;
+*   both plates are measured, so the largest of each holds for every switch.
 * Then: step_max_pct (largest |f(c+1) - f(c)|/f(c) x 100), monotonic (1 if f falls
 * at every step), f8_err_pct ((f8 - 4.00 GHz)/4.00 GHz x 100, the untrimmed error),
 * range_up_pct (f0/f8 - 1), range_down_pct (f15/f8 - 1), covers_4ghz (1 if
 * f15 <= 4.00 GHz <= f0: this corner's untrimmed error can be trimmed).
-* Loop gain at codes 8 and 15 (loopgain8, loopgain15), as in the osc bench:
-* gm1/(gm1 + 2 Re Ydiff(f)) with Ydiff the small-signal admittance into LP-LN of the
-* whole bench at the .op, at that code's carrier f, gm1 the .op gm of one pair
-* device (osc_core XM1): gm over all losses of the half circuit, bank included.
+* Loop gain at codes 8 and 15 (loopgain8, loopgain15), as in the osc bench but in the
+* on state: gm1/(gm1 + 2 Re Ydiff(f)) with Ydiff the small-signal admittance into
+* LP-LN of the whole bench at the .op, at that code's carrier f, gm1 the .op gm of one
+* pair device (osc_core XM1): gm over all losses of the half circuit, bank included.
+.include benches/host.inc
 .include top/offcore.spice
 
-.param b0=0 b1=0 b2=0 b3=1
 Vdd VDD 0 dc {vdd}
 Iref VDD IREF dc 100u
 Vs0 S0 0 dc {b0*vdd}
@@ -49,11 +58,25 @@ Rs3 S3 T3 1k
 XL LP LN VDD ltank
 XO LP LN IREF NBIAS 0 osc_core
 XT LP LN T0 T1 T2 T3 VDD 0 trim_bank
-XB LP OUT NBIAS VDD 0 buffer
-Rout OUT 0 100
-XD1 LN DMY cap_cmim w=9u l=9u
-XD2 DMY 0 cap_cmim w=13u l=13u
-Rdmy DMY 0 1G
+XB LP RFIN NBIAS VDD 0 buffer
+XA RFIN RFO VC VS VRF VDD 0 atten
+XDRV CTLP CTLN VC VS NBIAS VDD 0 ctl_driver
+VCP CP 0 dc {ctl_hi}
+RCP CP CTLP 50
+VCN CN 0 dc {ctl_lo}
+RCN CN CTLN 50
+XMATCH RFO VRF PORT lmatch
+RPORT PORT 0 50
+XCD1 LN LNDUM cap_cmim w=9u l=9u
+XCD2 LNDUM 0 cap_cmim w=13u l=13u
+XRDUM LNDUM 0 0 rppd w=0.5u l=40u b=0
+CwLP LP 0 8.5f
+CwLN LN 0 8.5f
+CwRFIN RFIN 0 8f
+CwRFO RFO 0 10f
+CwVC VC 0 15f
+CwVS VS 0 10f
+CwNB NBIAS 0 20f
 Ikick LN LP dc 0 ac 1 PULSE(0 10u 1.1n 5p 5p 50p 1)
 
 .control
