@@ -25,8 +25,8 @@ XCD1 LN LNDUM cap_cmim w=9u l=9u
 XCD2 LNDUM VSS cap_cmim w=13u l=13u
 XRDUM LNDUM VSS VSS rppd w=0.5u l=40u b=0  $ about 21 kohm: the dummy's DC path, as the buffer's gate feed
 * -- estimated wire loads between blocks
-CwLP    LP    VSS 10f  $ tank node LP: osc_core, trim bank, buffer, pad, about 100 um
-CwLN    LN    VSS 10f  $ tank node LN: osc_core, trim bank, dummy, pad, about 100 um
+CwLP    LP    VSS 8.5f $ tank node LP: core and bank to buffer and pad, about 85 um (the 15 um run between osc_core and trim_bank is in trim_bank's estimate)
+CwLN    LN    VSS 8.5f $ tank node LN: core and bank to dummy and pad, about 85 um (the run between osc_core and trim_bank is in trim_bank's estimate)
 CwRFIN  RFIN  VSS 8f   $ buffer output to attenuator input, about 80 um
 CwRFO   RFO   VSS 10f  $ attenuator output to its pad, about 100 um
 CwVC    VC    VSS 15f  $ driver to the series gates' resistors, about 150 um
