@@ -126,6 +126,64 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   per-bit plate capacitance (about 4 fF) in every bit. Fix: the plate feed and the
   pull-down scale with the bit's weight.
 
+- **The oscillator's rows judged the easy code (ORCA-KEYER design review, D3).**
+  Symptom: osc_loop_gain read code 8 (3.34 at ss_hot) while code 15 read 3.04 (3.00
+  at ff_hot), and both amplitude rows read code 8 while code 0 reached 496 mV at
+  ss_cold (osc bench, schematic). Cause: the rows pointed at the code-8 figures, and
+  loop gain was held at ss_hot only. Fix: osc_loop_gain reads loopgain15 at every
+  corner, osc_amplitude_min amp15_mv, osc_amplitude_max amp0_mv; codes 15 and 0 run
+  with the control on and at rest, and each figure is the worse of the two (the
+  attenuator's state moves code 15's loop gain by 0.3 to 0.7%, and which state gives
+  the larger code-0 amplitude changes at ff_cold).
+- **Block benches loaded the buffer with 100 ohm and the dummy with 1 Gohm (D2).**
+  Symptom: osc and trim_sweep held the buffer's output on 100 ohm, trim_sweep gave the
+  LN dummy an ideal 1 Gohm, and the driver's mirror was missing from NBIAS. Cause:
+  benches written before the attenuator and driver existed. Fix: the real attenuator,
+  control driver (from the host's 50 ohm levels), L-match and 50 ohm port, the
+  dummy's rppd and the macro's wire loads, in both benches. On the first-cut core it
+  moved code 15's loop gain from 3.267 to 3.268 (on) and 3.254 (at rest), tt
+  (scratch run, osc bench, schematic).
+- **The tank's wiring was a tenth of the drawn core's (D4).** Symptom: with the wire
+  loads estimated from a floor plan (osc_core and trim_bank headers: the 240 um pair
+  85 fF a side, 28% of it LP-LN coupling counted twice; the bank's switch straps and
+  plates 20 fF more at code 8; its buses 9 fF) and the fixed MIM removed, code 8's
+  small-signal tank went from 1.075 to 1.142 pF a side at tt: about 3.83 GHz in place
+  of 3.95 (.ac of the osc bench, schematic). Cause: the first estimate was 10 fF of
+  plain wire per side; the pair's own Metal1 straps against the sources and the
+  gates, which the kit's Magic extraction counts, were not in it. The junction rule
+  gave each finger its own 0.34 um drain, twice the drawn drain of a multi-finger
+  PCell (31 fF a side too much on the pair; the kit model's own rule now). Fix: pair
+  216 um (from 240), the bank's unit 4.55 um (from 4.65), fixed MIM 3.1 um (from 2.3)
+  to re-centre code 8 at 3.950 GHz at tt (osc bench, -1.24%), and the damping moved
+  (next note) to pay for the gm lost.
+- **Flat damping spends code 15's loop gain on code 0's amplitude.** Symptom: with the
+  honest wiring and the 216 um pair, the flat 15-square rppd across LP-LN left code
+  15's loop gain at 3.21 at tt (scratch run, osc bench, schematic; about 2.98 at
+  ss_hot by scaling), while code 0's amplitude was 489 mV at tt. Cause: the inductor's
+  loss is largest at code 15 (lowest carrier) and the flat resistor loads every code
+  alike, so the amplitude falls 18% from code 0 to code 15 and the loop gain must be
+  bought at code 15 with an amplitude that code 0 cannot afford. Fix: no flat
+  resistor; the trim bank's plate feeds (9 kohm a unit, scaled 1/2^n with the bit)
+  damp the tank only through off bits: 0.70 mS a side at code 0, none at code 15
+  (the bank alone, .ac, tt). With 10 kohm feeds, code 15's loop gain 3.52 at tt
+  (from 3.21), code 0's amplitude 482 mV (from 489; tail 21 units, scratch runs, osc
+  bench).
+- **Too much feed damping moved the largest amplitude to code 15.** Symptom: 7 kohm
+  feeds: at ff_hot code 15's amplitude 452 mV over code 0's 443 mV, and code 15's loop
+  gain over code 8's (scratch run, osc bench, schematic). Cause: rppd is 10% low at
+  the fast corners, so the loss at code 0 overtook the inductor's slope. Fix: 9 kohm;
+  code 0 is the largest at every corner (a scratch run of trim_sweep printing every
+  code's amplitude; flat within 3 mV at ff_cold).
+- **Amplitude margin at code 0 3.4% with 21 tail units.** Symptom: 483 mV at ss_cold
+  (code 0, on) against 500, while code 15's loop gain had 8.5% (scratch runs, osc
+  bench, schematic, both states). Fix: 20 units (2.01 mA at ss_cold, the architecture's
+  target 2.0 to 2.5 mA): 464 mV at ss_cold and 3.19 at ss_hot (osc bench).
+- **Largest trim step over 1.2% at ss_cold.** Symptom: 1.21% (code 0 to 1) with the
+  4.65 um unit and the wiring above (trim_sweep, schematic). Cause: the code-0 tank is
+  the smallest and the MIMs are 10% up at ss, so the LSB is the largest share of it.
+  Fix: 4.55 um unit (LSB 20.4 fF at tt), fixed MIM 3.1 um to re-centre: 1.13% at
+  ss_cold, 0.91 to 1.12% elsewhere.
+
 ## Macro
 
 - **Operating point failed.** Symptom: 'singular matrix: check node xdut.lndum', then
