@@ -46,12 +46,15 @@
 *   37 aF/um an edge), the fingers' poly ends and the spine (Metal3 12 aF/um2, 31 aF/um
 *   an edge).
 * - LP to LN 10.6 fF: each drain strap and its contacts against its own device's gate
-*   fingers (Metal1 edge over poly 49.4 aF/um), both devices. LP and LN swing in
-*   antiphase, so the tank sees it twice: 21 fF per side.
+*   fingers, both devices; half the full-fringe hand figure (4 rows x 27 straps x 2
+*   edges x 2 um at 49.4 aF/um, Metal1 edge over poly: 21 fF), as a 0.13 um gate
+*   catches only part of the strap's fringe. LP and LN swing in antiphase, so the
+*   tank sees it twice: 21 fF per side.
 * In all about 77 fF a side, 0.36 fF per um of device width. The tail's short wiring
-* keeps the earlier 0.1 fF/um guess (CwT). The bank's wiring is in trim_bank
-* (about 7 fF a side on its buses, more on its plates), the run between the blocks and
-* to the pads in the macro netlist (CwLP, CwLN).
+* keeps the earlier 0.1 fF/um guess (CwT). The bank's wiring is in trim_bank (about
+* 9 fF a side on its buses and its run to this core, more on its plates), the rest of
+* LP's and LN's run, to the buffer, the dummy and the pads, in the macro netlist
+* (CwLP, CwLN, 8.5 fF each).
 *
 * Sizing. Tail: 20 x 100 uA (2.01 mA at ss_cold to 2.21 mA at ff_cold; target 2.0 to
 * 2.5 mA). Amplitude per side is about (2/pi) Itail Rp. The loop gain is gm over all
@@ -82,21 +85,21 @@
 * ad = W x 0.19u, pd = (wf + 0.38u) ng, as = wf (0.68u + (ng/2 - 1) 0.38u),
 * ps = 2 (wf (ng/2 + 1) + 0.68u + (ng/2 - 1) 0.38u), summed over the PCells; for one
 * finger as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u). (The first cut gave every
-* finger its own 0.34 um drain, twice the drawn drain junction of the pair: 31 fF a
-* side.)
+* finger its own 0.34 um drain: about twice the drawn drain junction, 31 fF a side
+* too much on the pair.)
 *
 * Fixed tank MIM: one cap_cmim from each tank node to VSS, not one differential MIM
 * between LP and LN (a differential MIM's bottom-plate parasitic would load one side
 * only and leave the common mode undefined). It is the centring's trim and the reserve
-* for the extraction: 3.1 um square, about 14.9 fF; more extracted wiring than estimated
-* moves code 8 down, within the bank's range, and is taken back from the pair's width
-* or the bank's unit.
+* for the extraction: 3.1 um square, about 14.9 fF; more extracted wiring than
+* estimated moves code 8 down, within the bank's range, and is taken back from this
+* MIM first (up to about 15 fF a side), then from the pair's width.
 .subckt osc_core LP LN IREF NBIAS VSS
 * -- bias: the project's bias convention (the unit every block mirrors)
 XRI IREF NBIAS VSS rppd w=2u l=4u b=0  $ 2 squares, about 0.55 kohm: joins the host pin to NBIAS (about 55 mV drop at 100 uA), keeps the pin's own capacitance off the diode
 XMD NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias diode, fixed by convention: VGS about 0.55 V at 100 uA, tt
 * -- tail: 20 repeated 4 um fingers of the diode's unit, one PCell (drain inside)
-XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ 20 x the diode: 2.11 mA at tt (2.01 ss_cold to 2.21 ff_cold, osc bench); 21 gave 4% more amplitude at code 0 than the margin allowed
+XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ 20 x the diode: 2.11 mA at tt (2.01 ss_cold to 2.21 ff_cold, osc bench); 21 left code 0 at 483 mV at ss_cold, 3.4% under the 500 mV bound
 CwT TAIL VSS 3f  $ estimated wire load, removed when drawn: 30 um of pair-source to tail wiring at 0.1 fF/um
 * -- cross-coupled pair (drain on one tank node, gate on the other)
 XM1 LP LN TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ 108 x 2 um at minimum L, two 54-finger rows (floor plan): gm 15.8 mS at tt at half the tail; the width that keeps code 8 at 3.95 GHz with the wiring below
