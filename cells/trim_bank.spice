@@ -14,10 +14,12 @@
 * plate, the switch sits at the tank's virtual ground, and each side sees half its
 * Ron). Repeated instances, never m=, so every unit gets its own mismatch draw. The
 * odd units' switches are mirrored (source on PPn), so each bit's plates see equal
-* junctions (bit 0's single switch has its 0.6 fF larger source junction on PN0).
+* junctions (bit 0's single switch has its larger source junction, 0.6 um2 more, on
+* PN0).
 *
 * Every simulated figure below is schematic, from the trim_sweep and osc benches
-* (the macro's tank with every port loaded as in the macro) at the corner named.
+* (the macro's tank with every port loaded as in the macro) at the corner named, or
+* from the scratch runs named beside it (not committed).
 *
 * Floor plan (how the bank will be drawn; the wire loads below are estimated from it).
 * 15 unit cells, each [MIM on LP | unit switch | MIM on LN] in a row: cmim PCells of
