@@ -22,8 +22,8 @@ gds: $(GDS)
 PEX := $(DRAWN:%=build/pex/%.spice)
 pex: $(PEX)
 
-build/pex/%.spice: build/gds/%.gds cells/%.spice signoff/%.toml layout/pex_merge.py
-	signoff extract signoff/$*.toml $*
+build/pex/%.spice: build/gds/%.gds cells/%.spice layout/extract.toml layout/pex_merge.py
+	signoff extract layout/extract.toml $*
 	$(PY) layout/pex_merge.py build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.py layout/draw.py

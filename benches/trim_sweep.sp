@@ -30,10 +30,12 @@
 *   13.5 ns, the larger; amp8_mv at code 8, amp_min_mv and amp_max_mv over all codes
 *   (they fall on codes 15 and 0, where the osc bench reads its amplitude rows).
 * - stress: |VGS|, |VGD|, |VDS| of every trim_bank MOS (unit switches XSn_k between
-*   PPn and PNn, gate TRIMn; plate pull-downs XMPn, XMNn to VSS), 7 to 13.5 ns; the
-*   largest over all codes: vgs_max_mv, vgd_max_mv, vds_max_mv (limit 1650 mV). The
-*   bank's odd units are mirrored (source on PPn), which swaps their VGS and VGD;
-*   both plates are measured, so the largest of each holds for every switch.
+*   PPn_k and PNn_k, gate TRIMn; plate pull-downs XMPn_k, XMNn_k to VSS), 7 to 13.5
+*   ns; the largest over all codes: vgs_max_mv, vgd_max_mv, vds_max_mv (limit 1650
+*   mV). Unit 0 of each bit stands for the bit's units (they share the tank, the gate
+*   and VMn, and have the same devices; mismatch is not simulated here). The odd
+*   units are mirrored (inner strips on PNn_k), which swaps their VGS and VGD; both
+*   plates are measured, so the largest of each holds for every switch.
 * Then: step_max_pct (largest |f(c+1) - f(c)|/f(c) x 100), monotonic (1 if f falls
 * at every step), f8_err_pct ((f8 - 4.00 GHz)/4.00 GHz x 100, the untrimmed error),
 * range_up_pct (f0/f8 - 1), range_down_pct (f15/f8 - 1), covers_4ghz (1 if
@@ -98,7 +100,7 @@ while code < 16
   alterparam b2 = $&c2
   alterparam b3 = $&c3
   reset
-  save v(lp) v(ln) v(t0) v(t1) v(t2) v(t3) v(xt.pp0) v(xt.pn0) v(xt.pp1) v(xt.pn1) v(xt.pp2) v(xt.pn2) v(xt.pp3) v(xt.pn3)
+  save v(lp) v(ln) v(t0) v(t1) v(t2) v(t3) v(xt.pp0_0) v(xt.pn0_0) v(xt.pp1_0) v(xt.pn1_0) v(xt.pp2_0) v(xt.pn2_0) v(xt.pp3_0) v(xt.pn3_0)
   tran 2p 13.5n 0 2p
   let vd = v(lp) - v(ln)
   let ta = -1
@@ -119,12 +121,12 @@ while code < 16
   let av[code] = max(lpmax - lpmin, lnmax - lnmin)/2
   let bit = 0
   while bit < 4
-    let sw_gs = abs(v(t$&bit) - v(xt.pn$&bit))
-    let sw_gd = abs(v(t$&bit) - v(xt.pp$&bit))
-    let sw_ds = abs(v(xt.pp$&bit) - v(xt.pn$&bit))
+    let sw_gs = abs(v(t$&bit) - v(xt.pn{$&bit}_0))
+    let sw_gd = abs(v(t$&bit) - v(xt.pp{$&bit}_0))
+    let sw_ds = abs(v(xt.pp{$&bit}_0) - v(xt.pn{$&bit}_0))
     let mb_gs = abs(v(t$&bit))
-    let mb_gd = max(abs(v(t$&bit) - v(xt.pp$&bit)), abs(v(t$&bit) - v(xt.pn$&bit)))
-    let mb_ds = max(abs(v(xt.pp$&bit)), abs(v(xt.pn$&bit)))
+    let mb_gd = max(abs(v(t$&bit) - v(xt.pp{$&bit}_0)), abs(v(t$&bit) - v(xt.pn{$&bit}_0)))
+    let mb_ds = max(abs(v(xt.pp{$&bit}_0)), abs(v(xt.pn{$&bit}_0)))
     meas tran m1 max sw_gs from=7n to=13.5n > /dev/null
     meas tran m2 max sw_gd from=7n to=13.5n > /dev/null
     meas tran m3 max sw_ds from=7n to=13.5n > /dev/null

@@ -119,6 +119,11 @@ class Drawing:
         self.top.shapes(self.layer(layer, 2)).insert(box)
         self.top.shapes(self.layer(layer, 25)).insert(pya.Text(name, pya.Trans(box.center())))
 
+    def label(self, layer, name, x, y):
+        """A net's name as text on a layer's text datatype at (x, y), with no pin:
+        the extraction names the net (so a bench can probe it), LVS sees no port."""
+        self.top.shapes(self.layer(layer, 25)).insert(pya.Text(name, pya.Trans(um(x), um(y))))
+
     def write(self, path):
         """Write the GDS (the block script passes its -rd out=PATH)."""
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
