@@ -52,7 +52,7 @@ VCPS cp cpa dc 0 pulse(0 0 0.5n 100p 100p 10n 20n)
 BCN cn 0 V = {ctl_lo + ctl_hi} - v(cp)
 RCP cp ctlp 50
 RCN cn ctln 50
-XDRV ctlp ctln VC VS NB VDD 0 ctl_driver
+XDRV ctlp ctln VC VS NB VDD 0 DRVX DRVX ctl_driver
 * RF source: 75 ohm Thevenin, AC-coupled through 2 pF
 VRFS src 0 dc 0 ac 1 sin(0 {vsrf} 4e9)
 RS src s1 75

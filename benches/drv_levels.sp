@@ -1,4 +1,4 @@
-drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and start-up (schematic)
+drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and start-up
 * ORCA-KEYER design review, R1 and R7; ORCA-KEYER architecture, Blocks (ctl_driver).
 * Host: CTLP/CTLN from ideal sources behind 50 ohm each (complementary Gaussian,
 * sigma 0.4 ns, levels 0 / 0.62 V fixed over corners), then a step with 100 ps edges.
@@ -19,9 +19,24 @@ drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and st
 * Static points (.op at rest, on and mid transition): VL is VS's low level in the on
 * state (vl_mv, the driver_vl_* rows) and VC's at rest (vl_c_mv); vl_hi_mv and vl_lo_mv
 * are the higher and lower of the two (the mismatch rows: the two sides differ by the
-* loads' and the pair's mismatch). Itail = ids of M1 + M2. The tail margin is V(T) -
-* Vdsat, the least over the tail's 24 units (XMT1..XMT24, listed below; the deck stops
-* if their currents do not add up to the pair's) and over the three states.
+* loads' and the pair's mismatch).
+* Measured through nodes and source currents only, so that the same deck runs on the
+* schematic and on the extracted block (extraction renumbers and merges the devices:
+* no @device probe of the cell survives it):
+*  - the pair's currents from the loads: no DC current leaves VC or VS but through RL,
+*    so I(M1) = (VDD - VC)/RL and I(M2) = (VDD - VS)/RL; the steering residue (the off
+*    device's share of Itail) is (VDD - V(off side))/(2 VDD - VC - VS), with no RL in it;
+*  - Itail = (2 VDD - VC - VS)/RL in the on state, RL read on a bench copy of the
+*    cell's load (XRLB1..4: four units of 4u/4.6u, two by two, at the same corner;
+*    printed only, rl_ohm);
+*  - the tail margin V(T) - Vdsat: Vdsat of a bench copy of one tail unit (XTP, 72u/0.6u
+*    ng=4, as XMT1 of the cell) whose gate, drain and source are held by ideal
+*    controlled sources at the cell's G, T and VSS (no current flows back into the
+*    cell); the least over the three states. The 24 units share G, T and VSS, so one
+*    copy stands for all (under mismatch each unit's own Vdsat differs from the copy's
+*    by well under 1 mV: sigma(Vt) of a 43 um2 unit).
+* The macro joins the block's replica node X and its OTA input XI (net DRVX): so does
+* this bench.
 .param lo=0 hi=0.62 sig=0.4n t0=3n
 .csparam swing={hi-lo}
 .csparam vddv={vdd}
@@ -39,7 +54,18 @@ BN n1 0 V = {hi} - ({hi}-{lo})*exp(-0.5*((time-{t0})/{sig})^2)*v(gau)
 VNS n2 n1 PULSE(0 {lo-hi} 7n 100p 100p 2.9n 2000n)
 VNDC n3 n2 DC 0
 RN n3 ctln 50
-XD ctlp ctln vc vs nb vddd 0 ctl_driver
+XD ctlp ctln vc vs nb vddd 0 drvx drvx ctl_driver
+* bench copy of one tail unit for its Vdsat (see above): gate at G, drain at T
+ETG tpg 0 xd.g 0 1
+ETD tpd 0 xd.t 0 1
+XTP tpd tpg 0 0 sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u
+* bench copy of RL (four units of the cell's 4u/4.6u, two by two) for Itail, its low
+* end held at 0.22 VDD (about VL): RL = 0.78 VDD / I(VRLB)
+XRLB1 vdd rlb1 0 rppd w=4u l=4.6u b=0
+XRLB2 vdd rlb1 0 rppd w=4u l=4.6u b=0
+XRLB3 rlb1 rlb2 0 rppd w=4u l=4.6u b=0
+XRLB4 rlb1 rlb2 0 rppd w=4u l=4.6u b=0
+VRLB rlb2 0 dc {0.22*vdd}
 * load: the attenuator
 XA rfin rfo vc vs vrf vdd 0 atten
 RS rfsrc rfin 75
@@ -50,34 +76,13 @@ CwVC vc 0 15f
 CwVS vs 0 10f
 CwNB nb 0 20f
 .control
-* tail units of ctl_driver (the tail is repeated instances XMT1..XMT24 of one unit):
-* the margin is the least over the units; their summed current must equal the pair's
-* (ids of M1 + M2), or the list is out of date with the cell and the run stops
-set tunits = ( xmt1 xmt2 xmt3 xmt4 xmt5 xmt6 xmt7 xmt8 xmt9 xmt10 xmt11 xmt12 xmt13 xmt14 xmt15 xmt16 xmt17 xmt18 xmt19 xmt20 xmt21 xmt22 xmt23 xmt24 )
-let mgu = 0
-let itu = 0
-let mgx = 0
-let itp = 0
 * ---- rest (CTLP low): Vm, VC's low level, steering residue of M2, tail margin
 op
-let itp = @n.xd.xc.xm1.nsg13_lv_nmos[ids] + @n.xd.xc.xm2.nsg13_lv_nmos[ids]
-let mgx = 1
-let itu = 0
-foreach u $tunits
-  let mgu = v(xd.xc.t) - @n.xd.xc.{$u}.nsg13_lv_nmos[vdss]
-  let itu = itu + @n.xd.xc.{$u}.nsg13_lv_nmos[ids]
-  if mgu < mgx
-    let mgx = mgu
-  end
-end
-if abs(itu - itp) > 0.005*itp
-  echo "error: drv_levels: tail units carry $&itu A, the pair $&itp A: unit list out of date"
-  quit 1
-end
+let vdv = v(vddd)
 let vm_rest = v(vc)+v(vs)
 let vlc = v(vc)
-let res_rest = 100*@n.xd.xc.xm2.nsg13_lv_nmos[ids]/itp
-let mg_rest = mgx
+let res_rest = 100*(vdv - v(vs))/(2*vdv - v(vc) - v(vs))
+let mg_rest = v(xd.t) - @n.xtp.nsg13_lv_nmos[vdss]
 set s_vm = "$&vm_rest"
 set s_vlc = "$&vlc"
 set s_res_rest = "$&res_rest"
@@ -88,23 +93,18 @@ let swn = -swing
 alter VPDC dc = $&swp
 alter VNDC dc = $&swn
 op
-let itp = @n.xd.xc.xm1.nsg13_lv_nmos[ids] + @n.xd.xc.xm2.nsg13_lv_nmos[ids]
-let mgx = 1
-foreach u $tunits
-  let mgu = v(xd.xc.t) - @n.xd.xc.{$u}.nsg13_lv_nmos[vdss]
-  if mgu < mgx
-    let mgx = mgu
-  end
-end
+let vdv = v(vddd)
 let vl = v(vs)
 let vh = v(vc)
-let it_on = itp
-let res_on = 100*@n.xd.xc.xm1.nsg13_lv_nmos[ids]/itp
-let mg_on = mgx
+let rl = (0.78*vdv)/i(VRLB)
+let it_on = (2*vdv - v(vc) - v(vs))/rl
+let res_on = 100*(vdv - v(vc))/(2*vdv - v(vc) - v(vs))
+let mg_on = v(xd.t) - @n.xtp.nsg13_lv_nmos[vdss]
 let isup = -i(VDDD)
 set s_vl = "$&vl"
 set s_vh = "$&vh"
 set s_it = "$&it_on"
+set s_rl = "$&rl"
 set s_res_on = "$&res_on"
 set s_mg_on = "$&mg_on"
 set s_isup = "$&isup"
@@ -114,25 +114,19 @@ let swn = -swing/2
 alter VPDC dc = $&swp
 alter VNDC dc = $&swn
 op
-let mgx = 1
-foreach u $tunits
-  let mgu = v(xd.xc.t) - @n.xd.xc.{$u}.nsg13_lv_nmos[vdss]
-  if mgu < mgx
-    let mgx = mgu
-  end
-end
-let mg_mid = mgx
+let mg_mid = v(xd.t) - @n.xtp.nsg13_lv_nmos[vdss]
 set s_mg_mid = "$&mg_mid"
 alter VPDC dc = 0
 alter VNDC dc = 0
 * ---- transient: Gaussian (0..6 ns), step up at 7 ns, down at 10 ns, IREF step at 14 ns
-save vc vs ctlp xd.x
+save vc vs ctlp drvx
 tran 2p 40n 0 5p
 let vsum = v(vc)+v(vs)
 let vm_rest = $s_vm
 let vl = $s_vl
 let vh = $s_vh
 let it_on = $s_it
+let rl = $s_rl
 let res_on = $s_res_on
 let res_rest = $s_res_rest
 let mg_on = $s_mg_on
@@ -174,16 +168,16 @@ if mg_mid < mg
   let mg = mg_mid
 end
 * ---- replica loop step response (IREF +10% at 14 ns: set point VREF steps up)
-meas tran g0 find v(xd.x) at=13.9n
-meas tran gfin avg v(xd.x) from=38n to=40n
-meas tran gmax max v(xd.x) from=14n to=40n
-meas tran gmin min v(xd.x) from=14n to=40n
+meas tran g0 find v(drvx) at=13.9n
+meas tran gfin avg v(drvx) from=38n to=40n
+meas tran gmax max v(drvx) from=14n to=40n
+meas tran gmin min v(drvx) from=14n to=40n
 let dg = gfin - g0
 let loop_overshoot_pct = 100*(gmax - gfin)/dg
 if dg < 0
   let loop_overshoot_pct = 100*(gmin - gfin)/dg
 end
-let gerr = abs(v(xd.x) - gfin) - 0.1*abs(dg)
+let gerr = abs(v(drvx) - gfin) - 0.1*abs(dg)
 meas tran tset when gerr=0 cross=last from=14n
 let loop_settle_ns = (tset - 14n)*1e9
 if tset < 14n
@@ -221,6 +215,8 @@ echo "tail_margin_mid_mv = $&tail_margin_mid_mv"
 echo "tau_vc_ps = $&tau_vc_ps"
 echo "tau_vs_ps = $&tau_vs_ps"
 echo "itail_ma = $&itail_ma"
+let rl_ohm = rl
+echo "rl_ohm = $&rl_ohm"
 echo "supply_ma = $&supply_ma"
 echo "steer_residue_peak_pct = $&res_on"
 echo "steer_residue_rest_pct = $&res_rest"

@@ -1,16 +1,16 @@
-loop: ctl_driver replica-bias loop opened at the OTA input, .ac of the loop gain (schematic)
+loop: ctl_driver replica-bias loop opened at the OTA input, .ac of the loop gain
 * ORCA-KEYER figures, loop.pm_deg; ORCA-KEYER design review, D5.
 * The loop: replica node X -> OTA input XMA -> tail gate G -> replica tail MTR -> X.
-* The cell is built as ctl_driver (the block the macro instantiates) around
-* ctl_driver_core, whose port XI is XMA's gate; ctl_driver ties XI to X. Here the core
-* is instantiated with XI apart from X:
+* The block has X and XMA's gate XI as two ports, which the macro joins (net DRVX in
+* top/orca_keyer.spice). Here they are apart:
 *  - LBRK 1 kH from X to XI closes the loop at DC, so the operating point is the
 *    closed loop's (the .op and every .ac below run on it);
 *  - CINJ 1 F from the 1 V AC source to XI injects the test signal (above about
 *    1 Hz, XI follows the source and X is free);
 *  - loop gain LG = -V(X)/V(XI); negative feedback gives LG > 0 at DC.
 * X's own load: breaking the wire takes XMA's gate off X. A copy of XMA (XMAD,
-* 24u/0.35u ng=4, as in the cell; the deck stops if the two differ) hangs on X in
+* 24u/0.35u ng=4, as in the cell; benches/loop_post.py fails the run if the cell's
+* device on XI, schematic or extracted, differs from it) hangs on X in
 * its place, its source, drain and bulk held at XMA's own DC source and drain
 * voltages from the operating point (ideal sources, set after the .op; no DC current
 * flows through a gate, so the point does not move). Its source at AC ground counts
@@ -23,8 +23,9 @@ loop: ctl_driver replica-bias loop opened at the OTA input, .ac of the loop gain
 * CwVC 15 fF, CwVS 10 fF, CwNB 20 fF. NBIAS: ideal 100 uA from {vdd} into the
 * bench's own 4u/0.5u diode (bias convention). CTLP/CTLN: static host levels
 * (0 / 0.62 V) behind 50 ohm each.
-* Operating point kept: a second, closed driver (XR, the ctl_driver cell itself, with
-* its own copy of the same loads and inputs) runs beside the opened one; the bench
+* Operating point kept: a second, closed driver (XR, the same cell with X and XI joined
+* as the macro joins them, with its own copy of the same loads and inputs) runs
+* beside the opened one; the bench
 * prints the largest difference of X between the two over the three states
 * (x_shift_mv), and fails the run over 1 mV.
 * The loop is opened in three control states, rest (CTLP low), mid transition and
@@ -44,7 +45,7 @@ VP cp 0 DC {lo}
 RP cp ctlp 50
 VN cn 0 DC {hi}
 RN cn ctln 50
-XL ctlp ctln vc vs nb vdd 0 x xi ctl_driver_core
+XL ctlp ctln vc vs nb vdd 0 x xi ctl_driver
 * loop break: DC closed through LBRK, AC injected through CINJ
 LBRK x xi 1k
 CINJ inj xi 1
@@ -64,7 +65,7 @@ CwNB nb 0 20f
 * the closed reference: the cell as the macro has it, same loads and inputs
 RP2 cp ctlp2 50
 RN2 cn ctln2 50
-XR ctlp2 ctln2 vc2 vs2 nb2 vdd 0 ctl_driver
+XR ctlp2 ctln2 vc2 vs2 nb2 vdd 0 x2 x2 ctl_driver
 IREF2 vdd nb2 100u
 XMR2 nb2 nb2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XA2 rfin2 rfo2 vc2 vs2 vrf2 vdd 0 atten
@@ -89,18 +90,6 @@ let pm = 0
 let xsh = 0
 let xsh_max = 0
 let k = 0
-* the stand-in must be the cell's XMA (width, length, fingers)
-op
-let wa = @n.xl.xma.nsg13_lv_pmos[w]
-let wd = @n.xmad.nsg13_lv_pmos[w]
-let la = @n.xl.xma.nsg13_lv_pmos[l]
-let ld = @n.xmad.nsg13_lv_pmos[l]
-let na = @n.xl.xma.nsg13_lv_pmos[nf]
-let nd = @n.xmad.nsg13_lv_pmos[nf]
-if abs(wa - wd) > 1e-9 or abs(la - ld) > 1e-9 or abs(na - nd) > 0.5
-  echo "error: loop: XMAD is not the cell's XMA"
-  quit 1
-end
 while st < 3
   if st = 0
     let vp = 0
@@ -119,7 +108,7 @@ while st < 3
   let vdrn = v(xl.da)
   alter VDS dc = $&vsrc
   alter VDD2 dc = $&vdrn
-  let xsh = 1000*abs(v(x) - v(xr.x))
+  let xsh = 1000*abs(v(x) - v(x2))
   if xsh > xsh_max
     let xsh_max = xsh
   end

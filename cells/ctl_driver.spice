@@ -13,9 +13,11 @@
 * (rppd divider: four equal units over a shorter one) + 8 uA (IREF mirror) x 6.4 kohm
 * (rppd), so that VL = 0.206 to 0.209 VDD: the rppd term lifts VL at the slow corners
 * (tail headroom at ss_hot) and lowers it at the fast ones.
-* The cell is ctl_driver_core (every device) wrapped by ctl_driver, which ties the OTA's
-* input XI to X; the loop bench instantiates the core with XI apart and opens the loop
-* there (ORCA-KEYER design review, D5).
+* One flat leaf cell (drawn: layout/ctl_driver.py). X (the replica node) and XI (the
+* OTA's input, XMA's gate) are two ports: the macro joins them outside the block
+* (top/orca_keyer.spice, net DRVX), and the loop bench opens the loop between them
+* (ORCA-KEYER design review, D5). Every bench that instantiates the block joins them
+* as the macro does, or opens them as the loop bench does.
 * Loop: no compensation MIM; G's own capacitance (26 units of 72u/0.6u, about 15 pF)
 * is the dominant pole against the 200 uA OTA's output resistance.
 * XMK charges G at power-up while the replica is off; the PB bias diode carries
@@ -75,7 +77,7 @@
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.
 * rppd: R = 260 ohm/sq * l/w + 2 * 35 ohm.um / w (typical; -10% / +10% at fast / slow).
-.subckt ctl_driver_core CTLP CTLN VC VS NBIAS VDD VSS X XI
+.subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS X XI
 * --- bias: 100 uA from NBIAS into a PMOS diode (PB: the gates of every PMOS source)
 XMB1 PB NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 x the 4u/0.5u NBIAS unit: 100 uA, so that PB (about 0.5 pF of mirror gates) settles about 3 ns after the ramp
 XMPB PB PB VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u ; PMOS diode, 100 uA (10 uA/um, the density of every PB mirror)
@@ -102,7 +104,6 @@ XRLR12 XR11 X VSS rppd w=4u l=4.6u b=0 ; unit
 XMR X VDD TR VSS sg13_lv_nmos w=5.33u l=0.13u ng=1 as=1.812p ad=1.812p ps=11.34u pd=11.34u ; 1/12 of M1/M2, fully on: replica T near the main T
 XMTR1 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; two units of the tail (as XMT1): replica current Itail/12; two units halve the ratio's mismatch variance of one
 XMTR2 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
-Cw5 X VSS 5f ; estimated wire load, removed when drawn (50 um at 0.1 fF/um)
 * --- OTA: X on the mirror's diode side, VREF on the output side: X > VREF raises G.
 * No compensation MIM: the dominant pole is G's own capacitance (26 tail units, about
 * 15 pF) against the OTA's output resistance.
@@ -111,7 +112,6 @@ XMA DA XI S S sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.
 XMB G VREF S S sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u ; as XMA
 XMLA DA DA VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mirror load, 12 um2 for its share of the offset (the third pass's 4u/0.5u gave about 3 mV of sigma(VL))
 XMLB G DA VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; as XMLA
-Cw1 G VSS 20f ; estimated wire load, removed when drawn (200 um along the tail array at 0.1 fF/um)
 XMK VDD X G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X 0.20 to 0.26 V, G 0.22 to 0.36 V in operation)
 * --- tail: 24 repeated units of 72u/0.6u (each its own mismatch draw), 1728u/0.6u in all:
 * low density for Vdsat 0.11 to 0.16 V; 0.6u (not 0.3u) for four times the unit area at
@@ -140,14 +140,11 @@ XMT21 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u p
 XMT22 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
 XMT23 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
 XMT24 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
-Cw2 T VSS 15f ; estimated wire load, removed when drawn (150 um from the tail array to the pair at 0.1 fF/um)
 * --- level-shifting followers (bulk to source, no body effect)
 XMSP GP PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias (100 uA: tau on VC +9 ps at ss_cold)
 XMFP VSS CTLP GP GP sg13_lv_pmos w=60u l=0.25u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u ; |Vgs| 0.40 to 0.45 V; 60u (not 40u): its gate-source capacitance carries CTLP's edge onto GP: tau on VC -8 ps at ss_cold, VC + VS about 3 points nearer constant at ss_hot and ss_cold
 XMSN GN PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias
 XMFN VSS CTLN GN GN sg13_lv_pmos w=60u l=0.25u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u ; as XMFP
-Cw3 GP VSS 3f ; estimated wire load, removed when drawn (30 um at 0.1 fF/um)
-Cw4 GN VSS 3f ; estimated wire load, removed when drawn (30 um at 0.1 fF/um)
 * --- pair and loads
 XM2 VS GP T VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u ; wide: on device in triode, Vds about 60 mV at full Itail at ss_hot, for the tail's margin (48u: 19 mV less margin, 7 ps less tau)
 XM1 VC GN T VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u ; as XM2
@@ -162,10 +159,4 @@ XRLS3 RMS VS VSS rppd w=4u l=4.6u b=0 ; unit
 XRLS4 RMS VS VSS rppd w=4u l=4.6u b=0 ; unit
 XRB VS VB VSS rppd w=1.6u l=0.5u b=0 ; 125 ohm at 0.5 um long, the kit's shortest (the third pass's 0.46 um could not be drawn): the balance cap lags like the attenuator's gates behind their 250 to 500 ohm gate resistors
 XCB VB VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference (96 and 216 fF gave a worse VC + VS)
-.ends ctl_driver_core
-
-* The block the macro instantiates: the core with the OTA's input XI tied to the
-* replica node X (the loop bench opens the loop there).
-.subckt ctl_driver CTLP CTLN VC VS NBIAS VDD VSS
-XC CTLP CTLN VC VS NBIAS VDD VSS X X ctl_driver_core
 .ends ctl_driver

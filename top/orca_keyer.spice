@@ -17,7 +17,9 @@
 Xosc  LP LN IREF NBIAS VSS osc_core
 Xtrim LP LN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS trim_bank
 Xbuf  LP RFIN NBIAS VDD VSS buffer
-Xdrv  CTLP CTLN VC VS NBIAS VDD VSS ctl_driver
+* -- the driver's replica node X and its OTA's input XI are two ports of the block,
+*    joined here (DRVX); the loop bench opens the replica loop between them
+Xdrv  CTLP CTLN VC VS NBIAS VDD VSS DRVX DRVX ctl_driver
 Xatt  RFIN RFO VC VS VRF VDD VSS atten
 * -- LN dummy of the buffer's input: same series MIM as the buffer's divider into a
 *    MIM standing for M1's gate (82 fF into the buffer, 83 fF into this, .ac at 4 GHz)
