@@ -19,7 +19,9 @@ loop: ctl_driver replica-bias loop opened at the OTA input, .ac of the loop gain
 * reads about 10 deg higher: a scratch run at ss_cold on the third pass, 52 against
 * 41 deg).
 * Load of the driver as in the macro (top/orca_keyer.spice): the real attenuator
-* (RFIN through 75 ohm and 10 pF to ground, RFO 100 ohm to VRF, as drv_levels),
+* (cells/atten.spice, included here for the drawn driver's own configuration; the
+* macro's configuration supplies it as a cell), RFIN through 75 ohm and 10 pF to
+* ground, RFO 100 ohm to VRF, as drv_levels,
 * CwVC 15 fF, CwVS 10 fF, CwNB 20 fF. NBIAS: ideal 100 uA from {vdd} into the
 * bench's own 4u/0.5u diode (bias convention). CTLP/CTLN: static host levels
 * (0 / 0.62 V) behind 50 ohm each.
@@ -36,6 +38,7 @@ loop: ctl_driver replica-bias loop opened at the OTA input, .ac of the loop gain
 * used below: the run is void), a DC loop gain under 0 dB or of the wrong sign, or
 * the gain rising back over 0 dB above the crossing: the deck quits with an error,
 * printing no figure.
+.include cells/atten.spice
 .param lo=0 hi=0.62
 .csparam swing={hi-lo}
 VDD vdd 0 {vdd}
