@@ -34,7 +34,8 @@ drv_levels: ctl_driver levels, sum, tail margin, tau, tracking, loop step and st
 *    controlled sources at the cell's G, T and VSS (no current flows back into the
 *    cell); the least over the three states. The 24 units share G, T and VSS, so one
 *    copy stands for all (under mismatch each unit's own Vdsat differs from the copy's
-*    by well under 1 mV: sigma(Vt) of a 43 um2 unit).
+*    by about its own threshold's spread, estimated at a millivolt or less for a 43 um2
+*    unit; not simulated; the extraction merges the 24 units into one device anyway).
 * The macro joins the block's replica node X and its OTA input XI (net DRVX): so does
 * this bench.
 .param lo=0 hi=0.62 sig=0.4n t0=3n

@@ -1,7 +1,8 @@
 * ctl_driver: control driver of the T-type attenuator (ORCA-KEYER).
-* FOURTH ITERATION, schematic only. ORCA-KEYER architecture, Blocks (ctl_driver);
-* ORCA-KEYER design review, R1, R7, D2, D5, D6, D11 and D12.
-* Figures: benches drv_levels and loop, all five corners, schematic.
+* FOURTH ITERATION, drawn (layout/ctl_driver.py) and extracted. ORCA-KEYER
+* architecture, Blocks (ctl_driver); ORCA-KEYER design review, R1, R7, D2, D5, D6, D11
+* and D12. Figures: benches drv_levels and loop, all five corners, schematic and
+* extracted (said at each).
 *
 * NMOS differential pair M1/M2 with rppd loads RL (about 316 ohm typical) to VDD.
 * VC (series gates) = drain of M1, gated by CTLN; VS (shunt gate) = drain of M2,
@@ -73,6 +74,33 @@
 * Split tail with rppd degeneration weighed and rejected (fourth pass of the third
 * iteration): the on side's source has no headroom for it (docs/failures.md).
 * Tau alone sets a floor: a single pole of 125 ps on the 0.4 ns Gaussian gives 3.6%.
+* (The figures above are the fourth iteration's, schematic, with estimated wire loads
+* on X 5 fF, G 20 fF, T 15 fF, GP and GN 3 fF in this file.)
+*
+* Drawn (layout/ctl_driver.py, docs/plots/layout_ctl_driver.png): DRC clean, LVS
+* match, LU.b and the wide-metal spacing rules 0 breaks (layout/rules.py). The
+* estimated wire loads are gone from this file; the extraction (capacitance only)
+* carries G 238 fF, T 147 fF (84 fF of it the tail's drain strips beside their source
+* strips), VS 26 fF, VC 22 fF (7 fF of it to T, the pair's own strips), GP 15 fF,
+* GN 16 fF, X 10 fF.
+* Extracted against schematic (this file without wire loads; drv_levels and loop, all
+* five corners): tau on VC 127.1 against 122.2 ps at ss_cold, where the row holds it
+* (129.6/125.2 tt, 137.4/133.2 ss_hot, 134.5/130.6 ff_hot, 123.9/119.5 ff_cold); phase
+* margin 50.5 against 50.7 deg at ss_cold (52.8 to 62.8 deg elsewhere, extracted);
+* start-up 5.8 to 8.8 ns; VC + VS 2.84 to 4.93% of Vm (NOT met, as above); VL and the
+* tail margin unchanged (DC; no wiring resistance extracted). Ten fixed-seed mismatch
+* samples, extracted: the higher low level at most 230.1 mV at ss_hot, 228.2 at ss_cold
+* (bound 237.6), 253.1 at tt (264), 277.9 at ff_cold (290.4); tail margin at least
+* 8.65 mV at ss_hot.
+* If more gate load on VC (the attenuator's threshold-referenced gates, estimated
+* +20 ps) breaks 130 ps at ss_cold, the lever is RL with the current it costs: scratch
+* runs on this extraction at ss_cold with +76 fF on VC (147.6 ps): the RL unit 4u ->
+* 4.6u wide (all twenty units, so RLR stays 12 RL and VL holds) 135.2 ps; 4u -> 5u
+* (RL -20%) 129.0 ps, but the tail 4.8 mV into triode at ss_hot; 5u with the tail 24+2
+* -> 36+3 units (replica still 1/12) 128.3 ps, tail margin 2.7 mV at ss_hot, driver
+* supply +0.67 mA (about +0.8 mW at tt, against the power row's 16 mW). A wider pair
+* (x1.25) costs tau (+6.5 ps); a feed-forward capacitor CTLP -> VC made it worse.
+* In layout/ctl_driver.py these are the constants RL_W, N_TAIL, N_REP, PAIR_W, FOL_W.
 *
 * Junction rule for every MOS: 0.34 um diffusion length, as = ad = W*0.34u,
 * ps = pd = 2*(W + ng*0.34u), W = total width.

@@ -2,9 +2,9 @@
 
 Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
 - bottom, the tail array: the 24 tail units (XMT1..24) and the replica's two units
-  (XMTR1, XMTR2) in one array of TAIL_COLS x 2 rows of the same 72u/0.6u unit, every
-  unit in the same orientation; the replica's units are the middle column of both
-  rows, so tail and replica share one centroid (a common gradient). Under each row, a
+  (XMTR1, XMTR2) in one array of the same 72u/0.6u unit, N_REP rows of 13 columns,
+  every unit in the same orientation; the replica's units are the middle column, one
+  a row, so tail and replica share one centroid (a common gradient). Under each row, a
   substrate-tie bar (the units' sources run down to it on Metal1), the gates' poly
   strap and the G line (Metal2); over each row, the drains' T straps (Metal2), cut at
   the middle column for the replica's TR. T leaves the array by two Metal3 columns
@@ -53,7 +53,7 @@ FOL_W, FOL_L, FOL_NG = 60.0, 0.25, 12         # XMFP, XMFN
 FSRC_W, FSRC_L, FSRC_NG = 15.0, 0.5, 3        # XMSP, XMSN
 RL_W, RL_L = 4.0, 4.6                         # RL unit (XRLC*, XRLS*, XRLR*)
 TAIL_W, TAIL_L, TAIL_NG = 72.0, 0.6, 4        # tail unit (XMT*, XMTR*)
-N_TAIL, N_REP = 24, 2                         # tail units, replica units (one column)
+N_TAIL, N_REP = 24, 2                         # tail units, replica units (the array's middle column, one a row)
 REP_W, REP_L = 5.33, 0.13                     # XMR
 OTA_W, OTA_L, OTA_NG = 24.0, 0.35, 4          # XMA, XMB
 OTA_SPLIT = 2                                 # pieces a device (ABBA)
@@ -169,9 +169,11 @@ unit = d.pcell("nmos", w=f"{TAIL_W:g}u", l=f"{TAIL_L:g}u", ng=TAIL_NG)
 ub = unit.bbox()
 UW = ub.right / 1000                       # unit Activ width
 UH = (ub.top - ub.bottom) / 1000 - 0.36    # finger length (Activ height)
-NCOL = (N_TAIL + N_REP) // 2               # two rows
-REP = NCOL // 2                            # the replica's column
-assert 2 * NCOL == N_TAIL + N_REP and N_REP == 2, "the array holds the replica as one column of two rows"
+NROW = N_REP                               # one replica unit a row
+NCOL = (N_TAIL + N_REP) // NROW
+REP = NCOL // 2                            # the replica's column, the middle one
+assert NROW * NCOL == N_TAIL + N_REP and NCOL % 2 == 1, \
+    "the array holds the replica as its middle column: N_TAIL + N_REP = N_REP x an odd count"
 PX = UW + 0.7                              # column pitch
 PY = UH + 3.4                              # row pitch
 AW = (NCOL - 1) * PX + UW                  # array width
@@ -179,7 +181,7 @@ XG = -2.6                                  # the G column (Metal3), left of the 
 t_straps = {"T": [], "TR": []}
 g_lines = []
 tie_y = []
-for r in range(2):
+for r in range(NROW):
     y0 = r * PY
     units = [Mos("nmos", TAIL_W, TAIL_L, TAIL_NG, c * PX, y0) for c in range(NCOL)]
     # substrate-tie bar under the row; every source strip runs down to it
@@ -204,9 +206,9 @@ for r in range(2):
         b = max(u.cx(u.D[-1]) for u in us) + 0.3
         hline("Metal2", yd, a, b, 0.5)
         t_straps[net].append((a, b, yd))
-ARRAY_TOP = PY + UH
+ARRAY_TOP = (NROW - 1) * PY + UH
 tie_y.append(ptap_bar(-1.0, AW + 3.0, ARRAY_TOP + 1.0))
-# the G column at the left end joins both rows' G lines
+# the G column at the left end joins the rows' G lines
 for y in g_lines:
     d.via(XG, y, "Metal2", "Metal3")
 # T leaves by two columns either side of the replica's, TR by the replica's own

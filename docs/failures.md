@@ -171,6 +171,50 @@ figure schematic.
   ff_cold, 0.95 at ss_cold), so no one cap balances every corner. Not fixed; the row
   stays missed.
 
+Drawn and extracted (layout/ctl_driver.py; kit DRC and LVS through the driver's own
+configuration, layout/rules.py; figures from drv_levels and loop, extracted unless said):
+
+- **Device probes do not survive extraction.** Symptom: drv_levels read the pair's
+  current, the steering residue and the tail's Vdsat from `@n.xd.xc.xm...` probes, and
+  loop checked its stand-in against the cell's XMA the same way; the extracted block's
+  devices are renumbered and its fingers merged. Fix: currents from the loads' voltages
+  (no DC current leaves VC or VS but through RL), Vdsat from a bench copy of one tail
+  unit held at the cell's G and T by controlled sources, RL from a bench copy of the
+  load; the stand-in check moved to benches/loop_post.py, which reads the run's own
+  cells. Same figures on the schematic at tt (scratch run: residue 0.2866 against
+  0.2866%, tail margin 55.30 mV both ways).
+- **Load units too close (DRC, drawn).** Symptom: pSD.b, EXTB.b, EXTB.c and Sal.b
+  breaks between the RL units at a 0.6 um gap, and pSD.b between the OTA's input pieces
+  at 0.6 um. Cause: the rppd PCell's SalBlock and EXTBlock reach 0.2 um past the body,
+  and SalBlock needs 0.42 um; the PMOS pSD reaches 0.18 um past the Activ. Fix: 0.9 um
+  between load units, 0.8 um between PMOS pieces.
+- **Gate contacts beside their strap (DRC, drawn).** Symptom: Gat.b at the PMOS gate
+  contacts. Cause: a contact under the first source strip sat 0.04 um from the poly
+  strap that began at the first gate. Fix: the strap covers every contact.
+- **A T column joined one row only (DRC, drawn).** Symptom: M3.d at the lower row's
+  TR via. Cause: the T and TR columns started at the upper row's strap. Fix: the
+  columns start at the lowest strap; LVS would have found it too.
+- **VC and VS coupled by their own tracks (extracted).** Symptom: first extraction,
+  VC 32 fF of wiring with 10.4 fF to VS (and 5.9 fF to VDD): VC and VS ran to the right
+  edge on Metal4 tracks 0.4 um apart, and in a transition they move opposite, which
+  doubles the coupling. Fix: no channel tracks for VC and VS; they leave on the load
+  row's top lines 1.6 um apart, the pair's risers 3 um apart, VS's strap 1.2 um under
+  VC's: VC 21.7 fF (2.7 fF to VS), VS 26.2 fF. Tau on VC at ss_cold 127.1 ps extracted
+  against 122.2 ps on the schematic (row 130), phase margin 50.5 against 50.7 deg.
+- **Wiring far over the estimates (extracted).** G 238 fF (estimated 20), T 147 fF (15),
+  GP 15 and GN 16 fF (3), X 10 fF (5). Cause: the tail's and pair's drain strips beside
+  their source strips and gates (84 fF T-VSS, 43 fF T-G, 7 fF VC-T) are the PCells'
+  own fingers, which the schematic carried only as junction areas. Effect on the rows:
+  small (tau above; VC + VS 2.84 to 4.93% against 3.04 to 5.04% on the schematic, still
+  NOT met; the loop's margin 0.15 to 0.3 deg lower).
+- **A resized variant shorted X to VDD (drawn, variant).** Symptom: with the RL unit
+  4.5 um wide (a test of the script's named sizes), LVS reported VDD and X shorted.
+  Cause: the X column under the first load unit landed on a VDD riser crossing the X
+  track's level. Fix: the column's x is chosen clear of every VDD riser; variants with
+  pair 80u and 96u, followers 72u and 84u, RL unit 4.5 and 5 um, and a 36 + 3 unit tail
+  then passed DRC, LVS and rules.py with only the constants edited (scratch, not
+  committed).
+
 ## osc_core and trim_bank
 
 - **Loop gain short with a narrow pair.** Symptom: pair 24 to 48 um: loop gain 2.6 to
