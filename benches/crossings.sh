@@ -3,7 +3,10 @@
 # and the whole-macro amp, lin and s11 benches, at the crossings that the
 # specification's ranges allow. Every run's output goes to build/crossings/, one log
 # a bench and crossing; the lines that judge rows are collected into
-# build/crossings/summary.txt. A run that fails to simulate stops the script.
+# build/crossings/summary.txt. A row's bound is the locked corner's: a bound in mV that
+# stands for a share of VDD (the driver's VL) reads as missed at another supply, so
+# the summary is read by hand, not judged. A run that gives no value for a row (a
+# simulation that failed) stops the script.
 #   slow and cold at both supplies:      ss_cold at 1.08 V (a locked corner) and 1.32 V
 #   fast and hot at the low supply:      ff_hot at 1.08 V
 #   passives against transistors:        ss MOS with bcs passives, ff MOS with wcs
@@ -20,8 +23,11 @@ MACRO_BENCHES=${MACRO_BENCHES:-"amp lin s11"}
 run() {  # bench tag signoff-sim-arguments...
   local bench=$1 tag=$2; shift 2
   echo "== $bench $tag: signoff sim $CFG $bench $*" | tee -a "$OUT/summary.txt"
-  signoff sim "$CFG" "$bench" "$@" > "$OUT/${bench}_${tag}.log" 2>&1 || {
-    echo "crossings: $bench $tag failed (see $OUT/${bench}_${tag}.log)" >&2; exit 1; }
+  signoff sim "$CFG" "$bench" "$@" > "$OUT/${bench}_${tag}.log" 2>&1 || true
+  if grep -q "not measured\|gave no value" "$OUT/${bench}_${tag}.log" \
+     || ! grep -q "^row " "$OUT/${bench}_${tag}.log"; then
+    echo "crossings: $bench $tag did not simulate (see $OUT/${bench}_${tag}.log)" >&2; exit 1
+  fi
   grep -E "^$bench |^row " "$OUT/${bench}_${tag}.log" >> "$OUT/summary.txt" || true
 }
 
