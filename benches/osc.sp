@@ -1,7 +1,9 @@
-* osc bench: osc_core free-running in its tank with the real blocks on LP/LN,
-* schematic. ORCA-KEYER architecture, Blocks, osc_core; ORCA-KEYER design review
+* osc bench: osc_core free-running in its tank with the real blocks on LP/LN
+* (osc_core extracted from its layout in the macro's configuration, the other blocks
+* as that configuration gives them). ORCA-KEYER architecture, Blocks, osc_core; ORCA-KEYER design review
 * (landing), D2 (the macro's loads) and D3 (the worst code). Figures printed as
-* osc.<name>: freq_ghz, amp_mv, itail_ma, startup_ns, loopgain (trim code 8);
+* osc.<name>: freq_ghz, amp_mv, itail_ma, startup_ns, loopgain, gm_ms, gds_ms (trim
+* code 8);
 * loopgain15, amp15_mv (code 15: all bits on, lowest carrier, most bank loss: the
 * lowest loop gain and amplitude); amp0_mv, loopgain0 (code 0: highest carrier, the
 * largest amplitude); vgs_max_mv, vgd_max_mv.
@@ -31,7 +33,9 @@
 * off-plate bias needs tens of ns to settle after a supply ramp; a trimmed part
 * runs with it settled. Start-up kick: a 10 uA differential current pulse into LP
 * out of LN, 50 ps wide (5 ps edges) at 1.1 ns, 0.5 fC: about 1 mV differential.
-* The same source carries the AC drive of the loop-gain check.
+* The same source carries the AC drive of the loop-gain check. The core's LP and LN
+* reach the tank through two 0 V sources (VMP, VMN: ammeters, and the AC drive of the
+* gm measurement below), which change nothing else.
 *
 * For each run (code 8 on; codes 15 and 0 on and at rest): reset, 20 ns transient
 * from the .op; settled window 10 to 20 ns (about 37 to 43 carrier cycles).
@@ -49,6 +53,19 @@
 *   Re Ydiff = (Gloss - gm1)/2, so this is gm1 over all losses of the half circuit
 *   (inductor, gds, trim bank switches and plate feeds, buffer input or dummy, MIMs),
 *   i.e. gm x Rp.
+*   gm1 is measured through nodes and source currents, as the extracted core's devices
+*   carry no names to probe: two .ac runs at 1 kHz (the capacitances out of it) at the
+*   same .op, (a) 1 V on VMP, (b) 1 uA on IREF, each reading the core's terminal
+*   voltages v1 = V(LP side), v2 = V(LN side), vt = V(TAIL) (a labelled net of the
+*   layout) and its terminal currents i1 = I(VMP), i2 = I(VMN). Each pair device
+*   obeys i = gm vgs + gds vds + gmb vbs with its source on TAIL and bulk on VSS:
+*     i1 = gm (v2 - vt) + gds (v1 - vt) - gmb vt,  i2 = the same with v1, v2 swapped,
+*   so i2 - i1 = (gm - gds)(v1 - v2) (run a gives gm - gds), and
+*   i1 + i2 = (gm + gds)(v1 + v2) - 2 (gm + gds + gmb) vt, which runs a and b (the
+*   tail current moved by IREF) solve for gm + gds; gm1 = the half sum. The loop gain
+*   is then computed as before. On the schematic this gm1 equals the device's .op gm
+*   (osc bench, tt, schematic, a scratch copy printing both: see Design failures,
+*   osc_core). Also printed: gm_ms and gds_ms (code 8).
 * - vgs_max_mv, vgd_max_mv: largest |VGS|, |VGD| over the settled window on every
 *   MOS of osc_core (XM1, XM2, XMT, XMD), the largest over the five runs (code 0 has
 *   the largest swing).
@@ -58,7 +75,7 @@
 .param ctl_on=1
 Vdd VDD 0 dc {vdd}
 Vtank VDDT 0 dc {vdd}
-Iref VDD IREF dc 100u
+Iref VDD IREF dc 100u ac 0
 Vs0 S0 0 dc {b0*vdd}
 Vs1 S1 0 dc {b1*vdd}
 Vs2 S2 0 dc {b2*vdd}
@@ -68,7 +85,9 @@ Rs1 S1 T1 1k
 Rs2 S2 T2 1k
 Rs3 S3 T3 1k
 XL LP LN VDDT ltank
-XO LP LN IREF NBIAS 0 osc_core
+XO LPC LNC IREF NBIAS 0 osc_core
+VMP LP LPC dc 0 ac 0
+VMN LN LNC dc 0 ac 0
 XT LP LN T0 T1 T2 T3 VDD 0 trim_bank
 XB LP RFIN NBIAS VDD 0 buffer
 XA RFIN RFO VC VS VRF VDD 0 atten
@@ -110,6 +129,8 @@ let fv = vector(5)
 let av = vector(5)
 let lgv = vector(5)
 let gmv = vector(5)
+let gdv = vector(5)
+let gq = vector(10)
 let vgsw = 0
 let vgdw = 0
 let itl = 0
@@ -128,9 +149,7 @@ while k < 5
   let con = ons[k]
   alterparam ctl_on = $&con
   reset
-  save v(lp) v(ln) v(nbias) v(xo.tail) i(vtank)
-  op
-  let gmv[k] = @n.xo.xm1.nsg13_lv_nmos[gm]
+  save v(lp) v(ln) v(lpc) v(lnc) v(nbias) v(xo.tail) i(vtank) i(vmp) i(vmn)
   tran 2p 20n 0 2p
   let vd = v(lp) - v(ln)
   let vdabs = abs(vd)
@@ -172,6 +191,29 @@ while k < 5
         set errs = 1
       end
     end
+    * the pair's gm through nodes and source currents (header), at the .op
+    alter @ikick[acmag] = 0
+    alter @vmp[acmag] = 1
+    ac lin 1 1k 1k
+    let gq[0] = real(v(lpc))
+    let gq[1] = real(v(lnc))
+    let gq[2] = real(v(xo.tail))
+    let gq[3] = real(i(vmp))
+    let gq[4] = real(i(vmn))
+    alter @vmp[acmag] = 0
+    alter @iref[acmag] = 1u
+    ac lin 1 1k 1k
+    let gq[5] = real(v(lpc)) + real(v(lnc))
+    let gq[6] = real(v(xo.tail))
+    let gq[7] = real(i(vmp)) + real(i(vmn))
+    alter @iref[acmag] = 0
+    alter @ikick[acmag] = 1
+    let gneg = (gq[4] - gq[3])/(gq[0] - gq[1])
+    let sa = gq[3] + gq[4]
+    let ca = gq[0] + gq[1]
+    let gsum = (sa*gq[6] - gq[7]*gq[2])/(ca*gq[6] - gq[5]*gq[2])
+    let gmv[k] = (gsum + gneg)/2
+    let gdv[k] = (gsum - gneg)/2
     let fk = fv[k]
     ac lin 1 $&fk $&fk
     let ydr = real(1/(v(lp) - v(ln)))
@@ -195,6 +237,8 @@ if $errs = 0
   let amp0_mv = max(av[3], av[4])*1e3
   let vgs_max_mv = vgsw*1e3
   let vgd_max_mv = vgdw*1e3
+  let gm_ms = gmv[0]*1e3
+  let gds_ms = gdv[0]*1e3
   echo "freq_ghz = $&freq_ghz"
   echo "amp_mv = $&amp_mv"
   echo "itail_ma = $&itail_ma"
@@ -206,6 +250,8 @@ if $errs = 0
   echo "amp0_mv = $&amp0_mv"
   echo "vgs_max_mv = $&vgs_max_mv"
   echo "vgd_max_mv = $&vgd_max_mv"
+  echo "gm_ms = $&gm_ms"
+  echo "gds_ms = $&gds_ms"
 end
 .endc
 .end

@@ -7,54 +7,52 @@
 * NBIAS   gate of the bias diode, shared by the other blocks' mirrors
 * VSS     ground
 *
-* Every simulated figure below is schematic, from the osc bench (benches/osc.sp: this
-* core with the real trim_bank, buffer, LN dummy with its rppd, the buffer loaded by
-* the real attenuator, control driver, L-match and 50 ohm port, the macro's wire loads
-* and the off-core ltank), at the corner named.
+* Drawn: layout/osc_core.py (floor plan in its docstring; built into
+* build/gds/osc_core.gds by make). The wiring is no longer estimated here: the
+* macro's configuration simulates this cell's extraction (Magic, capacitance only,
+* fingers merged: build/pex/osc_core.spice). Simulated figures below are from the
+* osc bench (benches/osc.sp: this core with the real trim_bank, buffer, LN dummy with
+* its rppd, the buffer loaded by the real attenuator, control driver, L-match and
+* 50 ohm port, the macro's wire loads and the off-core ltank) at the corner named,
+* "extracted" (this core extracted, the trim bank still its schematic with its
+* estimated wiring) or "schematic" (the estimated wire loads of the floor plan).
 *
 * Tank, per side: 1.5 nH with Q = 10 (Rp = Rs(1 + Q^2) = 371 ohm at 3.95 GHz, about
 * 320 ohm at code 15's 3.7 GHz). Small-signal tank C at code 8, tt, 1.07 pF per side
-* (.ac of the osc bench's tank; 0.91 pF at code 0, 1.21 pF at code 15): the pair's own Cgs, Cdb and Miller Cgd (4 Cgd in the differential half
-* circuit), its estimated wiring (below, about 77 fF), the fixed MIM (14.9 fF), the trim
+* (.ac of the osc bench's tank, schematic; 0.91 pF at code 0, 1.21 pF at code 15): the
+* pair's own Cgs, Cdb and Miller Cgd (4 Cgd in the differential half circuit), its
+* wiring (extracted, below, about 78 fF), the fixed MIM (13.5 fF), the trim
 * bank at code 8 with its wiring, the buffer input or its dummy (about 83 fF) and the
 * macro's LP/LN wire. Carrier at code 8, tt: about 3.95 GHz, 1.25% below 4.00 GHz
 * (ORCA-KEYER design review, R5); the large-signal carrier sits above the
 * small-signal resonance, as the pair is off for part of each cycle.
 *
-* Floor plan (how the pair will be drawn; the wire loads below are estimated from it).
-* Each pair device, 216 um, is 108 fingers of 2 um at L = 0.13 um, drawn as two of the
-* kit's nmos PCells of 54 fingers (27.8 x 2.4 um; the drains are the 27 inner strips).
-* Four rows, A B B A from the top (A = XM1, drain LP; B = XM2, drain LN): common
-* centroid, row pitch 4.2 um, about 36 x 17 um inside the guard ring. In each row a
-* Metal2 drain bus (0.8 um) runs over the upper half of the fingers and a Metal2 source
-* bus (0.8 um) over the lower half, 0.4 um apart, each strap joined by a Via1 pad; the
-* gate bar runs above the row (GatPoly 0.36 um, a contact a finger, Metal1 on it); a
-* ptap strip runs under each row (LU.b). Metal3 spines, 1 um x 17 um: LP at the rows'
-* left ends (the A rows' drain buses and the B rows' gate bars: the cross-connection),
-* LN at their right ends, TAIL beyond LP; LP and LN never run side by side.
-* Wire loads of that floor plan, per side: Magic's extraction of a scratch drawing of
-* exactly this floor plan (the kit's extraction coefficients; the drawing is not
-* committed), checked by hand against the main terms:
-* - to TAIL 38.0 fF (37.3 and 38.7 for the two sides, here their mean): the drain's
-*   Metal1 straps against the source straps beside them, 2 rows x 27 straps x 2 sides
-*   x 2 um at 98 aF/um (Metal1 sidewall 28.7/(s - 0.057) aF/um at s = 0.35 um), 21 fF;
-*   drain bus against source bus, 2 x 27.8 um at 112 aF/um (Metal2 sidewall
-*   41/(s - 0.033) at 0.4 um), 6 fF; the rest gate bars and crossings. TAIL is the
-*   virtual ground of the differential mode, so this loads the tank like C to VSS.
-* - to VSS 17.7 fF: two gate bars of 27.8 um (GatPoly over field 87 aF/um2 and
-*   44.5 aF/um an edge, Metal1 on it), two drain buses (22.9 aF/um2 over active and
-*   37 aF/um an edge), the fingers' poly ends and the spine (Metal3 12 aF/um2, 31 aF/um
-*   an edge).
-* - LP to LN 10.6 fF: each drain strap and its contacts against its own device's gate
-*   fingers, both devices; half the full-fringe hand figure (4 rows x 27 straps x 2
-*   edges x 2 um at 49.4 aF/um, Metal1 edge over poly: 21 fF), as a 0.13 um gate
-*   catches only part of the strap's fringe. LP and LN swing in antiphase, so the
-*   tank sees it twice: 21 fF per side.
-* In all about 77 fF a side, 0.36 fF per um of device width. The tail's short wiring
-* keeps the earlier 0.1 fF/um guess (CwT). The bank's wiring is in trim_bank (about
-* 9 fF a side on its buses and its run to this core, more on its plates), the rest of
-* LP's and LN's run, to the buffer, the dummy and the pads, in the macro netlist
-* (CwLP, CwLN, 8.5 fF each).
+* Layout (layout/osc_core.py). Each pair device, 216 um, is 108 fingers of 2 um at
+* L = 0.13 um, drawn as two of the kit's nmos PCells of 54 fingers (27.8 x 2.4 um; the
+* drains are the 27 inner strips). Four rows, A B B A from the bottom (A = XM1, drain
+* LP; B = XM2, drain LN): common centroid, row pitch 4.2 um. In each row a Metal2
+* drain bus (0.8 um) runs over the upper half of the fingers and a Metal2 source bus
+* (0.8 um) over the lower half; the gate bar runs above the row, a ptap strip under
+* it. Metal3 spines, mirror images about the array's centre line: LP at the rows'
+* left ends (the A rows' drain buses, the B rows' gate bars: the cross-connection),
+* LN at their right ends, TAIL on the centre line over all four source buses and down
+* to the tail. The tail's 20 fingers and the diode (a 21st finger at its right end,
+* same pitch and orientation, sharing the tail's last source strip) sit below the
+* pair, XRI beside the diode; the fixed MIMs above, on TopMetal1 straps that carry LP
+* and LN out of the top edge; a ptap guard ring round the whole core. 39 x 36 um.
+* Extracted wiring (Magic, the kit's coefficients), per side, against the floor plan's
+* estimate that the schematic carried until it was drawn:
+* - to TAIL: LP 37.7 fF, LN 38.2 fF (estimate 38.0);
+* - to VSS: LP 20.1 fF, LN 19.3 fF (estimate 17.7): the gate bars, drain buses, the
+*   spines and, more than the estimate had, the spines' stacks up to TopMetal1 and
+*   the straps over the MIMs;
+* - LP to LN: 10.4 fF (estimate 10.6), which the tank sees twice;
+* - TAIL to VSS 11.3 fF, to NBIAS 3.0 fF (estimate 3 fF in all); NBIAS to VSS
+*   11.5 fF (the tail's gate bar).
+* In all 78.5 fF on LP and 78.3 fF on LN (estimate 76.9): LP and LN within 0.3%.
+* That moved code 8 from 3.9504 GHz (schematic) to 3.9474 GHz at tt (extracted, with
+* the 3.1 um MIM), -1.31%: the fixed MIM is now 2.95 um (below), which puts it back
+* at 3.9496 GHz (-1.26%).
 *
 * Sizing. Tail: 20 x 100 uA (2.01 mA at ss_cold to 2.21 mA at ff_cold; target 2.0 to
 * 2.5 mA). Amplitude per side is about (2/pi) Itail Rp. The loop gain is gm over all
@@ -68,10 +66,12 @@
 * the honest wiring the pair had to narrow from 240 um to 216 um to keep code 8 at
 * 3.95 GHz (a pair micron is about 2.7 fF a side with its wiring); the moved damping
 * pays for the gm lost (about 4%), and 20 tail units (not 21) trade some of the loop
-* gain gained for amplitude margin at code 0. Result (osc bench, schematic, every
-* corner, worse of the two control states): loop gain at code 15 3.19 at ss_hot (3.19
-* to 3.76); amplitude at code 0 at most 464 mV (ss_cold), at code 15 at least 407 mV
-* (ss_hot); gm 15.8 mS at tt, 14.7 mS at ss_hot, gds 1.29 and 1.19 mS.
+* gain gained for amplitude margin at code 0. Result (osc bench, extracted, every
+* corner, worse of the two control states): loop gain at code 15 3.187 at ss_hot (3.187
+* to 3.754); amplitude at code 0 at most 463.6 mV (ss_cold), at code 15 at least
+* 407.3 mV (ss_hot); gm 15.8 mS at tt, 14.7 mS at ss_hot, gds 1.29 and 1.19 mS; code 8
+* at 3.9412 (ff_cold) to 3.9501 GHz (ss_cold), 3.9496 GHz at tt. The schematic read
+* the same within 0.003 in loop gain and 0.4 mV (Design failures, osc_core).
 * The pair's width buys gm at a fixed current, but its gds and capacitance grow nearly
 * as fast, and a longer L lowers gds but gm more (0.15 to 0.25 um pairs read 2.66 to
 * 2.88 at code 15 in the first cut). 2 um fingers at minimum L.
@@ -91,26 +91,20 @@
 * Fixed tank MIM: one cap_cmim from each tank node to VSS, not one differential MIM
 * between LP and LN (a differential MIM's bottom-plate parasitic would load one side
 * only and leave the common mode undefined). It is the centring's trim and the reserve
-* for the extraction: 3.1 um square, about 14.9 fF; more extracted wiring than
-* estimated moves code 8 down, within the bank's range, and is taken back from this
-* MIM first (up to about 15 fF a side), then from the pair's width.
+* for the extraction: 3.1 um square (14.9 fF) on the schematic; the extraction found
+* 1.6 fF a side more wiring than the estimate, taken back from this MIM: 2.95 um
+* square, 13.5 fF (1.5 fF/um2 and 40 aF/um of edge). Further wiring (the trim bank's,
+* once drawn) has about 13 fF a side of this reserve left, then the pair's width.
 .subckt osc_core LP LN IREF NBIAS VSS
 * -- bias: the project's bias convention (the unit every block mirrors)
 XRI IREF NBIAS VSS rppd w=2u l=4u b=0  $ 2 squares, about 0.55 kohm: joins the host pin to NBIAS (about 55 mV drop at 100 uA), keeps the pin's own capacitance off the diode
 XMD NBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ bias diode, fixed by convention: VGS about 0.55 V at 100 uA, tt
 * -- tail: 20 repeated 4 um fingers of the diode's unit, one PCell (drain inside)
 XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u pd=87.6u  $ 20 x the diode: 2.11 mA at tt (2.01 ss_cold to 2.21 ff_cold, osc bench); 21 left code 0 at 483 mV at ss_cold, 3.4% under the 500 mV bound
-CwT TAIL VSS 3f  $ estimated wire load, removed when drawn: 30 um of pair-source to tail wiring at 0.1 fF/um
 * -- cross-coupled pair (drain on one tank node, gate on the other)
-XM1 LP LN TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ 108 x 2 um at minimum L, two 54-finger rows (floor plan): gm 15.8 mS at tt at half the tail; the width that keeps code 8 at 3.95 GHz with the wiring below
+XM1 LP LN TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ 108 x 2 um at minimum L, two 54-finger rows (floor plan): gm 15.8 mS at tt at half the tail; the width that keeps code 8 at 3.95 GHz with its wiring
 XM2 LN LP TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ same as XM1 (its two rows between XM1's, floor plan)
 * -- fixed tank MIM: the trim of the centring
-XCP LP VSS cap_cmim w=3.1u l=3.1u  $ 9.6 um2, about 14.9 fF with its edge: code 8 at 3.95 GHz at tt (osc bench) with everything above and the bank
-XCN LN VSS cap_cmim w=3.1u l=3.1u  $ same as XCP
-* -- estimated wire loads of the floor plan above, removed when drawn
-CwPT LP TAIL 38f  $ LP's drain straps and bus against the sources, gate bars (floor plan: Magic on the scratch drawing)
-CwNT LN TAIL 38f  $ same on LN
-CwPG LP VSS 17.7f  $ LP to VSS: gate bars, drain buses, poly ends, spine
-CwNG LN VSS 17.7f  $ same on LN
-CwPN LP LN 10.6f  $ drain straps against their own device's gate fingers, both devices: 21 fF a side, as the tank swings LP against LN
+XCP LP VSS cap_cmim w=2.95u l=2.95u  $ 8.7 um2, about 13.5 fF with its edge: code 8 at 3.9496 GHz at tt (osc bench, extracted) with everything above and the bank
+XCN LN VSS cap_cmim w=2.95u l=2.95u  $ same as XCP
 .ends osc_core

@@ -252,6 +252,26 @@ figure schematic.
   the smallest and the MIMs are 10% up at ss, so the LSB is the largest share of it.
   Fix: 4.55 um unit (LSB 20.4 fF at tt), fixed MIM 3.1 um to re-centre: 1.13% at
   ss_cold, 0.91 to 1.12% elsewhere.
+- **The loop gain read a device probe that the extraction takes away.** Symptom: the
+  osc bench read the pair's gm from `@n.xo.xm1.nsg13_lv_nmos[gm]`; once osc_core's
+  layout key is in the macro's configuration, its extracted netlist has the fingers
+  merged into renumbered devices (X0, X4), so the probe names no device (the old bench
+  was not run on the extracted core). Fix: gm measured through nodes and source
+  currents (osc bench header): 0 V sources between the tank and the core's LP/LN, the
+  TAIL net labelled in the layout, two .ac runs at 1 kHz at the .op (1 V on the LP
+  side; 1 uA on IREF) solved for gm - gds and gm + gds. On the schematic it equals
+  the probe: tt, codes 8, 15 and 0 in both control states, gm 15.7661 mS and gds
+  1.28517 mS by both, loop gain old/new 3.53104/3.53104 (code 8), 3.47198/3.47198
+  and 3.45531/3.45531 (code 15, on and at rest), 3.61746/3.61746 and 3.59783/3.59783
+  (code 0); ss_hot the same to six digits (3.18754 at code 15 at rest); osc bench,
+  schematic, a scratch copy printing both.
+- **Code 8 a little lower on the drawn core.** Symptom: 3.9474 GHz at tt (-1.31%)
+  where the schematic read 3.9504 GHz (-1.24%) (osc bench, extracted, fixed MIM
+  3.1 um). Cause: the drawn core's wiring came out 78.5 fF on LP and 78.3 fF on LN
+  against the floor plan's 76.9 fF, mostly to VSS (20.1 and 19.3 fF against 17.7):
+  the spines' stacks up to TopMetal1 and the straps over the MIMs, which the scratch
+  drawing of the estimate did not have. Fix: the fixed MIM from 3.1 to 2.95 um
+  (14.9 to 13.5 fF a side): 3.9496 GHz at tt (-1.26%), osc bench, extracted.
 
 ## Macro
 
