@@ -1,6 +1,7 @@
-* trim_sweep bench: the trim bank in the tank as it sits in the macro, all 16 codes,
-* schematic. ORCA-KEYER architecture, Blocks, trim_bank; design review R5 and R12;
-* ORCA-KEYER design review (landing), D2 (the macro's loads).
+* trim_sweep bench: the trim bank in the tank as it sits in the macro, all 16 codes
+* (each block as the configuration gives it: osc_core extracted in the macro's).
+* ORCA-KEYER architecture, Blocks, trim_bank; design review R5 and R12; ORCA-KEYER
+* design review (landing), D2 (the macro's loads).
 *
 * Tank and loads as in the macro (top/orca_keyer.spice), every port of the blocks:
 * osc_core + trim_bank + ltank (top/offcore.spice) + buffer on LP, its OUT into RFIN of
@@ -41,12 +42,16 @@
 * Loop gain at codes 8 and 15 (loopgain8, loopgain15), as in the osc bench but in the
 * on state: gm1/(gm1 + 2 Re Ydiff(f)) with Ydiff the small-signal admittance into
 * LP-LN of the whole bench at the .op, at that code's carrier f, gm1 the .op gm of one
-* pair device (osc_core XM1): gm over all losses of the half circuit, bank included.
+* pair device: gm over all losses of the half circuit, bank included. gm1 is measured
+* through nodes and source currents as in the osc bench (its header gives the
+* equations), since the extracted osc_core has no device to probe: 0 V sources VMP,
+* VMN between the tank and the core, two .ac runs at 1 kHz (1 V on VMP; 1 uA on
+* IREF) reading V(LPC), V(LNC), V(XO.TAIL), I(VMP), I(VMN).
 .include benches/host.inc
 .include top/offcore.spice
 
 Vdd VDD 0 dc {vdd}
-Iref VDD IREF dc 100u
+Iref VDD IREF dc 100u ac 0
 Vs0 S0 0 dc {b0*vdd}
 Vs1 S1 0 dc {b1*vdd}
 Vs2 S2 0 dc {b2*vdd}
@@ -56,7 +61,9 @@ Rs1 S1 T1 1k
 Rs2 S2 T2 1k
 Rs3 S3 T3 1k
 XL LP LN VDD ltank
-XO LP LN IREF NBIAS 0 osc_core
+XO LPC LNC IREF NBIAS 0 osc_core
+VMP LP LPC dc 0 ac 0
+VMN LN LNC dc 0 ac 0
 XT LP LN T0 T1 T2 T3 VDD 0 trim_bank
 XB LP RFIN NBIAS VDD 0 buffer
 XA RFIN RFO VC VS VRF VDD 0 atten
@@ -84,6 +91,7 @@ set errs = 0
 let fv = vector(16)
 let av = vector(16)
 let gmv = vector(2)
+let gq = vector(8)
 let vgsw = 0
 let vgdw = 0
 let vdsw = 0
@@ -198,9 +206,29 @@ if $errs = 0
     alterparam b2 = $&c2
     alterparam b3 = $&c3
     reset
-    save v(lp) v(ln)
-    op
-    let gmv[0] = @n.xo.xm1.nsg13_lv_nmos[gm]
+    save v(lp) v(ln) v(lpc) v(lnc) v(xo.tail) i(vmp) i(vmn)
+    * the pair's gm through nodes and source currents (osc bench header)
+    alter @ikick[acmag] = 0
+    alter @vmp[acmag] = 1
+    ac lin 1 1k 1k
+    let gq[0] = real(v(lpc))
+    let gq[1] = real(v(lnc))
+    let gq[2] = real(v(xo.tail))
+    let gq[3] = real(i(vmp))
+    let gq[4] = real(i(vmn))
+    alter @vmp[acmag] = 0
+    alter @iref[acmag] = 1u
+    ac lin 1 1k 1k
+    let gq[5] = real(v(lpc)) + real(v(lnc))
+    let gq[6] = real(v(xo.tail))
+    let gq[7] = real(i(vmp)) + real(i(vmn))
+    alter @iref[acmag] = 0
+    alter @ikick[acmag] = 1
+    let gneg = (gq[4] - gq[3])/(gq[0] - gq[1])
+    let sa = gq[3] + gq[4]
+    let ca = gq[0] + gq[1]
+    let gsum = (sa*gq[6] - gq[7]*gq[2])/(ca*gq[6] - gq[5]*gq[2])
+    let gmv[0] = (gsum + gneg)/2
     let flc = fv[$lc]
     ac lin 1 $&flc $&flc
     let ydr = real(1/(v(lp) - v(ln)))
