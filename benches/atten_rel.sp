@@ -1,47 +1,50 @@
 atten_rel: T-type attenuator block bench, driven by the control driver, derived relation against simulation
 * What it does, at the run's corner (schematic: cells/ctl_driver.spice driving
-* cells/atten.spice):
-*  - control: the real ctl_driver, its inputs CTLP = x and CTLN = ctl_lo + ctl_hi - x
-*    from static host levels through 50 ohm each (ctl_lo / ctl_hi from
-*    benches/host.inc, fixed over corners). VC, VS and Vm = V(VC) + V(VS) are read
-*    from the driver's outputs, never assumed. The attenuator sees the driver's own
-*    output impedance on VC and VS, so the RF its gates couple onto the VC net
-*    is carried as in the macro (ORCA-KEYER design review, R6).
-*  - levels: a .dc sweep of x from ctl_lo to ctl_hi in 1 mV steps reads VC(x),
-*    VS(x); 13 levels are placed at VC = 0.20, 0.25, .. 0.80 Vm by inverting that
-*    sweep (so they are dense in x where the driver's transfer is steep), with Vm
-*    the mean of V(VC) + V(VS) over all 15 levels (as the lin bench defines it),
-*    plus full on (x = ctl_hi) and off (x = ctl_lo). If the driver's VC does not
-*    reach 0.2 Vm or 0.8 Vm, the deck writes why and the post script fails (the
-*    window is never narrowed).
-*  - at each level: DC op (gds of M1, M2, M3, the rppds' resistance, V(VRF), and
-*    the VC, VS actually reached), .ac at 4.00 GHz (small-signal H = V(RFO)/Vs),
-*    and a 3 ns transient with the full RF swing (0.45 V peak open circuit, the top
-*    of the buffer's range);
-*  - the match's input impedance ZL at 4.00 GHz from .ac on a separate copy of
-*    lmatch (1 A into RFO, VRF at AC ground), for the loss and the relation;
-*  - time constants: the same circuit, RF silent, CTLP stepped ctl_lo -> ctl_hi and
-*    CTLN ctl_hi -> ctl_lo with 100 ps edges at 0.5 ns; the post script takes the
-*    Elmore delay at each gate (G1, G2 rising, G3 falling) from the input edge's
-*    midpoint, and the 10-90% time;
+* cells/atten.spice, fed by cells/buffer.spice):
+*  - loads (ORCA-KEYER design review, D2): every port of the attenuator sees what the
+*    macro gives it (top/orca_keyer.spice): VC and VS the real control driver and the
+*    macro's wire loads (CwVC 15 fF, CwVS 10 fF); RFIN the real buffer (its output and
+*    coupling MIM) and CwRFIN 8 fF; RFO the off-core high-pass L-match into a 50 ohm port
+*    and CwRFO 10 fF; VRF the match's shunt inductor.
+*  - control: CTLP = x and CTLN = ctl_lo + ctl_hi - x from static host levels through
+*    50 ohm each (ctl_lo / ctl_hi from benches/host.inc, fixed over corners). VC, VS and
+*    Vm = V(VC) + V(VS) are read from the driver's outputs, never assumed.
+*  - levels: a .dc sweep of x from ctl_lo to ctl_hi in 1 mV steps reads VC(x), VS(x);
+*    13 levels are placed at VC = 0.20, 0.25, .. 0.80 Vm by inverting that sweep, with Vm
+*    the mean of V(VC) + V(VS) over all 15 levels (as the lin bench defines it), plus
+*    full on (x = ctl_hi) and off (x = ctl_lo). If the driver's VC does not reach 0.2 Vm
+*    or 0.8 Vm, the deck writes why and the post script fails (never narrowed).
+*  - at each level: DC op (gds of M1, M2, M3, the rppds' resistance, V(VRF), the VC and VS
+*    reached, the three gate voltages and the replica gate), .ac at 4.00 GHz and a 3 ns
+*    transient with the buffer driven by the tank's swing;
+*  - the source's Thevenin equivalent, for the loss and the relation: open-circuit voltage
+*    from a second buffer (XBO) with only CwRFIN on its output (its 4 GHz amplitude in the
+*    transient, its voltage in the .ac), impedance from a third (XBZ) at its rest point,
+*    1 A AC into its output; the match's input impedance ZL from a separate lmatch;
+*  - time constants: RF silent, CTLP stepped ctl_lo -> ctl_hi and CTLN ctl_hi -> ctl_lo
+*    with 100 ps edges at 0.5 ns: Elmore delay and 10-90% time at each gate;
+*  - the replica loop of the gate offset (a feedback loop inside the attenuator): keyer
+*    off, RF silent, VDD stepped +20 mV with a 100 ps edge at 2 ns; the offset
+*    V(G1) - V(VC) is recorded for 60 ns (its overshoot and settling show the loop's
+*    stability);
 *  - benches/atten_rel_post.py turns the files into the printed figures.
 * Host side (ideal sources behind stated resistances, as a bench may):
 *  - NBIAS: ideal 100 uA from {vdd} into the bench's own diode-connected
-*    sg13_lv_nmos 4u/0.5u (the project's bias convention);
+*    sg13_lv_nmos 4u/0.5u (the project's bias convention), shared by driver and buffers;
 *  - CTLP/CTLN: ideal static levels (and the step) behind 50 ohm each;
-*  - RF: Thevenin 75 ohm (the buffer's rppd load) through an ideal 2 pF (the buffer's
-*    cap_cmim coupling cap), 4.00 GHz;
-*  - load: the off-core high-pass L-match (top/offcore.spice, lmatch with its
-*    defaults, lsh = 3.0 nH, Q 10, to VRF; cse = 1.2 pF, Q 50) into a 50 ohm port.
+*  - LP (the buffer's input, a tank node): ideal VDD + 0.43 V peak at 4.00 GHz, the tank's
+*    swing per side (osc bench: 419 to 443 mV over the corners); the buffers' own input
+*    divider loads it, as the tank is loaded in the macro;
+*  - DC paths of the two Thevenin copies' floating outputs: 1 Gohm to ground (bench only).
 .include benches/host.inc
 .include top/offcore.spice
-.param vsrf=0.45
+.param alp=0.43
 .csparam vddc={vdd}
-.csparam vsrfc={vsrf}
+.csparam alpc={alp}
 .csparam xlo={ctl_lo}
 .csparam xhi={ctl_hi}
 
-VDDS VDD 0 {vdd}
+VDDS VDD 0 PWL(0 {vdd} 1 {vdd})
 * NBIAS: 100 uA into a diode-connected 4u/0.5u (bias convention)
 INB VDD NB 100u
 XMNB NB NB 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -53,13 +56,24 @@ BCN cn 0 V = {ctl_lo + ctl_hi} - v(cp)
 RCP cp ctlp 50
 RCN cn ctln 50
 XDRV ctlp ctln VC VS NB VDD 0 ctl_driver
-* RF source: 75 ohm Thevenin, AC-coupled through 2 pF
-VRFS src 0 dc 0 ac 1 sin(0 {vsrf} 4e9)
-RS src s1 75
-CC s1 RFIN 2p
+* RF source: the real buffer, its input LP driven at the tank's swing
+VLP lps 0 dc {vdd} ac 1 sin({vdd} {alp} 4e9)
+XBUF lps RFIN NB VDD 0 buffer
+CWRFIN RFIN 0 8f
 XDUT RFIN RFO VC VS VRF VDD 0 atten
+CWRFO RFO 0 10f
+CWVC VC 0 15f
+CWVS VS 0 10f
 XMT RFO VRF PORT lmatch
 RPORT PORT 0 50
+* source's Thevenin equivalent: open-circuit copy (XBO) and impedance copy (XBZ)
+XBO lps roc NB VDD 0 buffer
+CWOC roc 0 8f
+RDCO roc 0 1e9
+VLPZ lpz 0 {vdd}
+XBZ lpz zsn NB VDD 0 buffer
+RDCZ zsn 0 1e9
+IZS 0 zsn dc 0 ac 1
 * ZL probe: a separate lmatch, 1 A AC into its RFO, VRF at AC ground
 IZL 0 zin dc 0 ac 1
 XMZ zin 0 zport lmatch
@@ -71,6 +85,8 @@ set wr_vecnames
 * every control vector is made here, in the const plot, before any analysis, so
 * that the analyses' own vectors (nodes such as vdd, vc, vs) never shadow them
 let vddv = vddc
+let vq = vddc
+let vq2 = vddc + 0.02
 let nwin = 13
 let nlev = 15
 let xl = vector(15)
@@ -121,7 +137,7 @@ let wlo = 0.2*vmest
 let whi = 0.8*vmest
 let vcmin = vcw[0]
 let vcmax = vcw[npt-1]
-echo "vdd $&vddv vm_est $&vmest vsrf $&vsrfc" > atten_rel_levels.txt
+echo "vdd $&vddv vm_est $&vmest alp $&alpc" > atten_rel_levels.txt
 if vcmin > wlo
   echo "window_fail_lo $&vcmin $&wlo" >> atten_rel_levels.txt
   let ok = 0
@@ -148,27 +164,37 @@ if ok > 0
     let vsn = v(VS)
     let vg1 = v(xdut.g1)
     let vg3 = v(xdut.g3)
-    echo "op $&k $&vcn $&vsn $&vrfn $&g1 $&g2 $&g3 $&r1 $&r2 $&rh $&vg1 $&vg3 $&xc" >> atten_rel_levels.txt
+    let vg2 = v(xdut.g2)
+    let vy = v(xdut.y)
+    echo "op $&k $&vcn $&vsn $&vrfn $&g1 $&g2 $&g3 $&r1 $&r2 $&rh $&vg1 $&vg3 $&xc $&vg2 $&vy" >> atten_rel_levels.txt
     ac lin 1 4e9 4e9
-    let hr = real(v(RFO))
-    let hi = imag(v(RFO))
+    let hr = real(v(RFO)/v(roc))
+    let hi = imag(v(RFO)/v(roc))
     let zr = real(v(zin))
     let zi = imag(v(zin))
+    let zsr = real(v(zsn))
+    let zsi = imag(v(zsn))
     echo "ac $&k $&hr $&hi" >> atten_rel_levels.txt
     if k eq 0
       echo "zl $&zr $&zi" >> atten_rel_levels.txt
+      echo "zs $&zsr $&zsi" >> atten_rel_levels.txt
     end
     tran 2p 3n 0 2p
-    wrdata atten_rel_tr$&k v(RFIN) v(xdut.mid) v(RFO) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(PORT) v(VC) v(VS)
+    wrdata atten_rel_tr$&k v(RFIN) v(xdut.mid) v(RFO) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(PORT) v(VC) v(VS) v(roc)
     let k = k + 1
   end
 * ---- time constants: RF silent, driver inputs stepped off -> on, 100 ps edges
   let sw = xhi - xlo
   alter VCPA dc = $&xa
-  alter @vrfs[sin] = [ 0 0 4e9 ]
+  alter @vlp[sin] = [ $&vq 0 4e9 ]
   alter @vcps[pulse] = [ 0 $&sw 0.5n 100p 100p 10n 20n ]
   tran 1p 3n 0 1p
   wrdata atten_rel_step v(VC) v(xdut.g1) v(xdut.g2) v(VS) v(xdut.g3) v(ctlp)
+* ---- replica loop: keyer off, RF silent, VDD +20 mV at 2 ns (100 ps edge)
+  alter @vcps[pulse] = [ 0 0 0.5n 100p 100p 10n 20n ]
+  alter @vdds[pwl] = [ 0 $&vq 2n $&vq 2.1n $&vq2 1 $&vq2 ]
+  tran 20p 62n 0 20p
+  wrdata atten_rel_loop v(xdut.g1) v(VC) v(xdut.y)
 end
 echo "done 1" >> atten_rel_levels.txt
 .endc

@@ -2,9 +2,10 @@
 $SIGNOFF_DIR and prints the figures as 'name = number'.
 
 The bench drives the attenuator (cells/atten.spice) with the real control driver
-(cells/ctl_driver.spice) from static CTLP/CTLN levels through 50 ohm; VC, VS and
-Vm = V(VC) + V(VS) are read at each level, and the derived relation is evaluated
-at the VC and VS read. Vm is the mean of V(VC) + V(VS) over all 15 levels (as the
+(cells/ctl_driver.spice) from static CTLP/CTLN levels through 50 ohm, and feeds RFIN
+from the real buffer (cells/buffer.spice) at the tank's swing; VC, VS and
+Vm = V(VC) + V(VS) are read at each level, and the derived relation (with the
+series gates' bias map read from the same levels) is evaluated at the VC and VS read. Vm is the mean of V(VC) + V(VS) over all 15 levels (as the
 lin bench defines it). The run fails, with the reason, if the driver's VC does not
 reach both ends of [0.2 Vm, 0.8 Vm] or fewer than 9 levels fall inside it: the
 window is never narrowed.
@@ -12,9 +13,21 @@ window is never narrowed.
 Figures (schematic, at the run's corner):
   iso_db            on against off amplitude at RFO, 4.00 GHz, full RF swing (tran)
   iso_ac_db         the same from the small-signal .ac
-  loss_db           on-state insertion loss, 10 log10(Pav / PL): Pav = Vs^2/(8 x 75 ohm)
-                    of the 75 ohm source, PL = |V(RFO)|^2 Re(1/ZL)/2 into the match (tran);
-                    ZL read from the bench's .ac of lmatch
+  loss_db           on-state insertion loss, 10 log10(Pav / PL): Pav = Voc^2/(8 Re(Zs)) of
+                    the buffer (Voc: its unloaded 4 GHz amplitude in the transient, Zs: its
+                    output impedance from the .ac), PL = |V(RFO)|^2 Re(1/ZL)/2 into the
+                    match (tran); ZL read from the bench's .ac of lmatch
+  series_off_vt_mv  series gate off level minus the series threshold: V(G1) keyer off,
+                    less Vrf, less Vt_s1 (triode fit against the gate voltage); the
+                    design's target is about -100 mV (ORCA-KEYER design review, D1)
+  shunt_on_vt_mv    shunt gate on level minus the shunt threshold: V(G3) keyer on, less
+                    Vrf, less Vt_h (triode fit against the gate voltage)
+  gate_ofs_mv       series gate offset keyer off, V(G1) - V(VC); gate_vce_mv: the VC at
+                    which it has faded to zero (gate map, orca/atten_relation.py)
+  bias_peak_mv      replica loop of the gate offset: largest deviation of V(G1) - V(VC)
+                    from its final value after a +20 mV VDD step (keyer off, RF silent)
+  bias_settle_ns    time from the step until that offset stays within 1 mV of its final
+                    value (mean over the last 5 ns of the 60 ns record)
   lin_dev_pct       static envelope (tran amplitude at the 13 window levels) against its
                     best-fit line over VC in [0.2 Vm, 0.8 Vm], % of FS (FS = full-on amplitude)
   lin_dev_ac_pct    the same from the small-signal .ac
@@ -25,6 +38,7 @@ Figures (schematic, at the run's corner):
   off_trough_vgs_mv largest VG - min(VD, VS) of an off series device over the settled
                     RF cycles (off state, full swing) minus its extracted Vt
   vgs_max_mv        largest |VGS| or |VGD| of M1, M2, M3 over the on and off transients
+  voc_mv, zs_re_ohm, zs_im_ohm   the buffer's Thevenin equivalent (source of the relation)
   vc_rf_off_mv      4 GHz amplitude on the VC net (driver output) in the off state, full
                     swing: the RF that the series gates couple onto VC (design review, R6)
   vc_rf_on_mv       the same in the on state
@@ -50,15 +64,15 @@ sys.path.insert(0, os.getcwd())
 from orca import atten_relation as rel  # noqa: E402
 
 F0 = 4.0e9
-RS = 75.0
-CC = 2.0e-12
 FRAC = 0.1
 SMOOTH = 0.05
 NWIN = 13  # levels 0..12: VC = 0.2 Vm .. 0.8 Vm; 13: full on; 14: off
 NMIN_WIN = 9
 T_STEP = 0.5e-9  # the control step's start
 EDGE = 100e-12   # its edge
-NCOL_TR = 9
+NCOL_TR = 10
+NCOL_OP = 14
+T_VDD_STEP = 2.0e-9
 
 
 def fail(msg):
@@ -130,9 +144,9 @@ def read_levels(d):
         fail(f"the driver's VC does not reach the window's top: its highest VC is "
              f"{vc:.4f} V against 0.8 Vm = {hi:.4f} V (the window is never narrowed)")
     if extra.get("done") != [1.0] or len(op) != NWIN + 2 or len(ac) != NWIN + 2 \
-            or "zl" not in extra:
+            or "zl" not in extra or "zs" not in extra:
         fail("incomplete levels file")
-    if any(len(op[k]) != 12 for k in op):
+    if any(len(op[k]) != NCOL_OP for k in op):
         fail("garbled op line")
     return hd, op, ac, extra
 
@@ -140,11 +154,11 @@ def read_levels(d):
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     hd, op, ac, extra = read_levels(d)
-    vs_pk = hd["vsrf"]
     ks = range(NWIN + 2)
     col = lambda i: np.array([op[k][i] for k in ks])
     vc, vs, vrf = col(0), col(1), col(2)
     g1, g2, g3 = col(3), col(4), col(5)
+    og1, og3, og2 = col(9), col(10), col(12)
     rp1, rp2, rh = op[NWIN][6], op[NWIN][7], op[NWIN][8]
     h_ac = np.array([ac[k] for k in ks])
     a_ac = np.abs(h_ac)
@@ -167,16 +181,20 @@ def main():
     vrf0 = float(np.mean(vrf))
     # line through every level above 10% of the largest gds; threshold corner
     # rounded over SMOOTH (2 n kT/q with n about 1): see orca/atten_relation.py
-    b1, vt1 = rel.extract_beta_vt(vc, g1, vrf0, FRAC)
-    b2, vt2 = rel.extract_beta_vt(vc, g2, vrf0, FRAC)
-    bh, vth = rel.extract_beta_vt(vs, g3, vrf0, FRAC)
-    zs = RS + 1.0 / (1j * 2 * np.pi * F0 * CC)
+    # each device against its own gate voltage (the series gates sit above VC)
+    b1, vt1 = rel.extract_beta_vt(og1, g1, vrf0, FRAC)
+    b2, vt2 = rel.extract_beta_vt(og2, g2, vrf0, FRAC)
+    bh, vth = rel.extract_beta_vt(og3, g3, vrf0, FRAC)
+    gate = rel.extract_gate_map(vc, og1)
+    zs = complex(*extra["zs"])
     zl = complex(*extra["zl"])
     if not (10.0 < zl.real < 500.0):
         fail(f"ZL = {zl:.1f} ohm is not a plausible match input")
+    if not (5.0 < zs.real < 500.0):
+        fail(f"Zs = {zs:.1f} ohm is not a plausible buffer output")
     p = dict(vrf=vrf0, beta_s1=b1, vt_s1=vt1, beta_s2=b2, vt_s2=vt2,
              beta_h=bh, vt_h=vth, rp1=rp1, rp2=rp2, rh=rh, zs=zs, zl=zl,
-             smooth=SMOOTH)
+             gate=gate, smooth=SMOOTH)
     # the relation at the VC and VS actually read from the driver
     a_rel = np.abs(rel.transfer(vc, vs, p))
 
@@ -187,6 +205,9 @@ def main():
         a_tr.append(sine_amp(t, y[:, 2]))
         vc_rf.append(sine_amp(t, y[:, 7]))
     a_tr = np.array(a_tr)
+    # the buffer's open-circuit amplitude (the same in every run; the on level's)
+    t, y = load_tr(d, NWIN)
+    voc = sine_amp(t, y[:, 9])
 
     fs_tr, fs_ac, fs_rel = a_tr[NWIN], a_ac[NWIN], a_rel[NWIN]
     wk = np.arange(NWIN + 2)[inwin]
@@ -197,7 +218,7 @@ def main():
     rel_shape = float(np.max(np.abs(a_rel[wk] / fs_rel - a_ac[wk] / fs_ac)) * 100)
     iso_tr = 20 * np.log10(fs_tr / a_tr[NWIN + 1])
     iso_ac = 20 * np.log10(fs_ac / a_ac[NWIN + 1])
-    loss = rel.loss_db(fs_tr, vs_pk, RS, zl)
+    loss = rel.loss_db(fs_tr, voc, zs.real, zl)
 
     # off-state trough (M1: RFIN-MID, gate G1; M2: MID-RFO, gate G2)
     t, y = load_tr(d, NWIN + 1)
@@ -205,6 +226,24 @@ def main():
     vgs1 = np.max(vg1 - np.minimum(rfin, mid)) - vt1
     vgs2 = np.max(vg2 - np.minimum(mid, rfo)) - vt2
     trough = max(vgs1, vgs2)
+
+    # threshold references: the series gate off, the shunt gate on
+    ser_off = og1[NWIN + 1] - vrf0 - vt1
+    sh_on = og3[NWIN] - vrf0 - vth
+
+    # replica loop after the VDD step: offset V(G1) - V(VC)
+    lp = np.loadtxt(os.path.join(d, "atten_rel_loop"), skiprows=1)
+    if lp.ndim != 2 or lp.shape[1] != 4 or lp[-1, 0] < 60e-9:
+        fail("loop record garbled")
+    tl, ofs = lp[:, 0], lp[:, 1] - lp[:, 2]
+    ofs_fin = float(np.mean(ofs[tl > tl[-1] - 5e-9]))
+    after = tl >= T_VDD_STEP
+    dev = np.abs(ofs[after] - ofs_fin)
+    bias_peak = float(np.max(dev))
+    outside = np.nonzero(dev > 1e-3)[0]
+    bias_settle = float(tl[after][outside[-1]] - T_VDD_STEP) if len(outside) else 0.0
+    if len(outside) and tl[after][outside[-1]] > tl[-1] - 5e-9:
+        fail("the gate offset does not settle within the loop record")
 
     # stress over the on and off transients
     vmax = 0.0
@@ -229,6 +268,9 @@ def main():
         ("lin_dev_pct", lin_tr), ("lin_dev_ac_pct", lin_ac),
         ("lin_dev_rel_pct", lin_rel), ("rel_err_pct", rel_err), ("rel_shape_err_pct", rel_shape),
         ("vrf_mv", vrf[NWIN] * 1e3), ("off_trough_vgs_mv", trough * 1e3),
+        ("series_off_vt_mv", ser_off * 1e3), ("shunt_on_vt_mv", sh_on * 1e3),
+        ("gate_ofs_mv", gate[0] * 1e3), ("gate_vce_mv", gate[2] * 1e3),
+        ("bias_peak_mv", bias_peak * 1e3), ("bias_settle_ns", bias_settle * 1e9),
         ("vgs_max_mv", vmax * 1e3),
         ("vc_rf_off_mv", vc_rf[NWIN + 1] * 1e3), ("vc_rf_on_mv", vc_rf[NWIN] * 1e3),
         ("tau_vc_ps", tau_vc * 1e12), ("tau_vs_ps", tau_vs * 1e12),
@@ -237,6 +279,7 @@ def main():
         ("vm_mv", vm * 1e3), ("vm_span_pct", (vm_k.max() - vm_k.min()) / vm * 100),
         ("vl_mv", vl * 1e3), ("vh_mv", vh * 1e3), ("nwin", nwin),
         ("zl_re_ohm", zl.real), ("zl_im_ohm", zl.imag),
+        ("voc_mv", voc * 1e3), ("zs_re_ohm", zs.real), ("zs_im_ohm", zs.imag),
         ("beta_s1_ms", b1 * 1e3), ("vt_s1_mv", vt1 * 1e3),
         ("beta_s2_ms", b2 * 1e3), ("vt_s2_mv", vt2 * 1e3),
         ("beta_h_ms", bh * 1e3), ("vt_h_mv", vth * 1e3), ("rp1_ohm", rp1),
@@ -247,9 +290,9 @@ def main():
         print(f"{name} = {val:.2f}")
     # the curves, for docs/atten.md (written next to the run's files)
     with open(os.path.join(d, "atten_rel_curve.txt"), "w") as f:
-        f.write("# x_V vc_V vs_V a_tran_V a_ac a_rel\n")
+        f.write("# x_V vc_V vs_V vg1_V a_tran_V a_ac a_rel\n")
         for k in ks:
-            f.write(f"{op[k][11]:.4f} {vc[k]:.4f} {vs[k]:.4f} {a_tr[k]:.5f} "
+            f.write(f"{op[k][11]:.4f} {vc[k]:.4f} {vs[k]:.4f} {og1[k]:.4f} {a_tr[k]:.5f} "
                     f"{a_ac[k]:.5f} {a_rel[k]:.5f}\n")
 
 
