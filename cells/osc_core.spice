@@ -52,7 +52,10 @@
 * In all 78.5 fF on LP and 78.3 fF on LN (estimate 76.9): LP and LN within 0.3%.
 * That moved code 8 from 3.9504 GHz (schematic) to 3.9474 GHz at tt (extracted, with
 * the 3.1 um MIM), -1.31%: the fixed MIM is now 2.95 um (below), which puts it back
-* at 3.9496 GHz (-1.26%).
+* at 3.9496 GHz (-1.26%) with the trim bank's schematic and its estimated wiring. With
+* the trim bank drawn and extracted too (unit by unit, its own wiring), code 8 read
+* 3.9433 GHz at tt (-1.42%, osc bench): the fixed MIM is now 2.5 um (below), which
+* puts it at 3.9493 GHz (-1.27%; osc bench, tt, core and bank extracted).
 *
 * Sizing. Tail: 20 x 100 uA (2.01 mA at ss_cold to 2.21 mA at ff_cold; target 2.0 to
 * 2.5 mA). Amplitude per side is about (2/pi) Itail Rp. The loop gain is gm over all
@@ -93,8 +96,9 @@
 * only and leave the common mode undefined). It is the centring's trim and the reserve
 * for the extraction: 3.1 um square (14.9 fF) on the schematic; the extraction found
 * 1.6 fF a side more wiring than the estimate, taken back from this MIM: 2.95 um
-* square, 13.5 fF (1.5 fF/um2 and 40 aF/um of edge). Further wiring (the trim bank's,
-* once drawn) has about 13 fF a side of this reserve left, then the pair's width.
+* square, 13.5 fF (1.5 fF/um2 and 40 aF/um of edge); the drawn trim bank's wiring
+* took 3.6 fF more: 2.5 um square, 9.8 fF. About 9 fF a side of reserve is left,
+* then the pair's width.
 .subckt osc_core LP LN IREF NBIAS VSS
 * -- bias: the project's bias convention (the unit every block mirrors)
 XRI IREF NBIAS VSS rppd w=2u l=4u b=0  $ 2 squares, about 0.55 kohm: joins the host pin to NBIAS (about 55 mV drop at 100 uA), keeps the pin's own capacitance off the diode
@@ -105,6 +109,6 @@ XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2
 XM1 LP LN TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ 108 x 2 um at minimum L, two 54-finger rows (floor plan): gm 15.8 mS at tt at half the tail; the width that keeps code 8 at 3.95 GHz with its wiring
 XM2 LN LP TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ same as XM1 (its two rows between XM1's, floor plan)
 * -- fixed tank MIM: the trim of the centring
-XCP LP VSS cap_cmim w=2.95u l=2.95u  $ 8.7 um2, about 13.5 fF with its edge: code 8 at 3.9496 GHz at tt (osc bench, extracted) with everything above and the bank
-XCN LN VSS cap_cmim w=2.95u l=2.95u  $ same as XCP
+XCP LP VSS cap_cmim w=2.5u l=2.5u  $ 6.25 um2, about 9.8 fF with its edge: the centring of code 8 at tt (osc bench, extracted core and bank)
+XCN LN VSS cap_cmim w=2.5u l=2.5u  $ same as XCP
 .ends osc_core

@@ -26,7 +26,7 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   one gate bar over the 21 gates (NBIAS); the diode's drain strip rises into it. The
   tail's drains go up to a Metal2 bus under the TAIL spine, its sources down to a ptap
   strip. XRI (rppd 2 x 4 um) beside the diode, its upper contact on the gate bar.
-- above the pair: the fixed tank MIMs XCP and XCN (2.95 um), one over each spine's top;
+- above the pair: the fixed tank MIMs XCP and XCN (2.5 um), one over each spine's top;
   each spine rises through a Metal3-TopMetal1 stack to a TopMetal1 strap that covers
   its MIM's top plate and leaves the block at the top edge (ports LP, LN: towards the
   trim bank, whose LP/LN straps are TopMetal1, and the off-core inductor). The MIMs'
@@ -178,7 +178,7 @@ d.port("Metal2", "IREF", X_IR - 0.2, Y_PB, X_IR + 0.2, Y_PB + 0.6)
 d.port("Metal1", "VSS", RG_L - RG + 0.12, YB0 + 0.12, RG_L - RG + 2.12, YB0 + RG - 0.12)
 
 # ---- LP and LN: spines up to TopMetal1, the MIMs, the exits at the top edge
-MIM = 2.95               # fixed tank MIM side (cells/osc_core.spice: XCP, XCN)
+MIM = 2.5                # fixed tank MIM side (cells/osc_core.spice: XCP, XCN)
 cap = d.pcell("cmim", w=f"{MIM}u", l=f"{MIM}u")
 stack = d.pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2,
                 vn_rows=2, vt1_columns=2, vt1_rows=2)
