@@ -51,7 +51,7 @@
 *   11.5 fF (the tail's gate bar).
 * In all 78.5 fF on LP and 78.3 fF on LN (estimate 76.9): LP and LN within 0.3%.
 * That moved code 8 from 3.9504 GHz (schematic) to 3.9474 GHz at tt (extracted, with
-* the 3.1 um MIM), -1.31%: the fixed MIM is now 2.95 um (below), which puts it back
+* the 3.1 um MIM), -1.31%: a 2.95 um fixed MIM put it back
 * at 3.9496 GHz (-1.26%) with the trim bank's schematic and its estimated wiring. With
 * the trim bank drawn and extracted too (unit by unit, its own wiring), code 8 read
 * 3.9433 GHz at tt (-1.42%, osc bench): the fixed MIM is now 2.5 um (below), which
