@@ -17,8 +17,8 @@ CFG=benches/crossings.toml
 OUT=build/crossings
 mkdir -p "$OUT"
 : > "$OUT/summary.txt"
-BLOCK_BENCHES=${BLOCK_BENCHES:-"osc drv_levels loop atten_rel"}
-MACRO_BENCHES=${MACRO_BENCHES:-"amp lin s11"}
+BLOCK_BENCHES=${BLOCK_BENCHES-"osc drv_levels loop atten_rel"}
+MACRO_BENCHES=${MACRO_BENCHES-"amp lin s11"}
 
 run() {  # bench tag signoff-sim-arguments...
   local bench=$1 tag=$2; shift 2
