@@ -1,8 +1,10 @@
 # Design failures
 
-One note a failure met while designing: symptom, cause, fix. Every figure is from a
-schematic simulation (ngspice, IHP SG13G2 models) of the named bench or of a scratch
-run of the same circuit; none is from a layout.
+One note a failure met while designing: symptom, cause, fix. Every figure is from an
+ngspice simulation (IHP SG13G2 models) of the named bench or of a scratch run of the
+same circuit, schematic unless the note says extracted (a drawn block's layout,
+extracted by Magic, capacitance only), or from the kit's DRC and LVS decks as
+signoff runs them.
 
 ## atten (T-type attenuator)
 
@@ -316,6 +318,40 @@ configuration, layout/rules.py; figures from drv_levels and loop, extracted unle
   the spines' stacks up to TopMetal1 and the straps over the MIMs, which the scratch
   drawing of the estimate did not have. Fix: the fixed MIM from 3.1 to 2.95 um
   (14.9 to 13.5 fF a side): 3.9496 GHz at tt (-1.26%), osc bench, extracted.
+
+## trim_bank, drawn
+
+- **Shared plate nets made the drawn bank non-binary.** Symptom: the first drawing
+  (one column, the bit's plates joined by a Metal3 bus a bit down to the pull-downs
+  and feeds below the column) extracted 28.5 fF on bit 0's plate and 70 fF on bit 3's
+  (8 units): 28.5 against 8.7 fF a unit, and a 12.9 fF bus-to-bus coupling between
+  PP0 and PP1 (signoff extract, trim_bank). Cause: a bit's bus runs from the channel
+  below the column to its highest unit, whatever the number of units, so bit 0's one
+  unit carried the longest bus a unit; neighbouring buses coupled over the column's
+  height. Narrower buses at a wider pitch, each cut at its bit's top row, brought it
+  to 15.3 against 7.6 fF a unit, still about 1.5 x the 7 -> 8 step by hand. Fix: every
+  unit gets its own plates, feeds and pull-downs (the schematic changed with it, same
+  devices a unit), so each plate's wiring stays inside its row: 6.2 fF on every plate,
+  bank DNL 0.03 LSB (bank bench, tt, extracted) against 0.27 LSB with the buses.
+- **A 308 um feed drawn in 6 or 8 stripes, or 38.5 um in 2.** Symptom: Sal.b, Sal.d,
+  Rppd.a, Gat.b and CntB.b at the resistor's second contact (DRC). Cause: the kit's
+  rppd PCell places that contact wrongly for these stripe counts and lengths. Fix:
+  four stripes (b = 3) for every bent resistor, 308 um as two 154 um halves in series
+  (LVS merges them); the later unit-by-unit bank no longer needs 308 um.
+- **A stale extraction in the way of the next.** Symptom: `signoff extract
+  signoff/trim_bank.toml` refused to run ("there is no file build/pex/trim_bank.spice",
+  or "not an extraction of this cell" against the old one). Cause: the configuration's
+  `extracted` key names the merged netlist that the extraction itself feeds. Fix: make
+  pex extracts through layout/extract.toml, a configuration with no `extracted` key.
+- **Unit plates lost their names.** Symptom: the trim_sweep bench's probes of
+  xt.pp1_0 and the like found no vector on the extracted bank. Cause: the extraction
+  names a net after the schematic only where the match is unique; the units of a bit
+  are interchangeable. Fix: each plate's strap carries its schematic name as a text
+  label (draw.label).
+- **Per-unit devices slow the transients.** Symptom: trim_sweep at tt took 209 s
+  (schematic) against 98 s with one plate net a bit. Cause: 30 plate nodes with their
+  own pull-downs and feeds against 8. Weighed, not fixed: a per-bit pull-down on VMn in
+  place of the plates' own ran 163 s; the binary bank was kept.
 
 ## Macro
 
