@@ -6,6 +6,56 @@ run of the same circuit; none is from a layout.
 
 ## atten (T-type attenuator)
 
+### Threshold-referenced gates (ORCA-KEYER design review, D1)
+
+- **A divider to VDD at the gate would load the driver** (hand calculation; not
+  simulated). Symptom: the driver's VC low level would rise by 50 to 150 mV at ss_cold,
+  over the window's start. Cause: the divider's offset current (offset / gate resistor,
+  130 to 400 uA per gate for 0.2 V at ss_cold) flows into VC, whose only hold is the
+  driver's 370 ohm load; the window's start leaves 23 to 36 mV above VL. Fix: a current-mode offset (a source into each gate and a
+  matched sink on VC), set by a replica loop (cells/atten.spice).
+- **Offset that does not fade clipped the envelope.** Symptom: a constant series offset,
+  clipped at VDD, read 12.0 to 14.1% FS at ss_hot / ss_cold (scratch atten_rel, ideal
+  offsets). Cause: the series devices reach full drive at about 0.85 V and the top of
+  the window is flat. Fix: the offset falls with VC (fixed slope about 0.3).
+- **The fade did not complete at ss_cold.** Symptom: VC's top level 30 to 60 mV low at
+  ss_cold, 9.9 to 11.7% FS (scratch atten_rel of early sizings). Cause: at the top of VC
+  the transconductor could not take all of Ic (its source at Ic Re, its drain pinned by
+  the valve), so an excess kept flowing into the gates and out of VC. Fix: a wider
+  transconductor (20 um), Re 5 kohm, a wide valve (48 um) with its gate at 0.19 VDD.
+- **Mirror ratios depend on finger width and drain voltage.** Symptom: the VC sink took
+  25 to 38% less than the two gate currents, VC's low level 6 to 17 mV high (scratch,
+  DC at VC = VL). Cause: the 2:1 copy had 7 um fingers against 14 um, and the sink's drain
+  sits at VL (0.23 V) against its diode's 0.35 to 0.5 V. Fix: one finger width per
+  ratioed group; the sink fed from a copy whose drain is near the gates' level; ratio
+  2.75 (net VC current keyer off within 26 uA at every corner).
+- **One mismatch sample outside +-40 mV (attempt 1).** Symptom: series off level minus
+  Vt -145.5 mV at ss_hot, sample 9 of 10 (atten_rel --samples 10, schematic; sigma
+  18.2 mV). Cause: the quarter-scale replica's mirrors were 0.5/0.13 um (0.065 um2, about
+  15 mV of threshold sigma each). Fix: 8 x 0.5/0.26 um replica mirrors (sigma 11 mV).
+  The larger replica shifted the nominal offset 20 to 45 mV low (-138 mV at ss_hot);
+  the reference current was raised 3 times to re-centre it.
+- **Replica loop oscillated at ff_hot.** Symptom: the gate offset at ff_hot swung 8 to
+  31 mV with a 20 ns period (atten_rel's loop record, schematic) once the reference
+  current was doubled. Cause: there the loop settles with Ic and the replica's excess
+  near zero, where its mirrors' poles fall into the loop's band. Fix: standing currents
+  (a quarter of the bias current) through the loop's mirrors, put in and taken out
+  again; settling after a 20 mV VDD step 10 to 19 ns, no oscillation.
+- **The driver's start-up missed 20 ns at the slow corners.** Symptom: drv_levels
+  startup_ns 24.5 ns at ss_hot and 30.0 ns at ss_cold (limit 20; 4 to 6 ns before).
+  Cause: the loop capacitor went to VSS and was charged by the reference current alone
+  after the supply ramp; until the loop settled the network's VC current was
+  unbalanced. Fix: the loop capacitor to VDD: 4.4 to 6.3 ns.
+- **The network slows VC (not fixed).** Symptom: drv_levels tau on VC 203 to 242 ps
+  (row 130 ps at ss_cold) and VC + VS deviation 6.2 to 7.8% (row 2%), against 164 ps and
+  5.0% at tt with ideal offsets and the same devices (scratch). Cause: when the offset
+  fades to zero at the top of VC, the generator's mirror nodes run down at vanishing
+  current and the VC sink follows the gate sources late. Fix: not found within the
+  attempts (shorter mirrors and bleed resistors gave 176 to 223 ps at tt in scratch runs
+  and cost offset range or VC balance); the driver's rows are left to the driver.
+
+### Before D1 (gates on VC)
+
 Six attempts, each run at all five corners (atten_rel bench, .ac at 4 GHz and a 3 ns
 transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
 
@@ -14,33 +64,24 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
 | 1 | series 40u/0.13u, shunt 40u/0.13u, Rp 500 ohm, Vrf 0.2 V | 19.8 (ff_cold) | 41.6 | S-curve as the design review predicted (R3); on-state loss 3.7 dB at ss_hot |
 | 2 | series 40u/0.2u, shunt 10u/0.3u, Rp 2 kohm, Vrf 0 | 13.6 (ss_cold) | 33.9 | loss 3.4 dB; tau on VC 152 ps |
 | 3 | series 60u/0.16u and 60u/0.2u, shunt 30u/0.5u, Rp 2 kohm | 15.2 (ss_cold) | 35.7 | tau 213 / 228 ps |
-| 4 (kept) | series 50u/0.16u x 2, shunt 10u/0.3u, Rp 4 kohm, gate rppd 500 / 250 ohm | 16.1 (ss_cold) | 36.7 | linearity only |
+| 4 | series 50u/0.16u x 2, shunt 10u/0.3u, Rp 4 kohm, gate rppd 500 / 250 ohm | 16.1 (ss_cold) | 36.7 | linearity only |
 | 5 | as 4 with Rp 2 kohm | 15.6 | 34.9 | isolation under the 35 dB aim |
 | 6 | series 50u/0.16u and 40u/0.2u, shunt 20u/0.5u | 16.1 | 35.7 | loss 3.3 dB at ss_hot |
 
-- **Static linearity out of reach so far.** Symptom: 14.5% FS at ss_cold on the whole
-  macro (lin bench, first full run), 8.3 to 10.9% elsewhere. Cause: at ss_cold the
-  series threshold (about 0.53 V) sits well above the window's start (0.2 Vm, about
-  0.27 V), so the bottom of the window is flat and the transition is squeezed into
-  0.45 to 0.9 V; a lower threshold needs a longer series device, whose gate
-  capacitance breaks the 130 ps time constant. A scratch search of 800 size sets
-  (.ac at 4 GHz, all corners) found none under 15.0% at ss_cold within the time
-  constant, loss and isolation targets. Fix: not found; the row stays pending with
-  its best figure (ORCA-KEYER design review, R3 foresaw this).
+- **Static linearity out of reach with the gates on VC** (superseded by the
+  threshold-referenced gates above). Symptom: 14.5% FS at ss_cold on the whole macro
+  (lin bench, first full run), 8.3 to 10.9% elsewhere. Cause: at ss_cold the series
+  threshold (about 0.53 V) sits well above the window's start (0.2 Vm, about 0.27 V); a
+  lower threshold needs a longer series device, whose gate capacitance breaks the
+  130 ps time constant. A scratch search of 800 size sets found none under 15.0% at
+  ss_cold within the time constant, loss and isolation targets.
 - **A non-zero RF DC level made linearity worse.** Symptom: same sizes, worst
   linearity 20.7% FS at Vrf = 0.15 V against 13.7% at Vrf = 0 (isolation 3 to 9 dB
-  better). Cause: Vrf adds to the series turn-on (with body effect), pushing it
-  further into the window. Fix: Vrf = 0; the VRF port stays for the match's return.
-  Cost: off series devices conduct at the RF trough at the fast corners (up to
-  about 100 mV over Vt at ff_hot with the stand-in driver, 164 mV with the real
-  driver, atten_rel); isolation is carried by the shunt.
-
+  better). Cause: Vrf adds to the series turn-on (with body effect). Fix: Vrf = 0; the
+  VRF port stays for the match's return.
 - **Block on-state loss over 3 dB at ss_hot.** Symptom: 3.01 dB (atten_rel with the
-  real driver, schematic; the plan's bound 3 dB). Cause: series Ron about 19 ohm at
-  ss_hot with 50 um devices. Fix: 54 um series devices: 2.85 dB at ss_hot; tau on VC
-  128.5 ps at ss_cold (limit 130), macro linearity at ss_cold 13.9% (from 14.5),
-  isolation at ff_hot 35.2 dB macro, 32.2 dB block. 58 um gave 2.71 dB but tau on VC
-  135 ps at ss_cold, and was not kept.
+  real driver, schematic). Cause: series Ron about 19 ohm at ss_hot with 50 um devices.
+  Fix then: 54 um series devices (2.85 dB); now 70 um.
 
 ## ctl_driver (control driver)
 
