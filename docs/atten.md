@@ -30,8 +30,9 @@ The gates are therefore biased at
 
 - keyer off (VC = VL), VG sits about 0.1 V under the series threshold wherever that
   threshold is more than 0.1 V above VL (tt and the slow corners: dV = 0.10 to 0.17 V);
-- dV falls linearly as VC rises and is zero from VC = 0.5 V (tt) to 0.9 V (ss_cold)
-  upwards, so the on-state gate drive is VDD, as before;
+- dV falls linearly as VC rises and is zero above VC = 0.55 V (tt), 0.65 V (ss_hot),
+  0.91 V (ss_cold) (atten_rel's gate_vce_mv), so the on-state gate drive is VDD, as
+  before;
 - at the fast corners the threshold is already within 0.1 V of VL, and dV is zero
   (ff_hot) or small (ff_cold, 65 mV).
 
@@ -180,8 +181,8 @@ signoff/orca_keyer.toml keying s11 startup --corner tt,ss_hot,ss_cold,ff_hot,ff_
 --samples 0`, `... power --corner tt --samples 0`, schematic): keying 3 bursts at every
 corner (vc_track_pct 12.9 to 16.0%, against 15.0 to 21.3% with the previous attenuator);
 S11 running -14.0 dB ff_cold to -22.3 dB ss_hot (rest point -14.2 to -22.4 dB); start-up
-2.4 to 5.7 ns; on-state power 14.70 mW at tt (14.43 mW before: the replica, bias and the
-larger series gates' driver swing).
+2.4 to 5.7 ns; on-state power 14.70 mW at tt (14.43 mW before: keyer on, XMT carries Ic
+to ground, and the replica loop and bias draw their currents).
 
 Mismatch, 10 fixed-seed samples (schematic):
 
@@ -261,9 +262,10 @@ shifted by the larger replica) are in docs/failures.md.
   (VC reaches its last 3% about 1 ns late). The driver's rows were already missed (sum)
   or will be with 70 um devices (tau); they are the driver's to re-close, with these
   figures.
-- **Supply.** Keyer on, the offset current is zero: the on-state power row is not
-  touched by the gate currents; the replica and bias draw about 0.1 mA. Keyer off, the
-  gate currents and mirrors draw about 0.25 mA at tt and 0.6 mA at ss_cold (not a row).
+- **Supply.** Keyer on, the gate currents are zero, but XMT carries Ic (54 uA at tt) and
+  the replica loop and bias draw about 0.15 mA: the power bench reads 14.70 mW at tt
+  (14.43 mW before; limit 16). Keyer off, the gate currents and mirrors add about
+  0.25 mA at tt and 0.5 mA at ss_cold (a DC estimate; not a row).
 - **Stress.** Largest |VDS| / |VGD| in the attenuator 1.47 / 1.46 V at ff_hot (XNP: the
   mirror node XP is coupled above VDD by the gates' RF when the offset is zero), under
   the 1.65 V row.
