@@ -44,8 +44,9 @@ The circuit (all in `cells/atten.spice`):
   into each series gate by XPG1 / XPG2. It flows through Rs into VC.
 - **VC kept at its level.** A third copy XPN, whose drain sits near the gates' level,
   feeds a diode from which XNVC sinks the two gate currents out of VC again, so the
-  driver sees almost no DC current from the network (keyer off, its VC is 2 to 5 mV
-  above VL at the corners, drv_levels' settled VC against VL).
+  driver sees almost no DC current from the network (keyer off, VC settles 0 to 5 mV
+  from VL: +1.2 tt, +2.8 ss_hot, +5.1 ss_cold, 0.0 ff_hot, -0.3 mV ff_cold,
+  drv_levels' startup_vl_mv against vl_mv).
 - **Replica loop.** A quarter-scale copy of the fold node, valve and mirrors, at
   VC = VLR = 0.211 VDD (the driver's VL is 0.208 to 0.215 VDD at every corner), drives
   a Thevenin node Y = VLR + Rs Ig(VL): the replica of the series gate keyer off. Y is
