@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-db = pytest.importorskip("klayout.db", reason="klayout module (pip: klayout) not installed")
+import klayout.db as db  # noqa: E402  (installed by .ci/run; a missing module fails the tests)
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "layout"))
