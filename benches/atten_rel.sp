@@ -1,6 +1,6 @@
 atten_rel: T-type attenuator block bench, driven by the control driver, derived relation against simulation
-* What it does, at the run's corner (schematic: cells/ctl_driver.spice driving
-* cells/atten.spice, fed by cells/buffer.spice):
+* What it does, at the run's corner (cells/ctl_driver.spice driving cells/atten.spice,
+* fed by cells/buffer.spice; the drawn blocks as extracted unless run with --schematic):
 *  - loads (ORCA-KEYER design review, D2): every port of the attenuator sees what the
 *    macro gives it (top/orca_keyer.spice): VC and VS the real control driver and the
 *    macro's wire loads (CwVC 15 fF, CwVS 10 fF); RFIN the real buffer (its output and
@@ -17,6 +17,17 @@ atten_rel: T-type attenuator block bench, driven by the control driver, derived 
 *  - at each level: DC op (gds of M1, M2, M3, the rppds' resistance, V(VRF), the VC and VS
 *    reached, the three gate voltages and the replica gate), .ac at 4.00 GHz and a 3 ns
 *    transient with the buffer driven by the tank's swing;
+*  - the relation's device inputs (gds of M1, M2, M3; the operating resistance of Rp1,
+*    Rp2, XRH) come from bench copies of those devices, outside the attenuator, whose
+*    terminals follow the attenuator's own nodes through ideal unity controlled sources
+*    (ECx, bench only: they read the nodes and load nothing): the drawn block's
+*    extraction renumbers and merges its devices, so no device probe of it survives,
+*    while its nets RFIN, RFO, VRF (ports) and MID, G1, G2, G3, Y (labelled in the
+*    layout) keep their names. The copies have the schematic's sizes
+*    (cells/atten.spice) at the same node voltages, so the same run serves the
+*    schematic (--schematic) and the extracted block; under mismatch samples a copy
+*    has its own draw, not the attenuator's device's (series devices 70 um x 0.16 um:
+*    sigma of Vt about 1.5 mV);
 *  - the source's Thevenin equivalent, for the loss and the relation: open-circuit voltage
 *    from a second buffer (XBO) with only CwRFIN on its output (its 4 GHz amplitude in the
 *    transient, its voltage in the .ac), impedance from a third (XBZ) at its rest point,
@@ -61,6 +72,20 @@ VLP lps 0 dc {vdd} ac 1 sin({vdd} {alp} 4e9)
 XBUF lps RFIN NB VDD 0 buffer
 CWRFIN RFIN 0 8f
 XDUT RFIN RFO VC VS VRF VDD 0 atten
+* bench copies of M1, M2, M3, Rp1, Rp2 and XRH at the attenuator's node voltages (header)
+ECRI cri 0 RFIN 0 1
+ECMD cmd 0 xdut.mid 0 1
+ECRO cro 0 RFO 0 1
+ECVR cvr 0 VRF 0 1
+ECG1 cg1 0 xdut.g1 0 1
+ECG2 cg2 0 xdut.g2 0 1
+ECG3 cg3 0 xdut.g3 0 1
+XCM1 cri cg1 cmd 0 sg13_lv_nmos w=70u l=0.16u ng=13 as=23.8p ad=23.8p ps=148.8u pd=148.8u
+XCM2 cmd cg2 cro 0 sg13_lv_nmos w=70u l=0.16u ng=13 as=23.8p ad=23.8p ps=148.8u pd=148.8u
+XCM3 cmd cg3 0 0 sg13_lv_nmos w=30u l=0.3u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+XCP1 cri cmd 0 rppd w=1u l=10.12u b=0
+XCP2 cmd cro 0 rppd w=1u l=10.12u b=0
+XCRH cmd cvr 0 rppd w=0.5u l=38.2u b=0
 CWRFO RFO 0 10f
 CWVC VC 0 15f
 CWVS VS 0 10f
@@ -153,12 +178,12 @@ if ok > 0
     let xc = xl[k]
     alter VCPA dc = $&xc
     op
-    let g1 = @n.xdut.xm1.nsg13_lv_nmos[gds]
-    let g2 = @n.xdut.xm2.nsg13_lv_nmos[gds]
-    let g3 = @n.xdut.xm3.nsg13_lv_nmos[gds]
-    let r1 = @n.xdut.xrp1.nr1[r_ac]
-    let r2 = @n.xdut.xrp2.nr1[r_ac]
-    let rh = @n.xdut.xrh.nr1[r_ac]
+    let g1 = @n.xcm1.nsg13_lv_nmos[gds]
+    let g2 = @n.xcm2.nsg13_lv_nmos[gds]
+    let g3 = @n.xcm3.nsg13_lv_nmos[gds]
+    let r1 = @n.xcp1.nr1[r_ac]
+    let r2 = @n.xcp2.nr1[r_ac]
+    let rh = @n.xcrh.nr1[r_ac]
     let vrfn = v(VRF)
     let vcn = v(VC)
     let vsn = v(VS)

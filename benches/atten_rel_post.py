@@ -10,7 +10,8 @@ lin bench defines it). The run fails, with the reason, if the driver's VC does n
 reach both ends of [0.2 Vm, 0.8 Vm] or fewer than 9 levels fall inside it: the
 window is never narrowed.
 
-Figures (schematic, at the run's corner):
+Figures (at the run's corner; the drawn blocks extracted, or the schematic with
+--schematic):
   iso_db            on against off amplitude at RFO, 4.00 GHz, full RF swing (tran)
   iso_ac_db         the same from the small-signal .ac
   loss_db           on-state insertion loss, 10 log10(Pav / PL): Pav = Voc^2/(8 Re(Zs)) of
@@ -52,7 +53,9 @@ Figures (schematic, at the run's corner):
   vl_mv             the driver's low level, V(VS) in the on state; vh_mv: V(VC) there
   nwin              number of levels with VC inside [0.2 Vm, 0.8 Vm]
   zl_re_ohm, zl_im_ohm      the match's input impedance at 4.00 GHz
-plus the extracted relation inputs (beta in mS/V, Vt in mV, Rp in ohm).
+plus the relation's inputs fitted from the bench copies of M1, M2, M3 and Rp1 at the
+attenuator's node voltages (beta in mS/V, Vt in mV, Rp in ohm; benches/atten_rel.sp,
+header: no device probe survives the block's extraction).
 """
 
 import os

@@ -117,32 +117,22 @@ ups = []      # (net, x, y): lower-band terminals, Metal3 riser up to the net's 
 downs = []    # (net, x, y): upper-band terminals, Metal5 drop down to the net's track
 
 
-LVS_TOL = 0.009          # the LVS length may exceed the schematic's by at most this (match: 1%)
-RES_LEN = {}             # (name) -> (schematic l, simulated leff, LVS length), for the record
+RES_LEN = {}             # (name) -> (schematic l, the kit model's leff of the fold), for the record
 
 
 def rppd(w, l, b, name=None):
     """The kit's rppd PCell for a resistor of schematic width w and length l (um)
-    folded into b + 1 stripes. The extraction writes it as (stripe, b), which the
-    kit's model simulates as leff = (b + 1) stripe + b (2 weff / 1.85 + 0.18 um),
-    weff = w + 0.006 um (resistors_mod.lib, rppd), while the LVS match counts each bend
-    as 2 w + 0.18 um and allows 1%. The stripe is sized so that the simulated leff is
-    the schematic's l, unless that puts the LVS length more than LVS_TOL over it; then
-    the LVS length is held at l (1 + LVS_TOL) and leff falls short by the rest (the
-    fold counts below keep that under 1.2%; printed when the script runs)."""
-    if b == 0:
-        return d.pcell("rppd", w=f"{w:g}u", l=f"{l:g}u", b=0)
-    b_mod = 2 * (w + 0.006) / 1.85 + 0.18
-    b_lvs = 2 * w + 0.18
-    stripe = (l - b * b_mod) / (b + 1)
-    if (b + 1) * stripe + b * b_lvs > l * (1 + LVS_TOL):
-        stripe = (l * (1 + LVS_TOL) - b * b_lvs) / (b + 1)
-    stripe = int(stripe / 0.005 + 1e-6) * 0.005
-    if stripe < 0.5:
-        fail(f"layout: rppd l={l} um can't take {b} bends")
-    if name:
-        RES_LEN[name] = (l, (b + 1) * stripe + b * b_mod, (b + 1) * stripe + b * b_lvs)
-    return d.pcell("rppd", w=f"{w:g}u", l=f"{stripe:.3f}u", b=b)
+    folded into b + 1 stripes, sized by draw.rppd: the LVS match counts each bend as
+    2 w + 0.18 um, and signoff simulates the extraction as a straight resistor of
+    that length, so the drawn resistor matches and simulates as the schematic's. The
+    kit's model would count a bend as 2 weff / 1.85 + 0.18 um (resistors_mod.lib,
+    rppd), about 0.92 w shorter: the folds are kept few (R below), and the model's
+    length of each fold is printed when the script runs."""
+    cell = d.rppd(w, l, b)
+    if b and name:
+        stripe = float(cell.pcell_parameters_by_name()["l"].rstrip("u"))
+        RES_LEN[name] = (l, (b + 1) * stripe + b * (2 * (w + 0.006) / 1.85 + 0.18))
+    return cell
 
 
 def uniq(boxes):
@@ -535,7 +525,7 @@ for name, item in list(row_items.items()) + list(prow.items()):
         d.label("Metal1", "FX", item.xd, item.yd)
 d.label("Metal1", "IC", prow["XPCD"].xd, prow["XPCD"].yd)
 
-for name, (l, leff, llvs) in sorted(RES_LEN.items()):
-    print(f"layout: {name} l {l:.2f} um: simulated {leff:.2f} ({(leff / l - 1) * 100:+.2f}%), "
-          f"LVS {llvs:.2f} ({(llvs / l - 1) * 100:+.2f}%)")
+for name, (l, leff) in sorted(RES_LEN.items()):
+    print(f"layout: {name} l {l:.2f} um folded; the kit model's leff {leff:.2f} um "
+          f"({(leff / l - 1) * 100:+.2f}%)")
 d.write(globals().get("out", "build/gds/atten.gds"))
