@@ -91,8 +91,9 @@ def fail(msg):
     raise SystemExit(msg)
 
 RISER_GAP = 0.75          # least centre distance of two risers of different nets on a layer
-TRACK_PITCH = 0.7
-TRACK_W = 0.3
+TRACK_PITCH = 1.2
+TRACK_W = 0.2
+RISER_W = 0.2
 
 
 # ---------------------------------------------------------------- bookkeeping
@@ -226,24 +227,29 @@ class Mos:
 
 
 class Res:
-    """A kit rppd (draw.rppd: b bends, the schematic's length), unrotated at (x, y0):
-    its contacts at the bottom (odd b) or bottom and top (b = 0). A is the first
-    contact (bottom left), B the other. Ends on the tie's net run down to the tie bar;
-    the others rise. A b = 0 resistor's bottom contact rises beside it (a Metal1 jog
-    to the right), clear of its top contact."""
+    """A kit rppd (draw.rppd: b bends, the schematic's length) hanging under the tie
+    bar: turned by 180 degrees, its bounding box's top at y_top, its contacts on top
+    (odd b) or on top and at the bottom (b = 0). A is the first contact (top left),
+    B the other. An end on the tie's net runs up to the tie bar on Metal1; the others
+    rise to the channel. A b = 0 resistor's bottom contact rises beside it (a Metal1
+    jog to the right), clear of its top contact."""
 
-    def __init__(self, name, size, x, y0, A, B, tie=None, tie_y=None):
+    def __init__(self, name, size, x, y_top, A, B, tie=None, tie_y=None):
         w, l, b = size
-        self.inst = d.place(rppd(w, l, b, name), x, y0)
-        pads = sorted(d.terminals(self.inst), key=lambda p: (round(p[1]), p[0]))
+        cell = rppd(w, l, b, name)
+        self.inst = place_at(cell, x, y_top - cell.bbox().height() / 1000, rot=180)
+        pads = sorted(d.terminals(self.inst), key=lambda p: (-round(p[1]), p[0]))
         self.pa, self.pb = pads[0], pads[1]
         self.left = x - 0.25
         self.right = d.bbox(self.inst)[2]
+        self.bottom = d.bbox(self.inst)[1]
         for net, p in ((A, self.pa), (B, self.pb)):
-            top = p[1] > y0 + 0.5
+            top = p[3] > y_top - 1.0
             if net == tie:
-                m1(p[0], tie_y, p[2], p[3])
-            elif top or b > 0:
+                if not top:
+                    fail(f"layout: {name}'s {net} end is at its bottom")
+                m1(p[0], p[1], p[2], tie_y)
+            elif top:
                 ups.append((net, cx(p), cy(p)))
             else:
                 xj = p[2] + 0.75
@@ -393,23 +399,26 @@ RF_RIGHT = X_RFO + 1.0
 
 # ================================================================ bias row (NMOS, rppd)
 X_B = RF_RIGHT + 2.5                             # the row's left end
-ROW = [  # (name, kind, nets): rppd nets (A, B); MOS nets (S, D, G)
-    ("XRV1", "r", ("VDD", "VLR")), ("XRV2", "r", ("VLR", "VB")), ("XRV3", "r", ("VB", "VSS")),
-    ("XRL", "r", ("VDD", "Y")), ("XRY", "r", ("Y", "VSS")), ("XRB", "r", ("PB", "VSS")),
-    ("XNB", "n", ("VSS", "NB", "NB")), ("XNSY", "n", ("VSS", "Y", "NB")),
-    ("XNSC", "n", ("VSS", "IC", "NB")), ("XNSF", "n", ("VSS", "FX", "NB")),
-    ("XNSR", "n", ("VSS", "FR", "NB")), ("XNC", "n", ("VSS", "IC", "LC")),
-    ("XNDR", "n", ("VSS", "DR", "DR")), ("XNPR", "n", ("VSS", "PR", "DR")),
-    ("XRER", "r", ("RE", "VSS")), ("XMTR", "n", ("RE", "FR", "VLR")),
-    ("XMT", "n", ("TE", "FX", "VC")), ("XRE", "r", ("VSS", "TE")),
+ROW = [  # (name, kind, nets): rppd nets (A, B); MOS nets (S, D, G). The replica loop's
+    # devices first after the bias resistor and the NB diode (its nodes Y, DR, PR, FR, IC
+    # and NB short), then the main generator, the VC sink and the VL-copy divider
+    ("XRB", "r", ("PB", "VSS")),
+    ("XRL", "r", ("Y", "VDD")), ("XRY", "r", ("Y", "VSS")), ("XNSY", "n", ("VSS", "Y", "NB")),
+    ("XNB", "n", ("VSS", "NB", "NB")), ("XNDR", "n", ("VSS", "DR", "DR")), ("XNPR", "n", ("VSS", "PR", "DR")),
+    ("XNSR", "n", ("VSS", "FR", "NB")), ("XMTR", "n", ("RE", "FR", "VLR")),
+    ("XMT", "n", ("TE", "FX", "VC")), ("XRER", "r", ("RE", "VSS")), ("XRE", "r", ("VSS", "TE")),
+    ("XNSC", "n", ("VSS", "IC", "NB")), ("XNC", "n", ("VSS", "IC", "LC")),
+    ("XNSF", "n", ("VSS", "FX", "NB")),
     ("XND", "n", ("VSS", "XD", "XD")), ("XNP", "n", ("VSS", "XP", "XD")),
     ("XNS", "n", ("VSS", "XS", "XS")), ("XNVC", "n", ("VSS", "VC", "XS")),
+    ("XRV1", "r", ("VLR", "VDD")), ("XRV2", "r", ("VLR", "VB")), ("XRV3", "r", ("VB", "VSS")),
 ]
 x = X_B
 row_items = {}
 for name, kind, nets in ROW:
     if kind == "r":
-        item = Res(name, R[name], x + 0.25, Y0 + 0.6, nets[0], nets[1], tie="VSS", tie_y=Y_TIE)
+        item = Res(name, R[name], x + 0.25, Y_TIE - 0.3 - 0.6, nets[0], nets[1], tie="VSS",
+                   tie_y=Y_TIE)
     else:
         S, D, G = nets
         probe = d.pcell("nmos", w=f"{N[name][0]:g}u", l=f"{N[name][1]:g}u", ng=N[name][2])
@@ -422,17 +431,22 @@ X_BE = x                                         # the row's right end
 ptap(X_B - 1.3, X_BE, Y_TIE - 0.3)
 ups.append(("VSS", X_B - 0.9, Y_TIE))
 ups.append(("VSS", X_BE - 0.3, Y_TIE))
-d.label("Metal1", "VLR", row_items["XRV2"].pa[0] + 0.2, cy(row_items["XRV2"].pa))
+d.label("Metal1", "VLR", cx(row_items["XRV2"].pa), cy(row_items["XRV2"].pa))
 
 # ================================================================ XCV under the bias row
-Y_CV = Y_TIE - 0.3 - 1.4 - C_V                   # its MIM's lower edge
+res_items = [it for it in row_items.values() if isinstance(it, Res)]
+Y_CV = min(it.bottom for it in res_items) - 1.5 - C_V     # its MIM's lower edge
 X_CV = X_B + 1.0
 d.place(d.pcell("cmim", w=f"{C_V:g}u", l=f"{C_V:g}u"), X_CV, Y_CV)
-# bottom plate (Metal5) up to the row's tie bar at a few places
-for k in range(6):
-    xv = X_CV + 2.0 + k * (C_V - 4.0) / 5
+# bottom plate (Metal5) up to the row's tie bar, between the hanging resistors
+n_cv = 0
+for k in range(41):
+    xv = X_CV + 2.0 + k * (C_V - 4.0) / 40
+    if any(it.left - 0.8 < xv < it.right + 0.8 for it in res_items) or n_cv >= 6 or k % 4:
+        continue
     d.via(xv, Y_CV + C_V + 0.3, "Metal1", "Metal5")
     m1(xv - 0.2, Y_CV + C_V + 0.1, xv + 0.2, Y_TIE)
+    n_cv += 1
 # top plate (TopMetal1): the VRF strap from the RF section, and the port
 d.rect("TopMetal1", X_VRF - 0.82, Y_CV + C_V - 2.0, X_CV + 4.0, Y_VRF + 0.82)
 d.port("TopMetal1", "VRF", X_CV + 1.0, Y_CV + 1.0, X_CV + 4.0, Y_CV + 4.0)
@@ -446,30 +460,31 @@ TY = {n: Y_CH0 + k * TRACK_PITCH for k, n in enumerate(TRACKS)}
 Y_CH1 = Y_CH0 + (len(TRACKS) - 1) * TRACK_PITCH
 
 # ================================================================ PMOS row (upper band)
-PROW = [  # (name, S, D, G)
+PROW = [  # (name, S, D, G): the bias mirror, then the replica loop's devices over theirs
+    # in the bias row, then the main generator's
     ("XPB", "VDD", "PB", "PB"), ("XPREF", "VDD", "LC", "PB"), ("XPBN", "VDD", "NB", "PB"),
-    ("XPSD", "VDD", "DR", "PB"), ("XPDR", "VDD", "PR", "PR"), ("XPYR", "VDD", "Y", "PR"),
-    ("XPCD", "VDD", "IC", "IC"), ("XPC", "VDD", "FX", "IC"), ("XPCR", "VDD", "FR", "IC"),
-    ("XPCGR", "FR", "DR", "VB"), ("XPCG", "FX", "XD", "VB"),
+    ("XPYR", "VDD", "Y", "PR"), ("XPDR", "VDD", "PR", "PR"), ("XPSD", "VDD", "DR", "PB"),
+    ("XPCGR", "FR", "DR", "VB"), ("XPCR", "VDD", "FR", "IC"), ("XPCD", "VDD", "IC", "IC"),
+    ("XPC", "VDD", "FX", "IC"), ("XPCG", "FX", "XD", "VB"),
     ("XPD", "VDD", "XP", "XP"), ("XPG1", "VDD", "G1", "XP"), ("XPG2", "VDD", "G2", "XP"),
     ("XPN", "VDD", "XS", "XP"),
 ]
 H_P = max(P[n][0] / P[n][2] for n, *_ in PROW)
-Y_PT = Y_CH1 + 1.2 + 1.05 + H_P                  # the PMOS Activ tops
-Y_NT = Y_PT + 0.9                                # the N-well tie bar (Activ bottom)
+Y_PB = Y_CH1 + 1.2 + 1.05                        # the PMOS Activ bottoms (D bars just over the channel)
+Y_NT = Y_PB + H_P + 0.9                          # the N-well tie bar (Activ bottom), over the tallest
 X_P0 = X_B
 x = X_P0
 prow = {}
 for name, S, D, G in PROW:
     w, l, ng = P[name]
     x1 = x + (0.9 if S != "VDD" else 0.4)
-    item = Mos(name, "pmos", P[name], x1, Y_PT - w / ng, S=S, D=D, G=G, gside="r", flip=True,
+    item = Mos(name, "pmos", P[name], x1, Y_PB, S=S, D=D, G=G, gside="r", flip=True,
                tie="VDD", tie_y=Y_NT + 0.3)
     prow[name] = item
     x = item.right + 0.9
 X_PE = x
 d.place(d.pcell("ntap1", w=f"{X_PE - X_P0 + 2.0:.2f}u", l="0.6u"), X_P0 - 1.0, Y_NT)
-d.rect("NWell", X_P0 - 1.6, Y_PT - H_P - 1.4, X_PE + 1.6, Y_NT + 1.0)
+d.rect("NWell", X_P0 - 1.6, Y_PB - 1.4, X_PE + 1.6, Y_NT + 1.0)
 downs.append(("VDD", X_P0 - 0.6, Y_NT + 0.3))
 downs.append(("VDD", X_PE + 0.5, Y_NT + 0.3))
 
@@ -497,7 +512,7 @@ for net, xr, yr in ups:
         fail(f"layout: no track for {net}")
     wires.add("Metal3", net, xr, yr, TY[net])
     d.via(xr, yr, "Metal1", "Metal3")
-    d.rect("Metal3", xr - 0.15, yr, xr + 0.15, TY[net])
+    d.rect("Metal3", xr - RISER_W / 2, yr, xr + RISER_W / 2, TY[net])
     d.via(xr, TY[net], "Metal3", "Metal4")
     track_x[net].append(xr)
 for net, xr, yr in downs:
@@ -505,7 +520,7 @@ for net, xr, yr in downs:
         fail(f"layout: no track for {net}")
     wires.add("Metal5", net, xr, TY[net], yr)
     d.via(xr, yr, "Metal1", "Metal5")
-    d.rect("Metal5", xr - 0.15, TY[net], xr + 0.15, yr)
+    d.rect("Metal5", xr - RISER_W / 2, TY[net], xr + RISER_W / 2, yr)
     d.via(xr, TY[net], "Metal4", "Metal5")
     track_x[net].append(xr)
 
