@@ -15,22 +15,27 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   (MID to VRF) and XRV (VRF to VSS) hang under M2, their VRF ends on a stack up to
   TopMetal1, whose strap runs to the top plate of XCV. The series replica XMSR stands
   left of M1, in the same orientation, with its own substrate tie.
-- lower band, right: the bias row, NMOS and resistors of the offset generator on one
-  baseline over one substrate-tie bar: the VL-copy divider (XRV1..3), the replica gate
-  divider (XRL, XRY), the bias resistor XRB, the NB mirror (XNB and its five copies),
-  XNC, the replica's excess mirror (XNDR, XNPR), the two transconductors XMTR and XMT
-  side by side with their degeneration resistors, the excess mirror (XND, XNP) and
-  the VC sink (XNS, XNVC).
-- middle band: the routing channel, one Metal4 track a net over the whole width.
-  Every terminal of the lower band reaches its track by a Metal3 riser; every terminal
-  of the upper band by a Metal5 drop (the two never meet).
-- upper band, right: the PMOS of the generator in one N-well, tops aligned under one
-  N-well tie bar (VDD): the bias mirror (XPB, XPREF, XPBN, XPSD), the replica's mirror
-  (XPDR, XPYR), the Ic mirror (XPCD, XPC, XPCR), the two valves (XPCGR, XPCG), the Ie
-  mirror (XPD, XPG1, XPG2, XPN).
+- lower band, right: the bias row, the generator's NMOS on one baseline over one
+  substrate-tie bar, its rppd hanging under the bar (contacts on top, folded few
+  times): the bias resistor XRB, the replica gate divider (XRL, XRY), the replica
+  loop's NMOS (XNSY, XNB, XNDR, XNPR, XNSR, XMTR) and the main transconductor XMT
+  beside XMTR, their degeneration resistors (XRER, XRE), the Ic and FX sinks (XNSC,
+  XNC, XNSF), the excess mirror (XND, XNP), the VC sink (XNS, XNVC), and the VL-copy
+  divider (XRV1..3) at the right end.
+- middle band: the routing channel, one Metal4 track a net (1.2 um pitch). Every
+  terminal of the lower band reaches its track by a Metal3 riser; every terminal of
+  the upper band by a Metal5 drop (the two never meet; the script stops on any two
+  runs of different nets closer than 0.75 um on one layer).
+- upper band, right: the PMOS of the generator in one N-well, bottoms aligned on the
+  channel, sources at VDD up to one N-well tie bar over the tallest: the bias mirror
+  (XPB, XPREF, XPBN), the replica loop's PMOS (XPYR, XPDR, XPSD, XPCGR) and the Ic
+  mirror (XPCR, XPCD, XPC) over their NMOS, the valve XPCG, the Ie mirror (XPD, XPG1,
+  XPG2, XPN). The replica loop's nodes (Y, PR, DR, FR, IC, NB) are kept short: they
+  set its settling (docs/failures.md, atten).
 - upper band, left (over the RF section): the loop capacitor XCC, its top plate (LC)
-  dropped onto the LC track; bottom band, under the bias row: the RF reference's
-  decoupling XCV (top plate VRF, bottom plate VSS on the bias row's tie bar).
+  dropped onto the LC track; bottom band, under the bias row's resistors: the RF
+  reference's decoupling XCV (top plate VRF, strapped on TopMetal1 to XRH's end;
+  bottom plate VSS, up to the bias row's tie bar between the resistors).
 - every device in the generic style of this script (class Mos): one terminal's strips
   down to a bar (or to the tie bar), the other's up across the gate strap to a bar, the
   gate strap's contact beside the device.
@@ -39,8 +44,12 @@ VC, VS, VDD, VSS (Metal4, left end of their tracks). The nets that the benches p
 carry a text label: MID, G1, G2, G3, Y (and LC, VLR, IC, FX).
 
 Sizes are the named constants below (the schematic's); the floor plan follows them
-(positions come from the placed PCells). Resistor folds: the stripe count of each
-long rppd is a constant too (draw.rppd keeps the schematic's length for LVS).
+(positions come from the placed PCells). Resistor folds: the bend count of each long
+rppd is a constant too (draw.rppd keeps the schematic's length for LVS and for the
+simulated extraction). Drawing changes nothing electrically: every device is one
+PCell with the schematic's W, L and fingers (the series devices' 13 fingers of
+5.38 um are 69.94 um, as the schematic's comment gives them), every resistor one
+PCell of the schematic's w and l.
 """
 import os
 import sys
