@@ -42,6 +42,48 @@ transient at each static level, VC/VS from a 400 ohm stand-in with VL = 0.20 V):
   isolation at ff_hot 35.2 dB macro, 32.2 dB block. 58 um gave 2.71 dB but tau on VC
   135 ps at ss_cold, and was not kept.
 
+Drawn and extracted (layout/atten.py; kit DRC and LVS through the block's own
+configuration signoff/atten.toml, layout/rules.py; figures extracted unless said):
+
+- **Gate contacts under Metal1's minimum area (DRC, drawn).** Symptom: M1.d, 22
+  errors, one at each gate contact beside a device. Cause: the GatPoly contact's
+  Metal1 and the via stack's landing made 0.06 um2 (at least 0.09). Fix: a 0.3 x
+  0.4 um Metal1 pad at every gate contact.
+- **A gate resistor's salicide block on the replica's gate strap (DRC, drawn).**
+  Symptom: Sal.d, 2 errors: XRG1's SalBlock 0.08 um from XMSR's gate poly (at least
+  0.20). Fix: XRG1 0.3 um further from XMSR.
+- **A notch in the VRF strap (DRC, drawn).** Symptom: TM1.b and MIM.e where the
+  TopMetal1 strap from XRH's end met XCV's top plate: two rectangles left a 0.48 um
+  notch. Fix: one rectangle down onto the plate.
+- **A resistor's tie end ran over its other end (LVS, drawn).** Symptom: te and re
+  unmatched, 14 rppd in the layout against 15. Cause: XRE, unfolded, had its VSS end
+  at the top; the Metal1 down to the tie bar crossed its own TE contact. Fix: the
+  VSS end on the tie bar's side.
+- **The kit's model and the match count a resistor's bends differently (drawn).**
+  Symptom: with the stripes sized so that the kit model's length of the fold
+  (leff = (b + 1) stripe + b (2 weff / 1.85 + 0.18 um), resistors_mod.lib) equals
+  the schematic's, LVS failed: XRE 21.7 um against 18.96, XRV1 155.5 against 151.46.
+  Cause: the match counts a bend as 2 w + 0.18 um, and signoff simulates the
+  extraction as a straight resistor of that length; the model would count each bend
+  about 0.92 w shorter. Fix: stripes sized as draw.rppd sizes them (the match and
+  the simulated netlist equal the schematic), and few bends (0 to 5): read by the
+  kit's model, the folds would be 1.2 to 2.0% short (XRH 3.6%; printed by the
+  script). Not run: the circuit with the model's fold lengths.
+- **The replica loop rang on the extracted block (extracted).** Symptom: atten_rel
+  at ff_cold, the gate offset after the +20 mV VDD step settled in 42.7 ns against
+  9.6 on the schematic (the project's row atten_bias_loop_settle: at most 20 ns),
+  ringing at about 110 MHz. Cause: the first floor plan stood the long resistors in
+  the bias row (27 um tall), so every riser to the channel was 25 um long, and
+  spread the loop's devices along the rows: its inner nodes IC, FR, PR, DR, Y and NB
+  carried 17 to 30 fF of wiring each. A scratch deck (the attenuator alone, VC at
+  0.208 VDD behind 370 ohm, ff_cold) read 44.6 ns extracted, 11.5 ns on the
+  schematic, and 16 ns with 20 fF on IC or FR alone. Fix: the resistors hang under
+  the tie bar, the PMOS stand on the channel, the loop's devices are grouped above
+  and below it, the track pitch is 1.2 um: 8 to 18 fF on those nodes, 19.63 ns at
+  ff_cold (atten_rel), 6.5 to 11.0 ns elsewhere: met, with 0.4 ns to spare at
+  ff_cold. The margin is the circuit's: with no wiring capacitance at all the scratch
+  deck reads 11.4 ns; a larger XCC or less loop gain would widen it (not tried here).
+
 ## ctl_driver (control driver)
 
 - **Tail mirror short (first cut).** Symptom: VL 333 mV at tt, Itail 12% short.
