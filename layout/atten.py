@@ -33,7 +33,8 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   XPG2, XPN). The replica loop's nodes (Y, PR, DR, FR, IC, NB) are kept short: they
   set its settling (docs/failures.md, atten).
 - upper band, left (over the RF section): the loop capacitor XCC, its top plate (LC)
-  dropped onto the LC track; bottom band, under the bias row's resistors: the RF
+  dropped onto the LC track, its bottom plate onto the VDD track; bottom band, under
+  the bias row's resistors: the RF
   reference's decoupling XCV (top plate VRF, strapped on TopMetal1 to XRH's end;
   bottom plate VSS, up to the bias row's tie bar between the resistors).
 - every device in the generic style of this script (class Mos): one terminal's strips
@@ -506,14 +507,15 @@ x_lc = X_CC + 3.0
 d.via(x_lc, TY["LC"], "Metal4", "TopMetal1")
 d.rect("TopMetal1", x_lc - 0.82, TY["LC"] - 0.82, x_lc + 0.82, Y_CC + 2.0)
 wires.add("Metal5", "LC", x_lc, TY["LC"], TY["LC"])
-# bottom plate (Metal5, VSS) down to the VSS track
+# bottom plate (Metal5, VDD: the loop capacitor goes to VDD, cells/atten.spice) down
+# to the VDD track
 x_cs = X_CC + C_C - 3.0
-d.rect("Metal5", x_cs - 0.3, TY["VSS"] - 0.2, x_cs + 0.3, Y_CC)
-d.via(x_cs, TY["VSS"], "Metal4", "Metal5")
-wires.add("Metal5", "VSS", x_cs, TY["VSS"], Y_CC)
+d.rect("Metal5", x_cs - 0.3, TY["VDD"] - 0.2, x_cs + 0.3, Y_CC)
+d.via(x_cs, TY["VDD"], "Metal4", "Metal5")
+wires.add("Metal5", "VDD", x_cs, TY["VDD"], Y_CC)
 track_x = {n: [] for n in TRACKS}
 track_x["LC"].append(x_lc)
-track_x["VSS"].append(x_cs)
+track_x["VDD"].append(x_cs)
 
 # ================================================================ risers and drops
 for net, xr, yr in ups:
