@@ -43,13 +43,13 @@ check: test signoff
 
 # the main job: the whole macro keying a TH-PPM train at tt, bursts printed,
 # docs/plots/keying_tt.png drawn from the run's waveform
-keying:
+keying: gds pex
 	signoff sim $(CONFIG) keying --corner tt
 	$(PY) benches/plot_keying.py build/signoff/orca_keyer.sim.keying/spec/keying/tt/keying.wrdata docs/plots/keying_tt.png
 
 # the frequency-per-code ratio table used by the production trim, made on the
 # transistor macro at tt and committed as orca/trim_table.csv
-trim-table:
+trim-table: gds pex
 	signoff sim $(CONFIG) trim_table --corner tt
 	cp build/signoff/orca_keyer.sim.trim_table/spec/trim_table/tt/trim_table.csv orca/trim_table.csv
 

@@ -8,11 +8,14 @@ attenuator, driven by a differential-pair control driver, makes the carrier's
 envelope follow a Gaussian control pulse; an off-core L-match drives a 50 ohm port.
 A production trim (Python) sets the carrier to 4.00 GHz.
 
-This release is the first circuit that runs: every block is a first cut of hand-sized
-transistors (schematic, with estimated wire loads), the whole macro keys a TH-PPM
-train at every corner, and every row of the specification has its bench. Nothing is
-drawn yet; the model, the layout, the planted faults and the datasheet are later
-steps, listed in `signoff/pending`.
+This release has the core drawn: the oscillator core, the trim bank, the control
+driver and the attenuator are KLayout Python scripts from the kit's PCells, DRC clean
+and LVS matched, and every whole-macro bench simulates their extraction (capacitance
+only); the buffer stays schematic. The attenuator's series gates are referenced to
+the devices' own threshold by a replica-biased offset generator, which closes the
+static linearity at every corner. The real-number model, the circuit faults, the
+measurement repairs, the supply model and the datasheet are the next step, listed in
+`signoff/pending` with every row not met.
 
 ## Block diagram
 
@@ -33,39 +36,7 @@ VRF (the RF path's reference, 0 V DC, made and decoupled inside the attenuator).
 
 ## Results
 
-From the run `signoff run signoff/orca_keyer.toml` of 2026-12-24 (the configuration and
-cells of this commit), **schematic** (transistors with estimated wire loads, no
-layout), corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C),
-ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -20 C). Worst corner first where a row holds
-at several.
-
-| row (specification) | limit | figure, worst corner first | bench | state |
-|---|---|---|---|---|
-| Main function: TH-PPM keying, 3 bursts | 3 at tt; 3 at every corner | 3 bursts at all five corners | keying | met |
-| Start-up | at most 20 ns | 5.50 ns ss_cold, 4.47 ss_hot, 3.14 tt, 2.73 ff_hot, 2.35 ff_cold | startup | met |
-| Carrier error after trim (27 C) | at most 0.75% | 0.386% ss_hot, 0.386% tt, 0.385% ff_hot (codes 7, 7, 6) | trim | met |
-| Carrier error after trim, 10 mismatch samples (tt, 27 C) | at most 0.75% | 0.475% worst sample (0.036 to 0.475%) | trim | met |
-| Untrimmed carrier error (code 8, 27 C) | reported | -1.30% ss_hot, -1.20% ff_hot, -1.19% tt | trim | reported |
-| On-state amplitude, ss_hot | at least 100 mV | 113.2 mV | amp | met |
-| Off-state carrier below on | at least 30 dB | 35.2 dB ff_hot, 50.3 to 52.4 dB elsewhere | amp | met |
-| Static envelope linearity | at most 10% FS | 13.89% ss_cold, 11.91 ss_hot, 11.78 ff_hot, 10.51 ff_cold, 9.04 tt | lin | **missed** (pending) |
-| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -16.0 dB ff_cold, -19.4 ff_hot, -20.0 tt, -22.7 ss_cold, -26.8 ss_hot | s11 | met |
-| Envelope rise 10-90%, ss_cold | at most 500 ps | 327.5 ps (284.5 ps with the detector's share taken out) | rise | met |
-| On-state supply power, tt | at most 16 mW | 14.43 mW | power | met |
-| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.100% ss_hot at 85 C (0.0002 to 0.100%) | drift | met |
-| Model against transistors | within 1 dB | model not built | model | **pending** |
-
-The S11 figure is read from 8 of the 11 probe tones: the tones within 75 MHz of the
-running carrier (3.94 to 3.95 GHz) are not measured; the rest-point .ac over the
-whole band, a design aid, reads -15.9 dB at ff_cold and -18.3 to -26.5 dB elsewhere.
-The run ends `SIGNOFF OPEN`: everything that failed is in `signoff/pending`.
-
-The design's own rows (device stress, driver levels, oscillator loop gain and
-amplitude, trim-bank steps, attenuator block) and every figure the benches print are
-in `docs/review.md`. The design review's findings and the test or run that covers
-each are in `docs/review.md`; the second review's cases in `doc/design_review.rst`;
-each design failure met, with cause and fix, in `docs/failures.md`; the attenuator's
-derived relation Vo(Vctrl) in `docs/atten.md`.
+RESULTS_SECTION
 
 ## Tools this project needs
 
@@ -75,7 +46,8 @@ derived relation Vo(Vctrl) in `docs/atten.md`.
   on the pending list (`signoff/pending`), which is the state of this release.
 - ngspice (45, with the IHP SG13G2 models compiled for it: OSDI PSP 103) and the kit
   under `$PDK_ROOT/ihp-sg13g2`.
-- Python 3 with numpy, pytest and matplotlib (`.ci/run` installs them).
+- KLayout (the `klayout` command, for the layout scripts) and Python 3 with numpy,
+  pytest, matplotlib and the klayout module (`.ci/run` installs the Python packages).
 
 ## Commands
 
@@ -87,16 +59,21 @@ On a fresh machine with the tools above, from the project's root:
 
       make keying
 
-- The tests, as CI runs them (the product-code tests, then the whole sign-off run):
+- The tests, as CI runs them (the product-code and layout-tool tests, then the GDS and
+  extraction builds, then the whole sign-off run on every configuration in signoff/):
 
       make check
 
   `bash .ci/run` does the same after installing what it uses, and prints the pending
   list.
 
-Other targets: `make test` (pytest only), `make trim-table` (remakes the committed
-frequency-per-code ratio table `orca/trim_table.csv` on the transistor macro at tt),
-`make signoff`.
+Other targets: `make test` (pytest only), `make gds` (the four drawn blocks' GDS in
+build/gds, from layout/*.py), `make pex` (their extraction for simulation: `signoff
+extract` through layout/extract.toml, then layout/pex_merge.py merges each MOS's
+fingers), `make trim-table` (remakes the committed frequency-per-code ratio table
+`orca/trim_table.csv` on the macro at tt), `make crossings` (the crossings outside CI,
+logs in build/crossings), `make layout-png` (the layout pictures in docs/plots),
+`make signoff` (every configuration in signoff/).
 
 ![keying at tt](docs/plots/keying_tt.png)
 
@@ -104,11 +81,16 @@ frequency-per-code ratio table `orca/trim_table.csv` on the transistor macro at 
 
 ```
 cells/      one leaf block a file: osc_core trim_bank buffer ctl_driver atten (hand-written SPICE)
+layout/     one KLayout script a drawn block (osc_core trim_bank ctl_driver atten), draw.py
+            (drawing primitives), rules.py (LU.b, wide-metal spacing), pex_merge.py,
+            extract.toml, png.py; the GDS is built by make, never committed
 top/        orca_keyer.spice (the macro), offcore.spice (tank inductor, L-match)
 benches/    plain ngspice decks, their post scripts, the trim command benches
 orca/       measure.py (frequency, amplitude, envelope, bursts, rise, linearity, S11, power),
             trim.py (production trim), trim_table.csv (generated), atten_relation.py
-signoff/    orca_keyer.toml, orca_keyer.limits.toml (unchanged copy of the locked limits), pending
-tests/      pytest for the product code; tests/cases (inputs written here), known_misses.txt
+signoff/    orca_keyer.toml (kind models), orca_keyer.limits.toml (unchanged copy of the locked
+            limits), osc_core/trim_bank/ctl_driver/atten.toml (kind analog), pending
+tests/      pytest for the product code and the layout tools; tests/cases (inputs written
+            here), tests/faults (planted faults), known_misses.txt
 docs/       review.md, failures.md, atten.md, plots/;  doc/design_review.rst
 ```

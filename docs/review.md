@@ -1,11 +1,14 @@
 # ORCA-KEYER review table
 
 For each finding of the design review of the plan (ORCA-KEYER design review, R1 to
-R13) and each case of the second review (doc/design_review.rst): the test or run that
-covers it, its command, and its state today. Every figure is from the run
-`signoff run signoff/orca_keyer.toml` of 2026-12-24 on this commit's cells,
-**schematic** (transistors with estimated wire loads; nothing is drawn), unless a
-line says otherwise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold.
+R13), each finding of the review of the first landing (D1 to D13) and each case of the
+second plan review (doc/design_review.rst): the test or run that covers it, its command,
+and its state today. Unless a line says otherwise, a figure is from the sign-off run of
+this commit (`bash .ci/run` in a fresh clone: `signoff run` on signoff/orca_keyer.toml
+and the four drawn blocks' configurations), with **osc_core, trim_bank, ctl_driver and
+atten extracted** from their layouts (Magic, capacitance only, fingers merged) and the
+buffer schematic. Figures marked schematic are from the named `signoff sim ...
+--schematic` run. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold.
 
 ## Findings
 
@@ -25,6 +28,46 @@ line says otherwise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold.
 | R12 trim switches at the trough | off plates biased near VDD/2 (second review, case 2); trim_sweep prints the bank's largest \|VGS\| and \|VGD\| over all codes | `... trim_sweep --corner C` | met: 1.34 / 1.33 V at ff_hot, 1.34 / 1.33 V at ff_cold |
 | R13 CI time | whole-macro transients 4 to 60 s each; spec check about 200 to 230 s on 8 cores | `make check` | met |
 
+## Review of the first landing (D1 to D13)
+
+| finding | covered by | command | state today |
+|---|---|---|---|
+| D1 linearity can't close with the gates on VC and VS | threshold-referenced series gates: an offset generator in the attenuator whose replica loop holds the keyer-off series gate about 0.1 V under the series device's own threshold, fading to zero at the top of VC; 70/0.16 um series, 30/0.3 um shunt, 2.7 kohm Rp (cells/atten.spice, docs/atten.md); rows atten_series_gate_off(_mismatch), atten_shunt_gate_on, envelope_linearity | `signoff sim signoff/orca_keyer.toml lin --corner C`; `... atten_rel --corner ss_hot --samples 10` | **lin met**: see README (was 13.9% FS at ss_cold); offsets -78 to -125 mV at tt, ss_hot, ss_cold; 10 mismatch samples at ss_hot: lin 3.9 to 8.7% FS, isolation at ff_hot 32.4 to 40.2 dB, series offset -139 to -101 mV (schematic, the attenuator's helper run). Not built: the shunt gate's own reference (pending atten_shunt_reference); the gate network's replica loop has a settling row, no phase-margin bench (pending atten_bias_loop_stability) |
+| D2 block benches loaded more lightly than the macro | drv_levels and atten_rel carry the macro's VC/VS wire loads; atten_rel is fed by the real buffer; osc and trim_sweep load the buffer with the real attenuator, driver, match and port, the dummy with its rppd | the block benches | done; rows re-closed (driver_tau now missed with the new attenuator: pending) |
+| D3 oscillator rows judge the easy code | osc bench: loop gain at code 15, amplitude at codes 0 and 15, control on and at rest, the worse of the two; rows osc_loop_gain (every corner), osc_amplitude_min (code 15), osc_amplitude_max (code 0) | `... osc --corner C` | met at every corner (README) |
+| D4 tank wire load a tenth of the drawn core's | honest floor-plan estimates, then the drawn core: the pair's extracted wiring 78.5 fF a side (estimate 76.9), the trim bank drawn unit by unit (6.2 fF a plate); the flat damping rppd removed (the bank's feeds damp the tank); code 8 re-centred on the extraction (fixed MIM 2.5 um) | `... osc --corner tt`; `make trim-table` | met: code 8 at 3.9491 GHz at tt (make trim-table, all four blocks extracted), loop gain at code 15 at least 3 at every corner |
+| D5 the driver's loop has no stability or start-up bench | loop bench (the replica loop opened between the driver's X and XI ports, 1 kH / 1 F, .ac in the rest, mid and on states); rows driver_loop_stability, driver_startup | `... loop --corner C`; `... drv_levels --corner C` | met (README) |
+| D6 matching sets the driver's levels | 10 fixed-seed samples: rows driver_vl_max_*_mismatch, driver_tail_mismatch; larger replica (1/12 of tail units) and OTA devices | `... drv_levels --corner ss_hot --samples 10` | met on the ten seeds with little room: VL at most 230 mV against 237.6 at ss_hot, tail margin at least 8.7 mV (extracted, the driver's layout helper run); a 30-seed scratch run gave sigma(VL) 4 to 6 mV |
+| D7 amplitude margin thin before extraction | amp at ss_hot on the extracted core (locked row); slow MOS with fast passives run outside CI | `... amp --corner ss_hot`; `bash benches/crossings.sh` | ss_hot: README; the slow-with-fast-passives case is in "Crossings" below and pending (crossing_amp_ss_bcs) |
+| D8 rise read by an untested path | the next issue (measurement repairs) | - | pending (measure_d8_rise) |
+| D9 burst counting | the next issue | - | pending (measure_d9_bursts) |
+| D10 ideal VDD, no decoupling | the next issue | - | pending (supply_d10) |
+| D11 XRB can't be drawn | ctl_driver XRB 1.6u x 0.5u (125 ohm), drawn | `signoff run signoff/ctl_driver.toml` | fixed: DRC and LVS clean |
+| D12 comments and docs that disagree | series gate capacitance quoted from simulation (69 to 140 fF for 70 um); buffer load 82 ohm by the rppd rule; kick 1.2 fC, about 1 mV; VRF 0 V through an rppd; docs/atten.md says what was run | reading the files named | fixed |
+| D13 trim details | the next issue | - | pending (measure_d13_trim) |
+
+## The drawn core
+
+| block | layout | own configuration | area | rules (LU.b, wide metal) |
+|---|---|---|---|---|
+| osc_core | layout/osc_core.py: pair in four rows A B B A, cross-connection mirrored, ptap guard ring | signoff/osc_core.toml: DRC, LVS, PEX, core_loop_gain | see README | 0 breaks |
+| trim_bank | layout/trim_bank.py: one column of 15 unit rows, each unit with its own plates, feeds and pull-downs | signoff/trim_bank.toml: DRC, LVS, PEX, bank_binary, bank_monotonic | see README | 0 breaks |
+| ctl_driver | layout/ctl_driver.py: pair ABBA ABBA, tail and replica units in one array | signoff/ctl_driver.toml: DRC, LVS, PEX, VL, tail, loop phase margin | see README | 0 breaks |
+| atten | layout/atten.py: RF section mirrored about MID, bias row, replica beside the series devices | signoff/atten.toml: DRC, LVS, PEX, atten_block | see README | 0 breaks |
+
+Layout fault: tests/faults/trim_bank_ties.patch leaves the trim bank's row ties out;
+the rules bench's row rules_trim_bank catches it (the [[fault]] entry of
+signoff/orca_keyer.toml). The rules script's own tests (tests/test_rules.py) draw
+each break once.
+
+## Crossings (outside CI)
+
+`bash benches/crossings.sh` (make crossings), configuration benches/crossings.toml:
+block benches on the schematic, the whole-macro benches with the core extracted.
+ss_bcs is slow MOS with fast passives, ff_wcs fast MOS with slow passives, each at
+1.08 / 1.32 V and -20 / 85 C.
+
+CROSSINGS_TABLE
 ## Second review of the plan (doc/design_review.rst)
 
 | case | covered by | state today |
@@ -33,55 +76,8 @@ line says otherwise. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold.
 | 2 off trim switches over 1.65 V | off plates at VDD/2; rows trim_switch_vgs / _vgd over all codes, every corner | fixed: at most 1.34 V |
 | 3 RF bias with no block and no pin | VRF made in the attenuator, macro port VRF, benches return the match there | fixed in part: Vrf = 0 kept (0.15 V cost 7 points of linearity); the off-at-trough inequality is open, listed |
 
-## Technique first: relation and driver benches at all five corners
-
-Attenuator block, atten_rel (driven by the real control driver, RF from 75 ohm, load
-the L-match and 50 ohm), schematic:
-
-| corner | isolation dB | on loss dB | linearity, tran % FS | derived vs simulated, % FS (shape only) | off series VGS - Vt at the trough, mV | VL mV | Vm mV |
-|---|---|---|---|---|---|---|---|
-| tt | 48.67 | 2.30 | 11.13 | 7.51 (4.67) | 39 | 253 | 1435 |
-| ss_hot | 48.20 | 2.85 | 10.81 | 7.74 (3.81) | 18 | 232 | 1275 |
-| ss_cold | 50.43 | 2.34 | 16.26 | 7.44 (3.54) | -23 | 225 | 1280 |
-| ff_hot | 32.15 | 2.59 | 11.02 | 12.34 (10.22) | 161 | 281 | 1585 |
-| ff_cold | 47.42 | 2.13 | 10.82 | 12.57 (10.68) | 105 | 275 | 1595 |
-
-Control driver, drv_levels (loaded by the real attenuator), schematic:
-
-| corner | VL mV | VH mV | Vm mV | VC + VS deviation % | tail Vds margin mV | tau VC / VS ps | tracking % | Itail mA | VL settles (1%) ns |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 253.1 | 1194.6 | 1447.7 | 4.48 | 47.0 | 128.5 / 110.8 | 13.9 | 2.59 | 3.88 |
-| ss_hot | 232.0 | 1068.7 | 1300.7 | 4.78 | 6.6 | 137.0 / 131.1 | 14.7 | 2.12 | 5.06 |
-| ss_cold | 224.9 | 1077.3 | 1302.2 | 4.69 | 45.1 | 128.5 / 122.6 | 16.2 | 2.14 | 4.57 |
-| ff_hot | 281.4 | 1309.0 | 1590.4 | 3.68 | 28.3 | 130.4 / 103.9 | 10.9 | 3.13 | 4.22 |
-| ff_cold | 274.5 | 1317.6 | 1592.1 | 3.69 | 64.4 | 123.2 / 95.7 | 12.4 | 3.17 | 4.16 |
-
-What they say, plainly:
-
-- **Isolation** closes at 1.2 V with margin at four corners (47 to 52 dB) and with
-  little margin at ff_hot (32 dB block, 35 dB macro; limit 30): there the series
-  devices' threshold is lowest (0.28 V) and, with Vrf = 0, the off series devices
-  conduct on the RF troughs. It is carried by the shunt.
-- **Linearity does not close** with this network and these levels: at ss_cold the
-  series threshold (0.53 V) lies far above the window's start (0.2 Vm = 0.26 V), so
-  the lower third of the window is flat and the whole transition is squeezed into
-  its upper half (16.3% FS on the block, 13.9% on the macro). A lower threshold
-  needs longer series devices, whose gate capacitance breaks the 130 ps time
-  constant; a positive Vrf moves the turn-on further in. The derived relation
-  reproduces the simulated curve's shape within 3.5 to 10.7% FS (7.4 to 12.6% with
-  the amplitude scale, which leaves out the devices' capacitance).
-- The driver holds VL inside its window at every corner, but squares the Gaussian
-  (tracking 11 to 16% on the block, 15 to 21% in the macro) and lets VC + VS move 3.7
-  to 4.8% (the tail node's motion and the replica loop's recovery, not the
-  attenuator's load): both stay pending.
-
 ## Other runs
 
-- osc bench (the core with the real trim bank, buffer and dummy), schematic: carrier
-  at code 8 3.943 to 3.951 GHz; amplitude 419 to 443 mV per side; loop gain at code 8
-  3.19 to 3.92, at code 15 3.00 to 3.56 (3.04 at ss_hot); tail 2.11 to 2.32 mA.
-  Four crossings were run outside CI on an earlier core (ff_hot and ff_cold at
-  1.08 V, ss_cold and ss_hot at 1.32 V: amplitude 427 to 469 mV, loop gain 3.14 to
-  3.90); they have not been rerun on this core, and no other block's crossings were run.
-- Mismatch: 10 fixed-seed samples at tt on the trim row only (0.036 to 0.475%).
-- Not run: extracted layouts (none drawn), the model, planted faults.
+- Mismatch, fixed seeds: the trim row (10 samples at tt, ss_hot and ff_hot), the
+  driver's levels (D6), the attenuator's offsets, linearity and isolation (D1).
+- Not run: the model (the next issue), the circuit faults (the next issue).
