@@ -33,6 +33,29 @@
 * ps = pd = 2*(W + ng*0.34u). Ratioed devices share one finger width.
 * rppd: R = 260 ohm/sq * l/w + 2 * 35 ohm.um / w (typical; about -10% / +10% at the
 * fast / slow corners).
+*
+* Drawn: layout/atten.py (the kit's PCells, one for each device, at the sizes below;
+* floor plan in its docstring). Kit DRC clean, LVS match (signoff run
+* signoff/atten.toml --only drc,lvs,pex: 24167 um2, 308 fF of extracted wiring);
+* layout/rules.py: no LU.b or wide-metal break. The estimated wire loads are removed:
+* the extraction (build/pex/atten.spice) carries the wiring. Extracted against
+* schematic, signoff sim ... --samples 0, one corner a run (tt, ss_hot, ss_cold,
+* ff_hot, ff_cold; "extracted / schematic"):
+*  atten_block (signoff/atten.toml) isolation dB: 40.2 / 40.4 tt, 40.7 / 41.3 ss_hot,
+*    39.6 / 39.6 ff_cold;
+*  atten_rel isolation dB: 42.5 / 43.4, 42.7 / 44.3, 48.4 / 51.4, 37.6 / 37.7,
+*    41.9 / 42.4; loss dB: 2.21 / 2.25, 2.47 / 2.52, 2.05 / 2.10, 2.68 / 2.72,
+*    2.22 / 2.26; series gate off minus Vt mV: -79 / -81, -109 / -111, -125 / -127,
+*    -9 / -9, -13 / -15; replica loop settling ns: 11.0 / 6.1, 8.1 / 3.4, 6.5 / 5.6,
+*    0 / 0.1, 19.6 / 9.6 (row at most 20: the loop's inner nodes' wiring, see
+*    docs/failures.md); tau at the series gates ps: 372 / 341, 373 / 343, 345 / 316,
+*    372 / 345, 365 / 333;
+*  macro (every block extracted but the buffer, against all schematic): amp on mV
+*    122.3 / 125.6 at ss_hot; isolation dB 39.9 / 40.7, 42.3 / 43.6, 48.7 / 51.5,
+*    38.4 / 38.2, 36.9 / 37.8; lin % FS 5.83 / 5.64, 5.22 / 5.03, 5.86 / 5.61,
+*    5.98 / 6.02, 4.29 / 4.26; rise ps at ss_cold 368.8 / 338.4; s11 dB -16.7 / -17.7,
+*    -24.5 / -18.9, -19.9 / -16.8, -16.0 / -15.9, -14.7 / -14.7; stress (largest
+*    |VGS|, |VGD|, |VDS|) mV at most 1443 / 1515, at ff_hot.
 .subckt atten RFIN RFO VC VS VRF VDD VSS
 * ---------------------------------------------------------------- RF path
 * series devices: L = 0.16 um (Vt from the triode fit 0.28 V ff_hot to 0.52 V ss_cold);
