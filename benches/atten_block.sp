@@ -15,8 +15,9 @@ atten_block: the drawn attenuator alone, its isolation at 4 GHz and its gate off
 *    VC + VS = VDD + VL, VL = 0.211 VDD (the driver's VL/VDD within 4 mV at every
 *    corner, cells/atten.spice header): keyer off VC = VL, VS = VDD; on VC = VDD, VS = VL.
 * Runs (at the run's corner): the operating point and a 3 ns transient keyer on, then
-* keyer off (6 settled carrier periods from 1.5 ns, least-squares sine fit at 4.00 GHz
-* of the port voltage); and an .ac at 4.00 GHz in each state.
+* keyer off (the port voltage's 4.00 GHz component over the 6 settled carrier periods
+* from 1.5 ns, the least-squares sine fit over whole periods); and an .ac at 4.00 GHz
+* in each state.
 * Printed:
 *  iso_db       20 log10(A_on / A_off) at the port, transient at the full swing
 *  iso_ac_db    the same from the small-signal .ac
@@ -24,9 +25,9 @@ atten_block: the drawn attenuator alone, its isolation at 4 GHz and its gate off
 *  gofs_off_mv  the series gates' offset keyer off, V(G1) - V(VC), the mean of G1 and
 *               G2 (the labelled nets of the layout); gofs_on_mv keyer on
 *  g3_on_mv     the shunt gate keyer on, V(G3)
-*  ivc_off_ua   the DC current the attenuator draws from VC keyer off, negative when
-*               it returns current into VC (the driver's
-*               load; the generator's sink XNVC returns what the gates take)
+*  ivc_off_ua   the DC current the attenuator draws from VC keyer off (the driver's
+*               load), negative when it returns current into VC: the generator's sink
+*               XNVC takes back what the gates' offset current puts into VC
 .include benches/host.inc
 .include top/offcore.spice
 .include cells/buffer.spice
