@@ -56,6 +56,9 @@
 *    5.98 / 6.02, 4.29 / 4.26; rise ps at ss_cold 368.8 / 338.4; s11 dB -16.7 / -17.7,
 *    -24.5 / -18.9, -19.9 / -16.8, -16.0 / -15.9, -14.7 / -14.7; stress (largest
 *    |VGS|, |VGD|, |VDS|) mV at most 1443 / 1515, at ff_hot.
+*  These were run with the loop capacitor XCC to VSS, as the drawing then had it;
+*  the cell and the drawing now put it on VDD (the schematic's last tuning): the
+*  figures of that final state are the sign-off run's (README, results).
 .subckt atten RFIN RFO VC VS VRF VDD VSS
 * ---------------------------------------------------------------- RF path
 * series devices: L = 0.16 um (Vt from the triode fit 0.28 V ff_hot to 0.52 V ss_cold);
