@@ -67,7 +67,47 @@ block benches on the schematic, the whole-macro benches with the core extracted.
 ss_bcs is slow MOS with fast passives, ff_wcs fast MOS with slow passives, each at
 1.08 / 1.32 V and -20 / 85 C.
 
-CROSSINGS_TABLE
+Block benches (schematic; the osc runs with the fixed MIM at 2.95 um, before the
+re-centre on the drawn bank):
+
+| crossing | driver: VL mV / tail margin mV / tau VC ps | loop PM deg | osc: loop gain 15 / amp 15 / amp 0 mV | atten_rel: iso dB / loss dB / lin % FS / loop settle ns |
+|---|---|---|---|---|
+| ss_cold, 1.32 V | 276 / 74.8 / 124.6 | 48.2 | 4.02 / 462 / 492 | 47.1 / 1.91 / 5.43 / 12.4 |
+| ff_hot, 1.08 V | 222 / **0.9** / 126.3 | 68.3 | 3.28 / 429 / 426 | 38.6 / 2.85 / 6.58 / 12.8 |
+| ss_bcs, 1.08 V, -20 C | 214 / 35.9 / 111.4 | 56.9 | 4.21 / 468 / 464 | 52.6 / 2.34 / 8.05 / 8.3 |
+| ss_bcs, 1.32 V, -20 C | 267 / 53.0 / 112.3 | 54.2 | 4.31 / 498 / 486 | 48.0 / 2.05 / 4.51 / 12.5 |
+| ss_bcs, 1.08 V, 85 C | 218 / **-10.8** / 123.6 | 69.8 | 3.57 / 452 / 455 | 44.9 / 2.78 / 6.58 / 8.5 |
+| ss_bcs, 1.32 V, 85 C | 269 / 9.8 / 125.3 | 63.2 | 3.65 / 479 / 474 | 41.9 / 2.45 / 5.89 / 11.6 |
+| ff_wcs, 1.08 V, -20 C | 231 / 71.9 / 130.4 | 49.2 | 3.61 / 415 / 444 | 43.6 / 2.12 / 7.49 / 12.5 |
+| ff_wcs, 1.32 V, -20 C | 283 / 87.6 / 134.0 | 46.9 | 3.67 / 441 / 465 | 42.2 / 2.12 / 3.80 / **20.4** |
+| ff_wcs, 1.08 V, 85 C | 229 / 22.5 / 138.0 | 61.6 | 3.07 / 397 / 432 | 38.9 / 2.58 / 6.70 / 18.0 |
+| ff_wcs, 1.32 V, 85 C | 279 / 47.8 / 142.3 | 57.6 | 3.13 / 420 / 451 | 35.6 / 2.54 / 5.28 / 0.1 |
+
+The driver and loop runs were made before the threshold-referenced attenuator was
+merged (on the earlier 54 um attenuator), the osc runs while it was being merged, the
+atten_rel runs on the final attenuator's schematic; tau on VC with the final
+attenuator is in the README. VL stays within
+0.22 VDD at every crossing (the rows' bounds in mV are the locked corners' supplies).
+Misses, listed in signoff/pending: the driver's tail out of saturation at ss_bcs,
+1.08 V, 85 C (crossing_driver_tail); the attenuator's loop settling at ff_wcs, 1.32 V,
+-20 C (crossing_atten_settle).
+
+Whole macro, core extracted (amp bench):
+
+| crossing | amp on mV | isolation dB |
+|---|---|---|
+| ss_bcs, 1.08 V, -20 C | 129.3 | 50.4 |
+| ss_bcs, 1.32 V, -20 C | 156.5 | 44.5 |
+| ss_bcs, 1.08 V, 85 C | **110.2** | 43.0 |
+| ss_bcs, 1.32 V, 85 C | 133.3 | 38.9 |
+| ff_wcs, 1.08 V, -20 C | 140.3 | 40.3 |
+| ff_wcs, 1.32 V, -20 C | 167.3 | 40.7 |
+| ff_wcs, 1.08 V, 85 C | 119.0 | 43.7 |
+| ff_wcs, 1.32 V, 85 C | 141.7 | 36.8 |
+
+D7 holds: 110.2 mV at slow MOS with fast passives, 1.08 V, 85 C (slow with slow
+passives is the locked ss_hot row). The lin and s11 benches at these crossings were
+not run (pending crossings_macro).
 ## Second review of the plan (doc/design_review.rst)
 
 | case | covered by | state today |
