@@ -36,7 +36,63 @@ VRF (the RF path's reference, 0 V DC, made and decoupled inside the attenuator).
 
 ## Results
 
-RESULTS_SECTION
+From the run `bash .ci/run` of 2026-12-24 in a fresh clone (commit 0f642de; the cells and
+benches of this commit are the same, later commits changed comments, docs and the
+pending list): `signoff run` on signoff/orca_keyer.toml with **osc_core, trim_bank,
+ctl_driver and atten extracted** from their layouts (Magic, capacitance only, each MOS's
+fingers merged by layout/pex_merge.py) and the buffer **schematic**; corners tt (1.2 V,
+27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), ff_cold
+(1.32 V, -20 C). signoff's table words every row "on the schematic" while its last line
+names only the buffer as schematic: the drawn blocks were simulated extracted. The
+schematic figures beside them are from the runs named in docs/review.md and in each
+cell's header (the previous release's all-schematic figures are in its README).
+
+| row (specification) | limit | extracted, worst corner | range over corners | state |
+|---|---|---|---|---|
+| Main function: TH-PPM keying, 3 bursts | 3 at tt; 3 at every corner | 3 | 3 at all five | met |
+| Start-up | at most 20 ns | 6.00 ns ss_cold | 2.57 to 6.00 ns | met |
+| Carrier error after trim (27 C) | at most 0.75% | 0.339% tt | 0.191 to 0.339% (tt, ss_hot, ff_hot) | met |
+| Carrier error after trim, 10 mismatch samples | at most 0.75% | 0.482% (tt, sample 3) | 0.004 to 0.482% | met |
+| Untrimmed carrier error (code 8, 27 C) | reported | -1.27% tt | -1.46 to -1.22% | reported |
+| On-state amplitude, ss_hot | at least 100 mV | 122.5 mV | | met |
+| Off-state carrier below on | at least 30 dB | 36.8 dB ff_cold | 36.8 to 48.6 dB; 35.9 dB worst of 10 mismatch samples (ff_hot) | met |
+| Static envelope linearity | at most 10% FS | 6.0% ff_hot | 4.3 to 6.0%; 7.3% worst of 10 mismatch samples (ss_hot) | met (was 13.9% in the previous release) |
+| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -13.8 dB ff_cold | -24.4 to -13.8 dB | met |
+| Envelope rise 10-90%, ss_cold | at most 500 ps | 368.6 ps | | met |
+| On-state supply power, tt | at most 16 mW | 15.42 mW | | met |
+| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.065% ss_hot at 85 C | 0.013 to 0.065% | met |
+| Model against transistors | within 1 dB | model not built | | **pending** |
+| Driver loop phase margin | at least 45 deg | 50.5 deg ss_cold | 50.5 to 62.9 deg | met |
+| Driver start-up | at most 20 ns | 8.81 ns ss_hot | 5.64 to 8.81 ns | met |
+
+The project's own rows missed, all in `signoff/pending` with their reasons: the
+driver's VC + VS constancy (5.3 to 6.7% against 2%), its tau on VC (222 ps at ss_cold
+against 130), VC tracking of the Gaussian (13.4 to 14.8% against 5), the trim bank's
+largest step (1.212% at ss_cold against 1.2), and the attenuator's gate-network loop
+settling (30.5 ns at ff_cold against 20). The stress rows hold (largest |VGS| 1443 mV,
+|VGD| 1335 mV, |VDS| 1470 mV), and so do the osc rows (loop gain at code 15 at least
+3.18, amplitude 406 to 457 mV), VL and the tail (met, also over 10 mismatch samples).
+
+The drawn core, each in its own configuration (kind analog: the kit's DRC, LVS,
+extraction and a row on the block alone, at tt, ss_hot, ff_cold), all **SIGNOFF PASS**
+in that run: osc_core 1402 um2, trim_bank 5076 um2, ctl_driver 9467 um2, atten 24167 um2.
+The project's own LU.b and wide-metal spacing measurement (layout/rules.py, the rules
+bench) finds no break in any of the four; the planted layout fault (trim bank's ties
+left out) is caught. The whole sign-off took 44 min in that run, on 8 cores shared with
+other simulations (the aim is 30 min; the extraction and the unit-by-unit trim bank
+made the transients slower).
+
+The run ends `SIGNOFF OPEN` only once every failure is on the pending list: that run
+ended FAIL on the two rows first seen there (trim_step, atten_bias_loop_settle), which
+were then listed; the configuration was not run in full again after that.
+
+Layouts: ![osc_core](docs/plots/layout_osc_core.png) ![trim_bank](docs/plots/layout_trim_bank.png)
+![ctl_driver](docs/plots/layout_ctl_driver.png) ![atten](docs/plots/layout_atten.png)
+
+The design's own rows, the review findings and the test or run that covers each, and
+the crossings run outside CI, are in `docs/review.md`; each design failure met, with
+cause and fix, in `docs/failures.md`; the attenuator's derived relation and its
+threshold-referenced gates in `docs/atten.md`.
 
 ## Tools this project needs
 

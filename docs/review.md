@@ -14,19 +14,19 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 
 | finding | covered by | command | state today |
 |---|---|---|---|
-| R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.167 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's Vds margin at all five corners; own rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met at every corner (225 to 281 mV against 0.12 V to 0.22 VDD); tail saturated (margin 6.6 mV ss_hot to 64 mV ff_cold); **VC + VS constancy missed**: 3.7 to 4.8% of Vm against 2% (pending) |
-| R2 RF swing adds to the gate drive | stress bench: largest \|VGS\|, \|VGD\|, \|VDS\| of every MOS over a whole-macro keying transient, own rows stress_* (1.65 V), every corner; atten_rel prints the off series devices' VGS minus Vt at the RF trough | `signoff sim ... stress --corner ff_cold`; `... atten_rel --corner ff_hot` | stress met: 1.34 / 1.37 / 1.20 V at ff_cold (VGS, VGD, VDS), 1.38 V VGD at ff_hot; **off series devices conduct at the trough** at the fast corners: 161 mV over Vt at ff_hot, 105 mV at ff_cold (Vrf = 0, see R3); isolation still met (35.2 dB ff_hot) |
-| R3 static linearity misses with the first guess | derived relation in docs/atten.md and orca/atten_relation.py; atten_rel (derived against simulated Vo(Vctrl), real driver, all five corners); lin bench on the macro | `... atten_rel --corner C`; `... lin --corner C` | **missed**: lin 13.89% FS ss_cold, 11.91 ss_hot, 11.78 ff_hot, 10.51 ff_cold, 9.04 tt (limit 10%); seven attenuator attempts recorded in docs/failures.md; pending, out of reach so far |
-| R4 buffer driven hard by the tank | class-A buffer behind a 122 fF MIM gate divider (0.13 V peak at the gate); S11 measured running with probe tones beside the rest-point .ac; power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 running -16.0 dB ff_cold to -26.8 dB ss_hot, rest point -15.9 to -26.5 dB; power 14.43 mW at tt |
-| R5 trim range faces the wrong way | code 8 centred about 1.2% below 4.00 GHz; trim command bench prints untrimmed error, code and trimmed error at the three 27 C corners; trim_sweep prints the bank's range at every corner | `... trim --corner C` (rows carrier_error_*); `... trim_sweep --corner C` | met: untrimmed -1.19% tt, -1.30% ss_hot, -1.20% ff_hot; codes 7, 7, 6; trimmed 0.386, 0.386, 0.385%; bank range +7.0 to +8.8% up, -5.3 to -6.6% down |
-| R6 shared VC net carries RF around the shunt | every series gate behind its own 500 ohm rppd; isolation from the whole macro (amp) and from atten_rel driven by the real driver, which also prints the 4 GHz signal on VC | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 35.2 dB ff_hot, 50.3 to 52.4 dB elsewhere; block 32.2 dB ff_hot, 47.4 to 50.4 dB elsewhere; RF on VC 14 to 16 mV off, about 100 mV on |
-| R7 driver RC against width and power | tau on VC and VS from drv_levels (own row driver_tau at ss_cold); rise bench at ss_cold | `... drv_levels --corner ss_cold`; `... rise --corner ss_cold` | met: tau VC 128.5 ps, VS 122.6 ps at ss_cold (137.0 / 131.1 ps at ss_hot, where no row holds it); rise 327.5 ps |
+| R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.160 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's margin at all five corners; rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met (223 to 273 mV), tail saturated (12.7 mV at ss_hot and up), extracted; **VC + VS constancy missed**: 5.3 to 6.7% of Vm (pending) |
+| R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner; atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1443 / 1335 / 1470 mV worst (VGS, VGD, VDS), extracted; **off series devices conduct at the trough** at the fast corners (pending atten_off_rule); isolation met |
+| R3 static linearity misses with the first guess | derived relation with the gate map (docs/atten.md, orca/atten_relation.py); atten_rel; lin bench on the macro; threshold-referenced series gates (D1) | `... atten_rel --corner C`; `... lin --corner C` | **met**: lin 6.0% FS worst (ff_hot), 4.3 to 6.0% over the corners, extracted; derived against simulated within 4.3 to 7.8% FS |
+| R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running; power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -24.4 to -13.8 dB; power 15.42 mW at tt |
+| R5 trim range faces the wrong way | code 8 centred about 1.25% below 4.00 GHz (on the extracted core); trim command bench at the three 27 C corners; trim_sweep | `... trim --corner C`; `... trim_sweep --corner C` | met: untrimmed -1.46 to -1.22%, trimmed 0.191 to 0.339% (10 mismatch samples: at most 0.482%); the bank's largest step 1.212% at ss_cold misses its own 1.2% row (pending) |
+| R6 shared VC net carries RF around the shunt | every series gate behind its own rppd (1.5 kohm); isolation from the whole macro (amp) and atten_rel with the real driver | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 36.8 to 48.6 dB, block 37.6 to 48.4 dB, extracted |
+| R7 driver RC against width and power | tau on VC from drv_levels (own row driver_tau, ss_cold); rise at ss_cold | `... drv_levels --corner ss_cold`; `... rise --corner ss_cold` | rise met (368.6 ps); **tau on VC 222 ps** with the threshold-referenced attenuator (pending) |
 | R8 keying passes a dead carrier | envelope by I/Q at the fitted carrier; a burst needs 50 mV and a carrier within 10% of 4.00 GHz; tests with a baseband-only record (no burst) and a carrier plus a baseband step (the carrier's own rise); every macro transient states its kick | `make test` (tests/test_measure.py) | met: both tests pass; the known-edge test reads within 5 ps in 11 of 12 cases (one listed miss, 6.1 ps) |
-| R9 power budget arithmetic | power bench | `... power --corner tt` | 14.43 mW at tt (budget 14.0) |
+| R9 power budget arithmetic | power bench | `... power --corner tt` | 15.42 mW at tt (limit 16, budget 14.0): the larger driver and the gate network |
 | R10 envelope detector test | tests/test_measure.py, known 150 / 220 / 300 ps Gaussian-like edges at four phases | `make test` | 11 of 12 within 5 ps; 150 ps at 1.9 rad reads 6.1 ps long (listed miss) |
-| R11 oscillator voltage target | osc bench prints \|VGS\|, \|VGD\| of the core's devices; stress bench for the macro | `... osc --corner ff_cold` | met: 0.99 / 0.98 V at ff_cold |
-| R12 trim switches at the trough | off plates biased near VDD/2 (second review, case 2); trim_sweep prints the bank's largest \|VGS\| and \|VGD\| over all codes | `... trim_sweep --corner C` | met: 1.34 / 1.33 V at ff_hot, 1.34 / 1.33 V at ff_cold |
-| R13 CI time | whole-macro transients 4 to 60 s each; spec check about 200 to 230 s on 8 cores | `make check` | met |
+| R11 oscillator voltage target | osc bench prints \|VGS\|, \|VGD\| of the core; stress bench for the macro | `... osc --corner C` | met: under 1 V in the core; macro at most 1.47 V |
+| R12 trim switches at the trough | off plates biased near VDD/2; trim_sweep prints the bank's largest \|VGS\| and \|VGD\| over all codes | `... trim_sweep --corner C` | met: 1330 / 1326 mV at ff_hot |
+| R13 CI time | the whole CI | `bash .ci/run` | 44 min on 8 cores shared with other simulations (aim 30 min); under CI's 120 min |
 
 ## Review of the first landing (D1 to D13)
 
@@ -112,7 +112,7 @@ not run (pending crossings_macro).
 
 | case | covered by | state today |
 |---|---|---|
-| 1 driver squares the Gaussian | keying prints vc_track_pct, own row vc_tracking (5%), every corner | **still open, listed**: 15.0 to 21.3% |
+| 1 driver squares the Gaussian | keying prints vc_track_pct, own row vc_tracking (5%), every corner | **still open, listed**: 13.4 to 14.8% (extracted) |
 | 2 off trim switches over 1.65 V | off plates at VDD/2; rows trim_switch_vgs / _vgd over all codes, every corner | fixed: at most 1.34 V |
 | 3 RF bias with no block and no pin | VRF made in the attenuator, macro port VRF, benches return the match there | fixed in part: Vrf = 0 kept (0.15 V cost 7 points of linearity); the off-at-trough inequality is open, listed |
 
