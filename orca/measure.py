@@ -6,7 +6,8 @@ Definitions follow ORCA-KEYER figures (what each bench prints, and how):
 * envelope: magnitude of the I/Q demodulation of the port voltage at the fitted
   carrier, low-passed below the carrier, after the baseband is taken out
 * bursts: envelope excursions above half the largest and above 50 mV whose own
-  carrier is within 10% of 4.00 GHz, each matched to its control pulse
+  carrier is within 10% of 4.00 GHz (the fit starting inside that band), each
+  matched to its control pulse after the median delay is removed
 * rise: 10 to 90% of the on level of the envelope
 * linearity: deviation from the least-squares line over Vctrl in [0.2 Vm, 0.8 Vm]
 * S11: Gamma = b / a at each probe tone, from port voltage and current
@@ -262,18 +263,41 @@ def rise_10_90(t, env, on_level, t_from=None):
 # Bursts (keying)
 # ----------------------------------------------------------------------------
 
+def strongest_line(t, v, f_lo, f_hi):
+    """Frequency of the largest bin of the Hann-windowed spectrum of (t, v) inside
+    [f_lo, f_hi], or None when the band holds no bin or no energy."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 16:
+        raise MeasureError("too few samples for a spectrum")
+    dt = (t[-1] - t[0]) / (t.size - 1)
+    _, vu = uniform(t, v, dt)
+    spec = np.abs(np.fft.rfft((vu - vu.mean()) * np.hanning(vu.size)))
+    freqs = np.fft.rfftfreq(vu.size, dt)
+    band = (freqs >= f_lo) & (freqs <= f_hi)
+    if not np.any(band) or not np.max(spec[band]) > 0:
+        return None
+    k = np.nonzero(band)[0][int(np.argmax(spec[band]))]
+    return float(freqs[k])
+
+
 def find_bursts(t, v, f_nominal=F_NOMINAL, min_peak=0.050, f_tol=0.10):
     """Bursts of carrier in the port voltage (t, v).
 
-    The carrier frequency for demodulation is fitted on the whole record; each
-    excursion of the envelope above max(half the largest, min_peak) is a candidate;
-    its own carrier is fitted over the excursion and must lie within f_tol of
-    f_nominal. Returns a list of dict(t_start, t_end, t_centre, peak, freq).
+    The carrier frequency for demodulation is fitted on the whole record, starting
+    from the strongest spectral line inside f_nominal +- f_tol (so baseband
+    feedthrough, however strong, can't take the fit; ORCA-KEYER design review, D9);
+    each excursion of the envelope above max(half the largest, min_peak) is a
+    candidate; its own carrier is fitted over the excursion and must lie within
+    f_tol of f_nominal. Returns a list of dict(t_start, t_end, t_centre, peak, freq).
     """
     t = np.asarray(t, float)
     v = np.asarray(v, float)
+    f_line = strongest_line(t, v, f_nominal * (1 - f_tol), f_nominal * (1 + f_tol))
+    if f_line is None:
+        return []  # no spectral line in the carrier's band: no burst
     try:
-        fit = fit_sine(t, v - np.mean(v), min_cycles=4)
+        fit = fit_sine(t, v - np.mean(v), f_guess=f_line, min_cycles=4)
     except MeasureError:
         return []  # nothing that oscillates: no burst
     fc = fit["freq"]
@@ -316,14 +340,16 @@ def find_bursts(t, v, f_nominal=F_NOMINAL, min_peak=0.050, f_tol=0.10):
 
 def burst_count(bursts, pulse_centres, max_offset=0.5e-9):
     """The keying figure: the number of bursts, or 0 if any burst lies more than
-    max_offset from its control pulse after the mean delay is removed (bursts and
-    pulses paired in order). A count unequal to the pulses' is returned as is."""
+    max_offset from its control pulse after the median delay is removed (bursts and
+    pulses paired in order; a mean would let one late burst drag the reference by
+    its share of the lateness, ORCA-KEYER design review, D9). A count unequal to the
+    pulses' is returned as is."""
     if len(bursts) != len(pulse_centres):
         return len(bursts)
     if not bursts:
         return 0
     d = np.array([b["t_centre"] for b in bursts]) - np.asarray(pulse_centres, float)
-    resid = d - d.mean()
+    resid = d - np.median(d)
     if np.any(np.abs(resid) > max_offset):
         return 0
     return len(bursts)

@@ -4,8 +4,10 @@ The procedure (ORCA-KEYER figures, trim):
   1. measure f at code 8 (mid-code): the untrimmed error;
   2. pick the code whose predicted f = f8 x ratio[code] / ratio[8] is nearest
      4.00 GHz, from the committed frequency-per-code ratio table;
-  3. measure f there; if the error exceeds half the local step (from the table),
-     measure the neighbour in the error's direction;
+  3. measure f there; if the error exceeds half the step from that code towards
+     its neighbour in the error's direction (from the table), measure that
+     neighbour (ORCA-KEYER design review, D13: the step towards it, not the
+     larger of the code's two steps);
   4. keep the measured code with the smallest error.
 
 err = |f - 4.00 GHz| / 4.00 GHz x 100. The frequency comes from a waveform of the
@@ -61,10 +63,17 @@ def predicted_code(f8, table, f_target=F_NOMINAL):
     return min(CODES, key=lambda c: (abs(f8 * table[c] - f_target), c))
 
 
-def local_step(code, table, f8):
-    """Predicted frequency step between `code` and its neighbours (Hz, the larger)."""
-    steps = [abs(table[code] - table[n]) * f8 for n in (code - 1, code + 1) if n in table]
-    return max(steps)
+def step_towards(code, neighbour, table, f8):
+    """Predicted frequency step from `code` to `neighbour` (Hz)."""
+    return abs(table[code] - table[neighbour]) * f8
+
+
+def neighbour_towards(code, f, table, f_target=F_NOMINAL):
+    """The neighbour of `code` that moves f towards the target, or None at the
+    table's end. Which way a higher code moves f, the table says."""
+    slope_down = table[min(code + 1, 15)] < table[max(code - 1, 0)]
+    nb = code + (1 if (f > f_target) == slope_down else -1)
+    return nb if nb in table else None
 
 
 def err_pct(f, f_target=F_NOMINAL):
@@ -88,13 +97,9 @@ def trim(measure, table, f_target=F_NOMINAL):
     f8 = meas(MID_CODE)
     code = predicted_code(f8, table, f_target)
     f = meas(code)
-    if abs(f - f_target) > 0.5 * local_step(code, table, f8):
-        # higher code = more capacitance = lower frequency (the table says which way)
-        slope_down = table[min(code + 1, 15)] < table[max(code - 1, 0)]
-        step = 1 if (f > f_target) == slope_down else -1
-        nb = code + step
-        if nb in table:
-            meas(nb)
+    nb = neighbour_towards(code, f, table, f_target)
+    if nb is not None and abs(f - f_target) > 0.5 * step_towards(code, nb, table, f8):
+        meas(nb)
     best = min(measured, key=lambda c: (err_pct(measured[c], f_target), c))
     return {
         "untrimmed_err_pct": (f8 - f_target) / f_target * 100.0,

@@ -177,6 +177,37 @@ def test_misplaced_burst_gives_zero():
     assert M.burst_count(b, pulses) == 0
 
 
+def test_one_late_burst_gives_zero():
+    """ORCA-KEYER design review, D9: one burst of three 0.6 ns late, the others on
+    time. A mean delay would take a third of the lateness (residual 0.4 ns, counted);
+    the median delay leaves it 0.6 ns late: not counted."""
+    t = np.arange(0, 15e-9, 1e-12)
+    pulses = [2.0e-9, 7.4e-9, 11.8e-9]
+    for late in range(3):
+        centres = [p + 0.3e-9 + (0.6e-9 if k == late else 0.0) for k, p in enumerate(pulses)]
+        b = M.find_bursts(t, _train(t, centres))
+        assert len(b) == 3
+        assert M.burst_count(b, pulses) == 0
+    # 0.4 ns late still counts (within the 0.5 ns bound)
+    centres = [pulses[0] + 0.3e-9, pulses[1] + 0.7e-9, pulses[2] + 0.3e-9]
+    assert M.burst_count(M.find_bursts(t, _train(t, centres)), pulses) == 3
+
+
+@pytest.mark.parametrize("hump", [0.08, 0.15])
+def test_bursts_beside_strong_baseband_humps_counted(hump):
+    """ORCA-KEYER design review, D9: baseband humps (no carrier) of 80 mV or more
+    beside 130 mV bursts: the carrier fit starts inside 4.00 GHz +-10%, so all
+    three bursts are found and counted."""
+    t = np.arange(0, 15e-9, 1e-12)
+    pulses = [2.0e-9, 7.4e-9, 11.8e-9]
+    v = _train(t, [p + 0.3e-9 for p in pulses], amp=0.13)
+    for p in pulses:
+        v += hump * np.exp(-((t - (p + 0.3e-9)) / 0.5e-9) ** 2 / 2)
+    b = M.find_bursts(t, v)
+    assert len(b) == 3
+    assert M.burst_count(b, pulses) == 3
+
+
 def test_small_or_wrong_frequency_bursts_not_counted():
     t = np.arange(0, 15e-9, 1e-12)
     assert M.find_bursts(t, _train(t, [2e-9, 7e-9, 12e-9], amp=0.03)) == []

@@ -65,6 +65,38 @@ def test_keeps_best_in_both_orders():
         assert res["code"] == want
 
 
+def _uneven_table(step_up, step_down):
+    """Ratios falling with the code; code 11's step to 12 is step_down and its step
+    to 10 is step_up (fractions of f8); every other step 1%."""
+    ratio = {8: 1.0}
+    for c in range(9, 16):
+        ratio[c] = ratio[c - 1] - (step_down if c == 12 else
+                                   step_up if c == 11 else 0.01)
+    for c in range(7, -1, -1):
+        ratio[c] = ratio[c + 1] + 0.01
+    return ratio
+
+
+@pytest.mark.parametrize("step_up,step_down", [(0.009, 0.008), (0.008, 0.009)])
+def test_neighbour_judged_by_the_step_towards_it(step_up, step_down):
+    """ORCA-KEYER design review, D13: the table predicts code 11 at 0.1% high, the die
+    reads 0.42% there; half the step towards
+    code 12 is under 0.42% in one order of the steps and over it in the other, so
+    code 12 is tried exactly when the step towards it says so, whatever the other
+    step is."""
+    table = _uneven_table(step_up, step_down)
+    f8 = 4.0e9 / table[11] * (1 + 0.001)
+    seq = {8: f8, 11: 4.0e9 * 1.0042, 12: 4.0e9 * (1 + 0.0042 - step_down * 1.0042),
+           10: 4.0e9 * (1 + 0.0042 + step_up)}
+    assert T.predicted_code(f8, table) == 11
+    res = T.trim(lambda c: seq[c], table)
+    tried = 12 in res["measured"]
+    assert tried == (0.0042 * 4.0e9 > 0.5 * step_down * f8)
+    assert 10 not in res["measured"]
+    want = 12 if tried and abs(seq[12] - 4e9) < abs(seq[11] - 4e9) else 11
+    assert res["code"] == want
+
+
 def test_bad_table(tmp_path):
     p = tmp_path / "t.csv"
     p.write_text("code,ratio\n0,1.1\n8,1.0\n")
