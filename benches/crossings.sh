@@ -40,8 +40,11 @@ for b in $BLOCK_BENCHES; do
   run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85 --schematic
   run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85 --schematic
 done
+# amp with its mismatch samples (the isolation row has them); lin and s11 at the
+# nominal sample only (--samples 0), for time
 for b in $MACRO_BENCHES; do
-  run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85
-  run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85
+  samples=(); [ "$b" = amp ] || samples=(--samples 0)
+  run "$b" ss_bcs --corner ss_bcs --at vdd=1.08,1.32 --at temp=-20,85 "${samples[@]}"
+  run "$b" ff_wcs --corner ff_wcs --at vdd=1.08,1.32 --at temp=-20,85 "${samples[@]}"
 done
 echo "crossings: done; summary in $OUT/summary.txt"

@@ -38,7 +38,7 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 | D4 tank wire load a tenth of the drawn core's | honest floor-plan estimates, then the drawn core: the pair's extracted wiring 78.5 fF a side (estimate 76.9), the trim bank drawn unit by unit (6.2 fF a plate); the flat damping rppd removed (the bank's feeds damp the tank); code 8 re-centred on the extraction (fixed MIM 2.5 um) | `... osc --corner tt`; `make trim-table` | met: code 8 at 3.9491 GHz at tt (make trim-table, all four blocks extracted), loop gain at code 15 at least 3 at every corner |
 | D5 the driver's loop has no stability or start-up bench | loop bench (the replica loop opened between the driver's X and XI ports, 1 kH / 1 F, .ac in the rest, mid and on states); rows driver_loop_stability, driver_startup | `... loop --corner C`; `... drv_levels --corner C` | met (README) |
 | D6 matching sets the driver's levels | 10 fixed-seed samples: rows driver_vl_max_*_mismatch, driver_tail_mismatch; larger replica (1/12 of tail units) and OTA devices | `... drv_levels --corner ss_hot --samples 10` | met on the ten seeds with little room: VL at most 230 mV against 237.6 at ss_hot, tail margin at least 8.7 mV (extracted, the driver's layout helper run); a 30-seed scratch run gave sigma(VL) 4 to 6 mV |
-| D7 amplitude margin thin before extraction | amp at ss_hot on the extracted core (locked row); slow MOS with fast passives run outside CI | `... amp --corner ss_hot`; `bash benches/crossings.sh` | ss_hot: README; the slow-with-fast-passives case is in "Crossings" below and pending (crossing_amp_ss_bcs) |
+| D7 amplitude margin thin before extraction | amp at ss_hot on the extracted core (locked row); slow MOS with fast passives run outside CI | `... amp --corner ss_hot`; `bash benches/crossings.sh` | ss_hot: README; slow MOS with fast passives, 1.08 V, 85 C: 110.2 mV, extracted ("Crossings" below): holds |
 | D8 rise read by an untested path | the next issue (measurement repairs) | - | pending (measure_d8_rise) |
 | D9 burst counting | the next issue | - | pending (measure_d9_bursts) |
 | D10 ideal VDD, no decoupling | the next issue | - | pending (supply_d10) |
@@ -92,22 +92,28 @@ Misses, listed in signoff/pending: the driver's tail out of saturation at ss_bcs
 1.08 V, 85 C (crossing_driver_tail); the attenuator's loop settling at ff_wcs, 1.32 V,
 -20 C (crossing_atten_settle).
 
-Whole macro, core extracted (amp bench):
+Whole macro, core extracted (amp with its mismatch samples; lin and s11 with
+`--samples 0`, run at commit f7b1828 by `signoff sim benches/crossings.toml BENCH
+--corner C --at vdd=1.08,1.32 --at temp=-20,85 --samples 0`, one bench and crossing a
+run; signoff's own line for these runs: "Schematic of buffer", the four drawn blocks
+extracted):
 
-| crossing | amp on mV | isolation dB |
-|---|---|---|
-| ss_bcs, 1.08 V, -20 C | 129.3 | 50.4 |
-| ss_bcs, 1.32 V, -20 C | 156.5 | 44.5 |
-| ss_bcs, 1.08 V, 85 C | **110.2** | 43.0 |
-| ss_bcs, 1.32 V, 85 C | 133.3 | 38.9 |
-| ff_wcs, 1.08 V, -20 C | 140.3 | 40.3 |
-| ff_wcs, 1.32 V, -20 C | 167.3 | 40.7 |
-| ff_wcs, 1.08 V, 85 C | 119.0 | 43.7 |
-| ff_wcs, 1.32 V, 85 C | 141.7 | 36.8 |
+| crossing | amp on mV | isolation dB | lin % FS | S11 dB |
+|---|---|---|---|---|
+| ss_bcs, 1.08 V, -20 C | 129.3 | 50.4 | 5.96 | -18.91 |
+| ss_bcs, 1.32 V, -20 C | 156.5 | 44.5 | 3.80 | -15.04 |
+| ss_bcs, 1.08 V, 85 C | **110.2** | 43.0 | 4.28 | -22.76 |
+| ss_bcs, 1.32 V, 85 C | 133.3 | 38.9 | 4.83 | -18.63 |
+| ff_wcs, 1.08 V, -20 C | 140.3 | 40.3 | 6.68 | -17.61 |
+| ff_wcs, 1.32 V, -20 C | 167.3 | 40.7 | 3.79 | -16.67 |
+| ff_wcs, 1.08 V, 85 C | 119.0 | 43.7 | 5.29 | -21.81 |
+| ff_wcs, 1.32 V, 85 C | 141.7 | 36.8 | 5.52 | -18.50 |
 
 D7 holds: 110.2 mV at slow MOS with fast passives, 1.08 V, 85 C (slow with slow
-passives is the locked ss_hot row). The lin and s11 benches at these crossings were
-not run (pending crossings_macro).
+passives is the locked ss_hot row). Linearity holds at every crossing (worst 6.68% FS
+at ff_wcs, 1.08 V, -20 C; limit 10) and S11 too (worst -15.04 dB at ss_bcs, 1.32 V,
+-20 C; limit -10).
+
 ## Second review of the plan (doc/design_review.rst)
 
 | case | covered by | state today |
