@@ -40,11 +40,11 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 | D6 matching sets the driver's levels | 10 fixed-seed samples: rows driver_vl_max_*_mismatch, driver_tail_mismatch; larger replica (1/12 of tail units) and OTA devices | `... drv_levels --corner ss_hot --samples 10` | met on the ten seeds with little room: VL at most 230 mV against 237.6 at ss_hot, tail margin at least 8.7 mV (extracted, the driver's layout helper run); a 30-seed scratch run gave sigma(VL) 4 to 6 mV |
 | D7 amplitude margin thin before extraction | amp at ss_hot on the extracted core (locked row); slow MOS with fast passives run outside CI | `... amp --corner ss_hot`; `bash benches/crossings.sh` | ss_hot: README; slow MOS with fast passives, 1.08 V, 85 C: 110.2 mV, extracted ("Crossings" below): holds |
 | D8 rise read by an untested path | the next issue (measurement repairs) | - | pending (measure_d8_rise) |
-| D9 burst counting | the next issue | - | pending (measure_d9_bursts) |
+| D9 burst counting | orca/measure.py: burst_count removes the median delay; find_bursts starts the carrier fit from the strongest line inside 4.00 GHz +-10%; tests: one burst of three 0.6 ns late gives 0, bursts beside 80 and 150 mV baseband humps all counted | `python3 -m pytest -q tests/test_measure.py` | code and tests done (both tests failed on the old code); the keying row not yet rerun with it (pending measure_d9_bursts) |
 | D10 ideal VDD, no decoupling | the next issue | - | pending (supply_d10) |
 | D11 XRB can't be drawn | ctl_driver XRB 1.6u x 0.5u (125 ohm), drawn | `signoff run signoff/ctl_driver.toml` | fixed: DRC and LVS clean |
 | D12 comments and docs that disagree | series gate capacitance quoted from simulation (69 to 140 fF for 70 um); buffer load 82 ohm by the rppd rule; kick 1.2 fC, about 1 mV; VRF 0 V through an rppd; docs/atten.md says what was run | reading the files named | fixed |
-| D13 trim details | the next issue | - | pending (measure_d13_trim) |
+| D13 trim details | orca/trim.py: the neighbour in the error's direction is tried when the error exceeds half the step towards it; test with unequal steps in both orders (fails on the old rule); untrimmed error signed, as before | `python3 -m pytest -q tests/test_trim.py` | code and test done; the trim rows not yet rerun with it (pending measure_d13_trim) |
 
 ## The drawn core
 
