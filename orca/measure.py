@@ -127,15 +127,10 @@ def fit_sine(t, v, f_guess=None, min_cycles=20):
         raise MeasureError("too few samples for a sine fit")
     span = t[-1] - t[0]
     if f_guess is None:
-        dt = span / (t.size - 1)
-        tu, vu = uniform(t, v, dt)
-        spec = np.abs(np.fft.rfft((vu - vu.mean()) * np.hanning(vu.size)))
-        freqs = np.fft.rfftfreq(vu.size, dt)
-        spec[0] = 0.0
-        k = int(np.argmax(spec))
-        if spec[k] <= 0:
+        # the largest bin above DC
+        f_guess = strongest_line(t, v, 0.5 / span, math.inf)
+        if f_guess is None:
             raise MeasureError("no oscillation in the record")
-        f_guess = freqs[k]
     if f_guess * span < min_cycles:
         raise MeasureError(
             f"record holds {f_guess * span:.1f} cycles, fewer than {min_cycles}")
