@@ -51,7 +51,7 @@ VSS_ vss_s 0 dc {vl}
 RDS vss_s VS {rdrv}
 CWVC VC 0 15f
 CWVS VS 0 10f
-XDUT RFIN RFO VC VS VRF VDD 0 atten
+XDUT RFIN RFO VC VS VRF VDD 0 ATTLC ATTLC atten
 CWRFO RFO 0 10f
 XMT RFO VRF PORT lmatch
 RPORT PORT 0 50

@@ -71,7 +71,7 @@ XDRV ctlp ctln VC VS NB VDD 0 DRVX DRVX ctl_driver
 VLP lps 0 dc {vdd} ac 1 sin({vdd} {alp} 4e9)
 XBUF lps RFIN NB VDD 0 buffer
 CWRFIN RFIN 0 8f
-XDUT RFIN RFO VC VS VRF VDD 0 atten
+XDUT RFIN RFO VC VS VRF VDD 0 ATTLC ATTLC atten
 * bench copies of M1, M2, M3, Rp1, Rp2 and XRH at the attenuator's node voltages (header)
 ECRI cri 0 RFIN 0 1
 ECMD cmd 0 xdut.mid 0 1

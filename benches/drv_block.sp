@@ -28,7 +28,7 @@ XD ctlp ctln vc vs nb vdd 0 drvx drvx ctl_driver
 ETG tpg 0 xd.g 0 1
 ETD tpd 0 xd.t 0 1
 XTP tpd tpg 0 0 sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u
-XA rfin rfo vc vs vrf vdd 0 atten
+XA rfin rfo vc vs vrf vdd 0 attlc attlc atten
 RS rfsrc rfin 75
 CS rfsrc 0 10p
 RO rfo vrf 100

@@ -68,7 +68,7 @@ XRLB3 rlb1 rlb2 0 rppd w=4u l=4.6u b=0
 XRLB4 rlb1 rlb2 0 rppd w=4u l=4.6u b=0
 VRLB rlb2 0 dc {0.22*vdd}
 * load: the attenuator
-XA rfin rfo vc vs vrf vdd 0 atten
+XA rfin rfo vc vs vrf vdd 0 attlc attlc atten
 RS rfsrc rfin 75
 CS rfsrc 0 10p
 RO rfo vrf 100

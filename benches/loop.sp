@@ -58,7 +58,7 @@ XMAD dd x ds ds sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=5
 VDS ds 0 DC 0.8
 VDD2 dd 0 DC 0.4
 * the macro's loads on the driver's ports
-XA rfin rfo vc vs vrf vdd 0 atten
+XA rfin rfo vc vs vrf vdd 0 attlc attlc atten
 RS rfsrc rfin 75
 CS rfsrc 0 10p
 RO rfo vrf 100
@@ -71,7 +71,7 @@ RN2 cn ctln2 50
 XR ctlp2 ctln2 vc2 vs2 nb2 vdd 0 x2 x2 ctl_driver
 IREF2 vdd nb2 100u
 XMR2 nb2 nb2 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XA2 rfin2 rfo2 vc2 vs2 vrf2 vdd 0 atten
+XA2 rfin2 rfo2 vc2 vs2 vrf2 vdd 0 attlc2 attlc2 atten
 RS2 rfsrc2 rfin2 75
 CS2 rfsrc2 0 10p
 RO2 rfo2 vrf2 100

@@ -68,7 +68,7 @@ VMP LP LPC dc 0 ac 0
 VMN LN LNC dc 0 ac 0
 XT LP LN T0 T1 T2 T3 VDD 0 trim_bank
 XB LP RFIN NBIAS VDD 0 buffer
-XA RFIN RFO VC VS VRF VDD 0 atten
+XA RFIN RFO VC VS VRF VDD 0 ATTLC ATTLC atten
 XDRV CTLP CTLN VC VS NBIAS VDD 0 DRVX DRVX ctl_driver
 VCP CP 0 dc {ctl_hi}
 RCP CP CTLP 50

@@ -20,7 +20,7 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   times): the bias resistor XRB, the replica gate divider (XRL, XRY), the replica
   loop's NMOS (XNSY, XNB, XNDR, XNPR, XNSR, XMTR) and the main transconductor XMT
   beside XMTR, their degeneration resistors (XRER, XRE), the Ic and FX sinks (XNSC,
-  XNC, XNSF), the excess mirror (XND, XNP), the VC sink (XNS, XNVC), and the VL-copy
+  XNC with its degeneration XRNC, XNSF), the excess mirror (XND, XNP), the VC sink (XNS, XNVC), and the VL-copy
   divider (XRV1..3) at the right end.
 - middle band: the routing channel, one Metal4 track a net (1.2 um pitch). Every
   terminal of the lower band reaches its track by a Metal3 riser; every terminal of
@@ -41,8 +41,9 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   down to a bar (or to the tie bar), the other's up across the gate strap to a bar, the
   gate strap's contact beside the device.
 Ports (labelled metal in the top cell): RFIN, RFO (Metal5), VRF (TopMetal1 on XCV),
-VC, VS, VDD, VSS (Metal4, left end of their tracks). The nets that the benches probe
-carry a text label: MID, G1, G2, G3, Y (and LC, VLR, IC, FX).
+VC, VS, VDD, VSS, and the two ends of the replica loop's break, LC and LCI (XNC's
+gate), which the macro joins (Metal4, left end of their tracks). The nets that the
+benches probe carry a text label: MID, G1, G2, G3, Y (and LC, VLR, IC, FX, NCS).
 
 Sizes are the named constants below (the schematic's); the floor plan follows them
 (positions come from the placed PCells). Resistor folds: the bend count of each long
@@ -89,7 +90,7 @@ P = {
 R = {
     "XRE": (1.0, 18.96, 0), "XRV1": (0.5, 151.46, 5), "XRV2": (0.5, 3.77, 0),
     "XRV3": (0.5, 36.27, 1), "XRER": (0.5, 38.19, 1), "XRL": (0.5, 109.10, 3),
-    "XRY": (0.5, 28.98, 1), "XRB": (0.5, 67.04, 3),
+    "XRY": (0.5, 28.98, 1), "XRB": (0.5, 67.04, 3), "XRNC": (0.5, 18.96, 0),
 }
 
 d = draw.Drawing("atten")
@@ -417,7 +418,8 @@ ROW = [  # (name, kind, nets): rppd nets (A, B); MOS nets (S, D, G). The replica
     ("XNB", "n", ("VSS", "NB", "NB")), ("XNDR", "n", ("VSS", "DR", "DR")), ("XNPR", "n", ("VSS", "PR", "DR")),
     ("XNSR", "n", ("VSS", "FR", "NB")), ("XMTR", "n", ("RE", "FR", "VLR")),
     ("XMT", "n", ("TE", "FX", "VC")), ("XRER", "r", ("RE", "VSS")), ("XRE", "r", ("VSS", "TE")),
-    ("XNSC", "n", ("VSS", "IC", "NB")), ("XNC", "n", ("VSS", "IC", "LC")),
+    ("XNSC", "n", ("VSS", "IC", "NB")), ("XNC", "n", ("NCS", "IC", "LCI")),
+    ("XRNC", "r", ("VSS", "NCS")),
     ("XNSF", "n", ("VSS", "FX", "NB")),
     ("XND", "n", ("VSS", "XD", "XD")), ("XNP", "n", ("VSS", "XP", "XD")),
     ("XNS", "n", ("VSS", "XS", "XS")), ("XNVC", "n", ("VSS", "VC", "XS")),
@@ -463,7 +465,7 @@ d.port("TopMetal1", "VRF", X_CV + 1.0, Y_CV + 1.0, X_CV + 4.0, Y_CV + 4.0)
 
 # ================================================================ the channel
 lower_top = d.top.dbbox().top
-TRACKS = ["VSS", "VS", "VC", "G1", "G2", "LC", "Y", "TE", "RE", "VLR", "NB", "XS", "XD",
+TRACKS = ["VSS", "VS", "VC", "G1", "G2", "LCI", "LC", "NCS", "Y", "TE", "RE", "VLR", "NB", "XS", "XD",
           "DR", "PR", "IC", "FX", "FR", "XP", "PB", "VB", "VDD"]
 Y_CH0 = lower_top + 1.0
 TY = {n: Y_CH0 + k * TRACK_PITCH for k, n in enumerate(TRACKS)}
@@ -536,7 +538,7 @@ for net, xr, yr in downs:
     track_x[net].append(xr)
 
 # ================================================================ tracks and ports
-PORTS = ("VSS", "VS", "VC", "VDD")
+PORTS = ("VSS", "VS", "VC", "VDD", "LC", "LCI")
 for net, xs_ in track_x.items():
     if not xs_:
         fail(f"layout: the {net} track has no terminal")
@@ -550,6 +552,7 @@ for name, item in list(row_items.items()) + list(prow.items()):
     if isinstance(item, Mos) and name in ("XMT",):
         d.label("Metal1", "FX", item.xd, item.yd)
 d.label("Metal1", "IC", prow["XPCD"].xd, prow["XPCD"].yd)
+d.label("Metal1", "NCS", row_items["XNC"].xs, row_items["XNC"].ys)
 
 for name, (l, leff) in sorted(RES_LEN.items()):
     print(f"layout: {name} l {l:.2f} um folded; the kit model's leff {leff:.2f} um "

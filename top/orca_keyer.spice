@@ -20,7 +20,9 @@ Xbuf  LP RFIN NBIAS VDD VSS buffer
 * -- the driver's replica node X and its OTA's input XI are two ports of the block,
 *    joined here (DRVX); the loop bench opens the replica loop between them
 Xdrv  CTLP CTLN VC VS NBIAS VDD VSS DRVX DRVX ctl_driver
-Xatt  RFIN RFO VC VS VRF VDD VSS atten
+* -- the attenuator's replica loop node LC and XNC's gate LCI are two ports of the block,
+*    joined here (ATTLC); benches/atten_loop.sp opens the loop between them
+Xatt  RFIN RFO VC VS VRF VDD VSS ATTLC ATTLC atten
 * -- LN dummy of the buffer's input: same series MIM as the buffer's divider into a
 *    MIM standing for M1's gate (82 fF into the buffer, 83 fF into this, .ac at 4 GHz)
 XCD1 LN LNDUM cap_cmim w=9u l=9u
