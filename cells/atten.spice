@@ -56,6 +56,16 @@
 *    5.98 / 6.02, 4.29 / 4.26; rise ps at ss_cold 368.8 / 338.4; s11 dB -16.7 / -17.7,
 *    -24.5 / -18.9, -19.9 / -16.8, -16.0 / -15.9, -14.7 / -14.7; stress (largest
 *    |VGS|, |VGD|, |VDS|) mV at most 1443 / 1515, at ff_hot.
+*  Replica loop after XRNC (10 kohm in XNC's source, XCC 2 pF to VDD), extracted,
+*  signoff sim signoff/orca_keyer.toml BENCH --corner C --samples 0, one corner a run
+*  (tt, ss_hot, ss_cold, ff_hot, ff_cold): atten_loop pm deg 67.2, 79.4, 86.9, clamped
+*  (no crossing, gain under -54 dB), 52.8; crossing MHz 38.1, 21.6, 13.1, -, 55.6;
+*  DC loop gain dB 18.4, 17.7, 13.6, -66.4, 18.5; atten_rel settling ns 6.64, 11.05,
+*  14.71, 0, 10.93, and 14.35 at the crossing ff_wcs 1.32 V -20 C (benches/
+*  crossings.toml); series gate off minus Vt mV -84.1, -114.9, -132.6, -8.9, -16.0;
+*  macro lin % FS 6.00 ff_hot, 5.82 ss_hot; amp on mV 127.2 ff_hot, 122.5 ss_hot;
+*  isolation dB 38.4 ff_hot, 44.3 ss_hot; rise ps 370.7 ss_cold; s11 dB -24.4 ss_hot.
+*  The figures below them are older (before XRNC):
 *  These were run with the loop capacitor XCC to VSS, as the drawing then had it;
 *  the cell and the drawing now put it on VDD (the schematic's last tuning): the
 *  figures of that final state are the sign-off run's (README, results).

@@ -56,6 +56,12 @@ The circuit (all in `cells/atten.spice`):
   that current, i.e. until Y is the series threshold less about 0.1 V. Standing
   currents (put in and taken out again) keep the loop's mirrors biased where Ic or the
   replica's excess would be near zero.
+  The loop is broken at XNC's gate into two ports, LC and LCI, which the macro joins
+  (net ATTLC); benches/atten_loop.sp opens it there with its DC point kept and reads
+  the loop gain (row atten_bias_loop_stability, at least 45 deg). XNC is degenerated
+  by XRNC (10 kohm): extracted, pm 52.8 deg at ff_cold (the least) to 86.9 at
+  ss_cold, the loop clamped (Ic = 0, no crossing) at ff_hot; settling after a +20 mV
+  VDD step 6.6 to 14.7 ns (docs/failures.md, atten).
 - **The shunt gate stays on VS.** The design review asked for the shunt gate to be held
   about 0.05 V under the shunt's threshold keyer on as well. With the series gates
   referenced, a study with ideal offsets (below) read 4.1 to 8.4% FS without any shunt

@@ -127,6 +127,40 @@ configuration signoff/atten.toml, layout/rules.py; figures extracted unless said
   ff_cold. The margin is the circuit's: with no wiring capacitance at all the scratch
   deck reads 11.4 ns; a larger XCC or less loop gain would widen it (not tried here).
 
+- **The replica loop missed its settling row extracted (atten_bias_loop_settle).**
+  Symptom: atten_rel bias_settle_ns 30.47 ns at ff_cold extracted (XCC to VDD, the
+  sign-off state; signoff sim ... atten_rel --corner ff_cold), and 20.4 ns at the
+  crossing ff_wcs, 1.32 V, -20 C (schematic). Cause: low phase margin, not a slow
+  loop: with the loop opened at XNC's gate (scratch deck, the attenuator alone, VC
+  0.211 VDD behind 370 ohm) the loop read 22 deg at 97 MHz extracted (32 deg at
+  102 MHz schematic), DC gain 24 dB; the mirrors' nodes (IC, FR, DR, PR, Y), their
+  poles lowered by the wiring, sit a few times above that crossing. Attempts (scratch
+  deck, extracted, pm / crossing / settling at ff_cold; ff_wcs in brackets):
+  1. XCC 2 to 4 pF: 47 deg / 60 MHz / 16.6 ns: the margin at the edge, 2.6 times the
+     capacitor's area.
+  2. XCC 6 / 8 pF: 59 / 67 deg, 13.5 / 14.4 ns: met, at 3 to 4 times the area, and
+     the slow corners' settling grows as the crossing falls (ss_hot 17 ns at 4 pF
+     with 5 kohm, below).
+  3. Degenerating XNC (less loop gain, XCC 2 pF): 5 kohm 43 deg / 15.1 ns; 10 kohm
+     56 deg / 52 MHz / 11.2 ns (54 deg, 14.1 ns); 20 kohm 72 deg / 6.8 ns but LC rose
+     to 1.04 V at ss_cold, XPREF left saturation and the loop opened there (DC gain
+     -26 dB); 8 kohm 51 deg, 19.3 ns at ff_wcs. XCC 3 pF with 6 kohm: 58 deg (58),
+     15.4 ns at ff_wcs; 4 pF with 5 kohm: 64 deg, ss_hot 17.3 ns.
+  Fix: XRNC 10 kohm in XNC's source, XCC kept at 2 pF (drawn: LVS match, DRC clean,
+  rules 0 breaks; 25116 um2 against 24167). Extracted, atten_rel, one corner a run:
+  bias_settle_ns 6.64 tt, 11.05 ss_hot, 14.71 ss_cold, 0 ff_hot, 10.93 ff_cold, 14.35
+  at the crossing ff_wcs 1.32 V -20 C (benches/crossings.toml); atten_loop pm_deg 67.2
+  tt, 79.4 ss_hot, 86.9 ss_cold, 52.8 ff_cold, ff_hot clamped (below). The lower loop
+  gain moves the keyer-off series offset 4 to 8 mV lower: series_off_vt_mv -84.1 tt,
+  -114.9 ss_hot, -132.6 ss_cold (row -140 to -60: 7.4 mV left at ss_cold). Not run:
+  the ss_hot mismatch row (samples 10) after the change.
+- **No unity-gain crossing at ff_hot (atten_loop, extracted).** Symptom: DC loop gain
+  -66.4 dB, peak -54.8 dB. Cause: by design the loop holds Ic at zero there (the
+  series threshold lies within 0.1 V of VL, cells/atten.spice header): XNC is off and
+  XMSR holds LC at 0.08 V. Fix: none needed for stability (nothing can ring); the
+  bench prints clamped = 1 and pm_deg = 180 where the gain stays 6 dB or more under
+  unity at every frequency, and fails otherwise.
+
 ## ctl_driver (control driver)
 
 - **Tail mirror short (first cut).** Symptom: VL 333 mV at tt, Itail 12% short.
