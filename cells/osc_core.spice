@@ -109,6 +109,6 @@ XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2
 XM1 LP LN TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ 108 x 2 um at minimum L, two 54-finger rows (floor plan): gm 15.8 mS at tt at half the tail; the width that keeps code 8 at 3.95 GHz with its wiring
 XM2 LN LP TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ same as XM1 (its two rows between XM1's, floor plan)
 * -- fixed tank MIM: the trim of the centring
-XCP LP VSS cap_cmim w=2.5u l=2.5u  $ 6.25 um2, about 9.8 fF with its edge: the centring of code 8 at tt (osc bench, extracted core and bank)
-XCN LN VSS cap_cmim w=2.5u l=2.5u  $ same as XCP
+XCP LP VSS cap_cmim w=3.66u l=3.66u  $ 6.25 um2, about 9.8 fF with its edge: the centring of code 8 at tt (osc bench, extracted core and bank)
+XCN LN VSS cap_cmim w=3.66u l=3.66u  $ same as XCP
 .ends osc_core

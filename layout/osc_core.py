@@ -178,7 +178,7 @@ d.port("Metal2", "IREF", X_IR - 0.2, Y_PB, X_IR + 0.2, Y_PB + 0.6)
 d.port("Metal1", "VSS", RG_L - RG + 0.12, YB0 + 0.12, RG_L - RG + 2.12, YB0 + RG - 0.12)
 
 # ---- LP and LN: spines up to TopMetal1, the MIMs, the exits at the top edge
-MIM = 2.5                # fixed tank MIM side (cells/osc_core.spice: XCP, XCN)
+MIM = 3.66               # fixed tank MIM side (cells/osc_core.spice: XCP, XCN)
 cap = d.pcell("cmim", w=f"{MIM}u", l=f"{MIM}u")
 stack = d.pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=2,
                 vn_rows=2, vt1_columns=2, vt1_rows=2)

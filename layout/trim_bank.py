@@ -1,8 +1,8 @@
 """trim_bank layout: the 4-bit binary MIM bank on LP/LN (cells/trim_bank.spice).
 
 Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
-- one column of 15 unit rows at a 6.45 um pitch (a 4.55 um MIM, its 0.6 um
-  bottom-plate margin each side, 0.7 um between plates). Row k carries a unit of bit
+- one column of 15 unit rows at a 6.45 um pitch (a 4.45 um MIM, its 0.6 um
+  bottom-plate margin each side, 0.8 um between plates). Row k carries a unit of bit
   SEQ[k] = 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3: every bit's units are spread about the
   middle row (bit 0), bit 3 on every other row;
 - each row, left to right: the LP-side MIM; its plate's own feed (rppd 0.5 x 17 um,
@@ -33,7 +33,7 @@ import draw  # noqa: E402
 
 d = draw.Drawing("trim_bank")
 
-A = 4.55            # unit MIM side (cells/trim_bank.spice: 4.55u x 4.55u)
+A = 4.45            # unit MIM side (cells/trim_bank.spice: 4.45u x 4.45u)
 P = 6.45            # row pitch
 SEQ = [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]
 NROW = len(SEQ)
