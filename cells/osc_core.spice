@@ -97,8 +97,10 @@
 * for the extraction: 3.1 um square (14.9 fF) on the schematic; the extraction found
 * 1.6 fF a side more wiring than the estimate, taken back from this MIM: 2.95 um
 * square, 13.5 fF (1.5 fF/um2 and 40 aF/um of edge); the drawn trim bank's wiring
-* took 3.6 fF more: 2.5 um square, 9.8 fF. About 9 fF a side of reserve is left,
-* then the pair's width.
+* took 3.6 fF more: 2.5 um square, 9.8 fF. The bank's 4.45 um unit (from 4.55, for
+* the largest trim step) took 12.1 fF a side off code 8 (bank bench, tt, extracted):
+* 3.77 um read 3.9474 GHz at tt (osc bench, extracted), 3.66 um square, 20.7 fF,
+* reads 3.9493 GHz (-1.27%; osc bench and make trim-table, tt, extracted).
 .subckt osc_core LP LN IREF NBIAS VSS
 * -- bias: the project's bias convention (the unit every block mirrors)
 XRI IREF NBIAS VSS rppd w=2u l=4u b=0  $ 2 squares, about 0.55 kohm: joins the host pin to NBIAS (about 55 mV drop at 100 uA), keeps the pin's own capacitance off the diode
@@ -109,6 +111,6 @@ XMT TAIL NBIAS VSS VSS sg13_lv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2
 XM1 LP LN TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ 108 x 2 um at minimum L, two 54-finger rows (floor plan): gm 15.8 mS at tt at half the tail; the width that keeps code 8 at 3.95 GHz with its wiring
 XM2 LN LP TAIL VSS sg13_lv_nmos w=216u l=0.13u ng=108 as=42.24p ad=41.04p ps=266.24u pd=257.04u  $ same as XM1 (its two rows between XM1's, floor plan)
 * -- fixed tank MIM: the trim of the centring
-XCP LP VSS cap_cmim w=3.66u l=3.66u  $ 6.25 um2, about 9.8 fF with its edge: the centring of code 8 at tt (osc bench, extracted core and bank)
+XCP LP VSS cap_cmim w=3.66u l=3.66u  $ 13.4 um2, about 20.7 fF with its edge: the centring of code 8 at tt (osc bench, extracted core and bank: 3.9493 GHz, -1.27%)
 XCN LN VSS cap_cmim w=3.66u l=3.66u  $ same as XCP
 .ends osc_core

@@ -8,7 +8,7 @@
 *              bit n on = its capacitance added (a higher code is a lower frequency)
 * VDD, VSS     supply (VDD only feeds the off-plate bias dividers)
 *
-* Bit n = 2^n repeated units. A unit is one cap_cmim 4.55u x 4.55u from LP to its
+* Bit n = 2^n repeated units. A unit is one cap_cmim 4.45u x 4.45u from LP to its
 * LP-side bottom plate PPn_k, one from LN to its LN-side plate PNn_k, one NMOS switch
 * between the two plates (a differential switch: the current flows plate to plate,
 * the switch sits at the tank's virtual ground, and each side sees half its Ron),
@@ -39,7 +39,8 @@
 * Hand calculation (tank about 1.07 pF per side at 3.95 GHz, w = 2.48e10 rad/s); the
 * simulated figures in it are schematic with the floor plan's estimated wiring, before
 * drawing:
-* - unit cap: 1.5 fF/um2 x 20.70 um2 + 0.04 fF/um of edge = 31.8 fF.
+* - unit cap: 1.5 fF/um2 x 19.80 um2 + 0.04 fF/um of edge = 30.4 fF (4.45 um; the
+*   4.55 um unit's 31.8 fF read 1.212% at ss_cold, extracted: Design failures).
 * - unit switch, 16 um / 0.13 um: Ron about 58 ohm at VGS = 1.08 V, ss, 85 C
 *   (933 ohm um, simulated), so per side w Cu Ron/2 is about 0.023 (branch Q about
 *   43; the target is well below 0.1; 10 um gave Q about 27 and cost 5% of loop
@@ -51,6 +52,9 @@
 *   1.9% of the tank, a 0.93% mean step at tt; the largest step is at code 0 -> 1,
 *   where the tank is 8 LSB smaller: 1.13% at ss_cold, where the MIMs are 10% up
 *   (limit 1.2%; the 4.65 um unit read 1.21% there with the wiring above).
+*   Extracted (bank bench, tt): LSB 19.6 fF a side with the 4.45 um unit (20.7 fF
+*   with 4.55 um), DNL 0.03 LSB; largest step 1.137% at ss_cold (code 0 -> 1,
+*   trim_sweep, core and bank extracted, fixed MIM 3.66 um; 1.212% with 4.55 um).
 * - Code 8 adds per side 8 Cu (on) + 7 Cu Cx/(Cu + Cx) (off), about 0.34 pF with the
 *   buses; osc_core's fixed MIM is sized around that.
 * - Every part on a plate is a unit's own, so the bank stays binary: a first cut with
@@ -111,7 +115,7 @@ XRB3 VM3 VSS VSS rppd w=0.5u l=154u b=0  $ same divider as bit 0
 *    pull-down. Unit k of bit n has its plates PPn_k (LP side) and PNn_k (LN side);
 *    odd units' switches are mirrored (their inner strips on PNn_k).
 * bit 0: 1 unit (LSB)
-XCP0_0 LP PP0_0 cap_cmim w=4.45u l=4.45u  $ unit cap, 31.8 fF: sets the LSB with the off switch's Cx
+XCP0_0 LP PP0_0 cap_cmim w=4.45u l=4.45u  $ unit cap, 30.4 fF: sets the LSB with the off switch's Cx
 XCN0_0 LN PN0_0 cap_cmim w=4.45u l=4.45u  $ same unit on the LN side
 XS0_0 PP0_0 TRIM0 PN0_0 VSS sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u  $ unit switch, 8 x 2 um at minimum L: Ron about 58 ohm (ss_hot), w Cu Ron/2 about 0.023
 XRP0_0 VM0 PP0_0 VSS rppd w=0.5u l=17u b=0  $ 34 squares, about 9.0 kohm: the plate's bias feed and the unit's share of the tank's damping

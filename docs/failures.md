@@ -404,6 +404,21 @@ configuration, layout/rules.py; figures from drv_levels and loop, extracted unle
 
 ## trim_bank, drawn
 
+- **Largest trim step 1.212% at ss_cold on the drawn bank (extracted).** Symptom:
+  trim_step 1.212% (code 0 -> 1, trim_sweep, ss_cold, core and bank extracted) against
+  1.2%; 1.134% on the schematic with the floor plan's wiring. Cause: the drawn plates
+  carry less wiring than estimated, so the LSB grew (20.7 fF a side, bank bench, tt,
+  extracted), and the step is largest where the tank is smallest (code 0). Attempt 1,
+  fix: unit MIM 4.45 um (from 4.55): LSB 19.6 fF a side (bank bench, tt, extracted),
+  code 8 down 12.1 fF a side; fixed MIM 3.77 um read code 8 at 3.9474 GHz at tt
+  (-1.31%, osc bench, extracted) and the step 1.136% at ss_cold; fixed MIM 3.66 um:
+  code 8 3.9493 GHz at tt (-1.27%, osc bench and make trim-table), step 1.137% at
+  ss_cold (trim_sweep, extracted), monotonic. Trim rows (trim bench, extracted, 27 C):
+  0.384% tt, 0.243% ss_hot, 0.176% ff_hot; mismatch (10 samples) at most 0.439% (tt);
+  osc at ss_hot: loop gain at code 15 3.207, amplitude 409.7 mV (code 15) to
+  445.5 mV (code 0). Not run on this change: trim_sweep at tt, ss_hot, ff_cold,
+  ff_hot; osc at ss_cold and ff_cold; drift, startup, keying.
+
 - **Shared plate nets made the drawn bank non-binary.** Symptom: the first drawing
   (one column, the bit's plates joined by a Metal3 bus a bit down to the pull-downs
   and feeds below the column) extracted 28.5 fF on bit 0's plate and 70 fF on bit 3's
