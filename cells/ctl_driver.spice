@@ -1,5 +1,7 @@
 * ctl_driver: control driver of the T-type attenuator (ORCA-KEYER).
-* FOURTH ITERATION, drawn (layout/ctl_driver.py) and extracted. ORCA-KEYER
+* FIFTH ITERATION (pair 80u, tail 36 + 3 units), drawn (layout/ctl_driver.py) and
+* extracted; its figures in the paragraph "Fifth iteration" below, the older ones
+* are the fourth iteration's (pair 64u, tail 24 + 2). ORCA-KEYER
 * architecture, Blocks (ctl_driver); ORCA-KEYER design review, R1, R7, D2, D5, D6, D11
 * and D12. Figures: benches drv_levels and loop, all five corners, schematic and
 * extracted (said at each).
@@ -9,7 +11,7 @@
 * gated by CTLP. On state (CTLP high): VC = VDD, VS = VL = VDD - RL*Itail;
 * VC + VS = Vm = 2 VDD - RL*Itail.
 * Tail bias: replica loop. A 1/12 replica half circuit (RLR = 12 RL, MR = on pair
-* device / 12, MTR = 2 of the tail's 24 units, same G) makes X = VDD - RL*Itail; a
+* device / 12, MTR = 3 of the tail's 36 units, same G) makes X = VDD - RL*Itail; a
 * one-stage PMOS-input OTA drives the tail gate G until X = VREF. VREF = 0.160 VDD
 * (rppd divider: four equal units over a shorter one) + 8 uA (IREF mirror) x 6.4 kohm
 * (rppd), so that VL = 0.206 to 0.209 VDD: the rppd term lifts VL at the slow corners
@@ -19,7 +21,7 @@
 * (top/orca_keyer.spice, net DRVX), and the loop bench opens the loop between them
 * (ORCA-KEYER design review, D5). Every bench that instantiates the block joins them
 * as the macro does, or opens them as the loop bench does.
-* Loop: no compensation MIM; G's own capacitance (26 units of 72u/0.6u, about 15 pF)
+* Loop: no compensation MIM; G's own capacitance (39 units of 72u/0.6u, about 22 pF)
 * is the dominant pole against the 200 uA OTA's output resistance.
 * XMK charges G at power-up while the replica is off; the PB bias diode carries
 * 100 uA so that VREF's PB term settles with it.
@@ -92,7 +94,23 @@
 * samples, extracted: the higher low level at most 230.1 mV at ss_hot, 228.2 at ss_cold
 * (bound 237.6), 253.1 at tt (264), 277.9 at ff_cold (290.4); tail margin at least
 * 8.65 mV at ss_hot.
-* If more gate load on VC (the attenuator's threshold-referenced gates, estimated
+* Fifth iteration (the threshold-referenced attenuator as load; extracted driver and
+* attenuator; drv_levels and loop at the five corners, crossings by
+* benches/crossings.toml; run on this cell as committed): at the crossing slow MOS,
+* fast passives, 1.08 V, 85 C the tail left saturation by 10.8 mV (on pair device 71 mV
+* in triode at 3.0 mA over a moderate-inversion Vdsat of 158 mV); pair 64u -> 80u, XMR
+* 1/12 of it, tail 24 + 2 -> 36 + 3 units. Tail margin: 31.0 mV ss_hot, 72.5 tt, 74.1
+* ss_cold, 49.7 ff_hot, 96.0 ff_cold; at the crossings at least 10.8 mV (ss MOS, bcs
+* passives, 85 C, 1.08 V), 17.0 mV ff_hot 1.08 V, 103.5 mV ss_cold 1.32 V. VL 222.3
+* (ss_cold) to 269.2 mV (ff_cold); loop phase margin 55.8 (ss_cold) to 67.6 deg; start-up
+* at most 9.4 ns; supply 3.14 to 4.65 mA (3.84 tt).
+* NOT met, with the threshold-referenced attenuator: tau on VC 226.7 ps at ss_cold
+* (222.3 with the fourth iteration; 210.1 to 243.6 over the corners): the driver's own RC
+* is about 60 ps, the rest is the series gates behind their gate resistors and the gate
+* network's VC sink fading late (scratch split, docs/failures.md); three driver attempts
+* (pull-ups, feed-forward MIMs, lower RL) recorded there. VC + VS 5.35 to 7.70% of Vm:
+* VC's creep leaves it 65 mV short of VDD at the Gaussian's peak.
+* (Fourth iteration:) If more gate load on VC (the attenuator's threshold-referenced gates, estimated
 * +20 ps) breaks 130 ps at ss_cold, the lever is RL with the current it costs: scratch
 * runs on this extraction at ss_cold with +76 fF on VC (147.6 ps): the RL unit 4u ->
 * 4.6u wide (all twenty units, so RLR stays 12 RL and VL holds) 135.2 ps; 4u -> 5u
@@ -129,19 +147,21 @@ XRLR9 XR8 XR9 VSS rppd w=4u l=4.6u b=0 ; unit
 XRLR10 XR9 XR10 VSS rppd w=4u l=4.6u b=0 ; unit
 XRLR11 XR10 XR11 VSS rppd w=4u l=4.6u b=0 ; unit
 XRLR12 XR11 X VSS rppd w=4u l=4.6u b=0 ; unit
-XMR X VDD TR VSS sg13_lv_nmos w=5.33u l=0.13u ng=1 as=1.812p ad=1.812p ps=11.34u pd=11.34u ; 1/12 of M1/M2, fully on: replica T near the main T
-XMTR1 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; two units of the tail (as XMT1): replica current Itail/12; two units halve the ratio's mismatch variance of one
+XMR X VDD TR VSS sg13_lv_nmos w=6.67u l=0.13u ng=1 as=2.268p ad=2.268p ps=14.02u pd=14.02u ; 1/12 of M1/M2, fully on: replica T near the main T
+XMTR1 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; three units of the tail (as XMT1) against 36: replica current Itail/12
 XMTR2 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMTR3 TR G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit (three of the 36 + 3: the ratio stays 1/12)
 * --- OTA: X on the mirror's diode side, VREF on the output side: X > VREF raises G.
-* No compensation MIM: the dominant pole is G's own capacitance (26 tail units, about
-* 15 pF) against the OTA's output resistance.
+* No compensation MIM: the dominant pole is G's own capacitance (39 tail units, about
+* 22 pF) against the OTA's output resistance.
 XMOT S PB VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u ; 4 x unit: 200 uA OTA tail (100 uA: start-up 14.6 ns at ss_hot against the 20 ns row)
 XMA DA XI S S sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u ; PMOS input (inputs near 0.23 V); 8.4 um2 for about 1 mV of offset; a larger one loads X, whose pole sets the phase margin
 XMB G VREF S S sg13_lv_pmos w=24u l=0.35u ng=4 as=8.16p ad=8.16p ps=50.72u pd=50.72u ; as XMA
 XMLA DA DA VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; mirror load, 12 um2 for its share of the offset (the third pass's 4u/0.5u gave about 3 mV of sigma(VL))
 XMLB G DA VSS VSS sg13_lv_nmos w=12u l=1u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u ; as XMLA
 XMK VDD X G VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; start-up: pulls G up while X is near VDD (replica off); off once X < G + Vt (X 0.20 to 0.26 V, G 0.22 to 0.36 V in operation)
-* --- tail: 24 repeated units of 72u/0.6u (each its own mismatch draw), 1728u/0.6u in all:
+* --- tail: 36 repeated units of 72u/0.6u (each its own mismatch draw), 2592u/0.6u in all
+* (24 until the crossings: the tail left saturation at slow MOS with fast passives):
 * low density for Vdsat 0.11 to 0.16 V; 0.6u (not 0.3u) for four times the unit area at
 * about the same W/L, which the replica's matching needs, and a lower Vdsat at ss_hot
 XMT1 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; Itail 2.5 to 3.7 mA over corners
@@ -168,14 +188,26 @@ XMT21 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u p
 XMT22 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
 XMT23 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
 XMT24 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT25 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT26 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT27 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT28 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT29 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT30 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT31 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT32 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT33 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT34 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT35 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
+XMT36 T G VSS VSS sg13_lv_nmos w=72u l=0.6u ng=4 as=24.48p ad=24.48p ps=146.7u pd=146.7u ; unit
 * --- level-shifting followers (bulk to source, no body effect)
 XMSP GP PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias (100 uA: tau on VC +9 ps at ss_cold)
 XMFP VSS CTLP GP GP sg13_lv_pmos w=60u l=0.25u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u ; |Vgs| 0.40 to 0.45 V; 60u (not 40u): its gate-source capacitance carries CTLP's edge onto GP: tau on VC -8 ps at ss_cold, VC + VS about 3 points nearer constant at ss_hot and ss_cold
 XMSN GN PB VDD VDD sg13_lv_pmos w=15u l=0.5u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u ; 3 x unit: 150 uA follower bias
 XMFN VSS CTLN GN GN sg13_lv_pmos w=60u l=0.25u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u ; as XMFP
 * --- pair and loads
-XM2 VS GP T VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u ; wide: on device in triode, Vds about 60 mV at full Itail at ss_hot, for the tail's margin (48u: 19 mV less margin, 7 ps less tau)
-XM1 VC GN T VSS sg13_lv_nmos w=64u l=0.13u ng=8 as=21.76p ad=21.76p ps=133.4u pd=133.4u ; as XM2
+XM2 VS GP T VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u ; wide: on device in triode at full Itail; 80u (from 64u) for the tail's margin at the crossings (slow MOS, fast passives, 1.08 V, 85 C: on device Vds 71 mV at 3.0 mA with 64u); tau on VC +4 ps at ss_cold
+XM1 VC GN T VSS sg13_lv_nmos w=80u l=0.13u ng=8 as=27.2p ad=27.2p ps=165.44u pd=165.44u ; as XM2
 * RL: two by two units of 4u/4.6u (316 ohm each, typical): RL 316 ohm (348 at wcs), tau = RL C
 XRLC1 VDD RMC VSS rppd w=4u l=4.6u b=0 ; four units: a quarter of one unit's mismatch variance
 XRLC2 VDD RMC VSS rppd w=4u l=4.6u b=0 ; unit

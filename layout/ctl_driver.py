@@ -1,8 +1,8 @@
 """ctl_driver layout: the control driver of the attenuator (cells/ctl_driver.spice).
 
 Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
-- bottom, the tail array: the 24 tail units (XMT1..24) and the replica's two units
-  (XMTR1, XMTR2) in one array of the same 72u/0.6u unit, N_REP rows of 13 columns,
+- bottom, the tail array: the 36 tail units (XMT1..36) and the replica's three units
+  (XMTR1..3) in one array of the same 72u/0.6u unit, N_REP rows of 13 columns,
   every unit in the same orientation; the replica's units are the middle column, one
   a row, so tail and replica share one centroid (a common gradient). Under each row, a
   substrate-tie bar (the units' sources run down to it on Metal1), the gates' poly
@@ -47,14 +47,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
 
 # ---- sizes (cells/ctl_driver.spice): change them here, the layout follows ----
-PAIR_W, PAIR_L, PAIR_NG = 64.0, 0.13, 8      # XM1, XM2 (each)
+PAIR_W, PAIR_L, PAIR_NG = 80.0, 0.13, 8      # XM1, XM2 (each)
 PAIR_SPLIT = 4                                # pieces a device (ABBA ABBA): ng and w split evenly
 FOL_W, FOL_L, FOL_NG = 60.0, 0.25, 12         # XMFP, XMFN
 FSRC_W, FSRC_L, FSRC_NG = 15.0, 0.5, 3        # XMSP, XMSN
 RL_W, RL_L = 4.0, 4.6                         # RL unit (XRLC*, XRLS*, XRLR*)
 TAIL_W, TAIL_L, TAIL_NG = 72.0, 0.6, 4        # tail unit (XMT*, XMTR*)
-N_TAIL, N_REP = 24, 2                         # tail units, replica units (the array's middle column, one a row)
-REP_W, REP_L = 5.33, 0.13                     # XMR
+N_TAIL, N_REP = 36, 3                         # tail units, replica units (the array's middle column, one a row)
+REP_W, REP_L = 6.67, 0.13                     # XMR
 OTA_W, OTA_L, OTA_NG = 24.0, 0.35, 4          # XMA, XMB
 OTA_SPLIT = 2                                 # pieces a device (ABBA)
 OTT_W, OTT_L, OTT_NG = 20.0, 0.5, 4           # XMOT

@@ -300,6 +300,64 @@ configuration, layout/rules.py; figures from drv_levels and loop, extracted unle
   then passed DRC, LVS and rules.py with only the constants edited (scratch, not
   committed).
 
+Fifth iteration, with the threshold-referenced attenuator (the project's issue on corners
+and the drawn core): drv_levels, loop and crossings, the core extracted unless said;
+scratch runs are ngspice runs of drv_levels' own kept deck (its step and Gaussian, the
+same extracted netlists) with one element changed, not committed.
+
+- **Tail out of saturation at a crossing (extracted).** Symptom: slow MOS with fast
+  passives, 1.08 V, 85 C: tail margin -10.8 mV (drv_levels, benches/crossings.toml,
+  ss_bcs); fast and hot at 1.08 V: +0.9 mV. Cause: bcs rppd lowers RL (288 ohm), the loop
+  raises Itail to 3.0 mA to hold VL (218 mV), and the on pair device in triode then
+  drops 71 mV (T 147 mV) over a tail whose Vdsat sits at 158 mV in moderate inversion
+  (PSP's Vdsat there falls little with width). Tried (scratch, ss_bcs 85 C 1.08 V): tail
+  24 -> 36 units alone -3.4 mV; pair 96u (replica scaled) +9.9 mV but tau on VC +10 ps at
+  ss_cold. Fix: pair 64u -> 80u with the replica device 1/12 of it (6.67u), tail 24 + 2
+  -> 36 + 3 units (replica still 1/12, so supply unchanged): least margin over the eight
+  passives crossings 10.8 mV (ss_bcs, 85 C, 1.08 V), 17.0 mV at ff_hot 1.08 V, 103 mV at ss_cold 1.32 V;
+  cost +4 ps of tau on VC at ss_cold (222.3 -> 226.7 ps) and VC + VS 6.68 -> 6.85% at
+  ss_cold, 7.70% at ss_hot. Layout: the script's constants PAIR_W, REP_W, N_TAIL, N_REP
+  only; DRC, LVS, rules.py 0 breaks.
+- **Tau on VC 222 ps with the threshold-referenced attenuator (analysis).** Symptom:
+  drv_levels tau_vc_ps 222.3 at ss_cold (row 130). VC's 10-50% takes 61 ps (a fast
+  pole of about 100 ps), its 50-90% 428 ps: VC reaches 0.80 V (about 67% of the swing)
+  200 ps after the step, then creeps. Cause, split in scratch runs (attenuator edited
+  for the analysis only): the series gates' resistors cut 160.9 ps; the gate network's
+  currents off (its VC sink and the gate sources) 174.5 ps; both 62.7 ps; the driver
+  alone with only the network's 20 um sense gate on VC 56.9 ps. So the driver's own RC
+  is about 60 ps; the rest is the two 70 um series gates (about 2 x 200 fF) behind
+  RG/2 = 825 ohm (wcs), which leave RL / (RL + RG/2) = 29% of the swing to a creep of
+  about (RL + RG/2) 2 Cg = 0.4 to 0.5 ns, and the network's sink current (2 Ig, about
+  220 uA at rest) fading late at the top of VC. Three attempts in the driver (scratch,
+  ss_cold):
+  1. PMOS pull-ups VDD -> VC gated by GN and VDD -> VS gated by GP (on only in the high
+     state, so VL holds): 20u/0.13u 227.0 ps, 60u/0.13u 243.9 ps. Worse: GN's low
+     level (about 0.45 V) leaves them about 0.1 V of overdrive at ss_cold, and their
+     drain and gate capacitance slow VC's fast part and the followers.
+  2. Feed-forward MIMs GP -> VC and GN -> VS (to overshoot VC's creep): 100 fF 231.4 ps,
+     300 fF 273.0 ps. Worse: they load the followers, whose 150 uA sources slew.
+  3. Lower RL: 1 kohm across each RL (RL 344 -> 256 ohm at wcs, tail unchanged, so VL
+     leaves its window; a sensitivity run): 182.3 ps. Holding VL needs Itail up in
+     proportion: 130 ps would need RL about 150 to 190 ohm, Itail about doubled (+2.5
+     to 3 mA, +3 to 3.6 mW at tt against the 0.58 mW left under the power row's 16 mW,
+     with the driver already over its 3.0 mA budget line). Not adopted.
+  Not fixed: the row stays missed (226.7 ps at ss_cold with the tail fix above). The
+  lever is in the attenuator's gate feed (lower gate resistors, or a faster fade of
+  the network's VC sink), not in the driver within its power.
+- **VC + VS not constant with the threshold-referenced attenuator.** Symptom: 5.3 to
+  6.7% of Vm (drv_levels, five corners); the sum dips 87 mV at the Gaussian's peak
+  (2.93 ns, ss_cold): VC reaches only 1.014 V there against VDD 1.079 V while VS is at
+  0.24 V, so the dip is VC's creep above, not a timing skew of the two edges. Second
+  attempt (the first: the balance MIM re-swept, above): a balance branch on VS that
+  copies VC's slow branch, XRB 0.5 um wide, 0.5 / 1.0 / 1.5 um long (about 400 / 660 /
+  920 ohm) against XCB 150 / 294 / 433 fF (scratch, ss_cold, pair 80u and tail 36 + 3):
+  dip 6.40 / 8.28 / 10.1%, 6.43 / 6.69 / 7.41%, 6.60 / 5.25 / 5.34% of Vm, tau on VS
+  165 to 338 ps. Best 5.25% (920 ohm, 294 fF) at one corner, with VS three times
+  slower (the rise row's shunt edge). Not adopted. Third attempt: the first two tau
+  attempts above (pull-ups, feed-forward MIMs) aimed at the same creep and slowed VC.
+  Cause unchanged: a VS load cannot add the charge that VC lacks at the peak; only a
+  faster VC (the tau note above) closes it. The row stays missed.
+
 ## osc_core and trim_bank
 
 - **Loop gain short with a narrow pair.** Symptom: pair 24 to 48 um: loop gain 2.6 to
