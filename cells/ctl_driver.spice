@@ -104,6 +104,10 @@
 * passives, 85 C, 1.08 V), 17.0 mV ff_hot 1.08 V, 103.5 mV ss_cold 1.32 V. VL 222.3
 * (ss_cold) to 269.2 mV (ff_cold); loop phase margin 55.8 (ss_cold) to 67.6 deg; start-up
 * at most 9.4 ns; supply 3.14 to 4.65 mA (3.84 tt).
+* Ten fixed-seed mismatch samples (extracted): the higher low level at most 232.9 mV
+* at ss_cold and ss_hot (bound 237.6), 251.8 at tt (264), 275.6 at ff_cold (290.4); tail
+* margin at least 27.8 mV at ss_hot. Keying at ss_cold: 3 bursts, VC tracking 15.3%
+* (row 5%; 13.4 to 14.8% before this iteration).
 * NOT met, with the threshold-referenced attenuator: tau on VC 226.7 ps at ss_cold
 * (222.3 with the fourth iteration; 210.1 to 243.6 over the corners): the driver's own RC
 * is about 60 ps, the rest is the series gates behind their gate resistors and the gate
