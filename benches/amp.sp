@@ -8,16 +8,17 @@ amp: on-state amplitude and off-state isolation at the port (transistors, schema
 .include top/offcore.spice
 .include top/orca_keyer.spice
 .param ton0=7n ton1=13n toff0=17n toff1=23n
-VDD vdd 0 {vdd}
-IIREF vdd iref 100u
-XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
+VDD vbrd 0 {vdd}
+XPKG vbrd vdd host_pkg
+IIREF vbrd iref 100u
+XT vbrd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
 XK lp host_kick
 VCP cp 0 PULSE({ctl_hi} {ctl_lo} 14n 100p 100p 20n 40n)
 RCP cp ctlp 50
 VCN cn 0 PULSE({ctl_lo} {ctl_hi} 14n 100p 100p 20n 40n)
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vdd ltank
+XTANK lp ln vbrd ltank
 XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control

@@ -23,6 +23,18 @@ VT3 s3 0 {b3*vdd}
 RT3 s3 t3 1k
 .ends host_trim
 
+* host_pkg: the package between the board's supply (node brd, the host's ideal
+* {vdd} source with its board decoupling) and the macro's VDD pad: bond wire and
+* lead, 1.5 nH and 0.2 ohm in series (about 1 mm of bond wire and a QFN lead).
+* VSS is down-bonded to the exposed paddle with several wires in parallel and is the
+* benches' reference (node 0). The off-core tank inductor's centre tap and the IREF
+* source hang on the board's supply, outside the package.
+* (ORCA-KEYER design review, D10.)
+.subckt host_pkg brd vdd
+RPKG brd pk 0.2
+LPKG pk vdd 1.5n
+.ends host_pkg
+
 * start-up kick: 20 uA for 50 ps (10 ps edges) into LP at 1.1 ns: 1.2 fC into the
 * tank's 1.1 pF per side, about 1 mV on LP, stated as the 1 mV kick of every
 * whole-macro bench; ngspice devices are silent, so the tank needs it

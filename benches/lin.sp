@@ -9,14 +9,15 @@ lin: static envelope against Vctrl, 13 control levels (transistors, schematic)
 .include top/offcore.spice
 .include top/orca_keyer.spice
 .include benches/lin_levels.inc
-VDD vdd 0 {vdd}
-IIREF vdd iref 100u
-XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
+VDD vbrd 0 {vdd}
+XPKG vbrd vdd host_pkg
+IIREF vbrd iref 100u
+XT vbrd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
 XK lp host_kick
 RCP cp ctlp 50
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vdd ltank
+XTANK lp ln vbrd ltank
 XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control

@@ -8,16 +8,17 @@ rise: envelope rise for a control step with 100 ps edges (transistors, schematic
 .include top/offcore.spice
 .include top/orca_keyer.spice
 .param tstep=6n tstop=12n
-VDD vdd 0 {vdd}
-IIREF vdd iref 100u
-XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
+VDD vbrd 0 {vdd}
+XPKG vbrd vdd host_pkg
+IIREF vbrd iref 100u
+XT vbrd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
 XK lp host_kick
 VCP cp 0 PULSE({ctl_lo} {ctl_hi} 6n 100p 100p 20n 40n)
 RCP cp ctlp 50
 VCN cn 0 PULSE({ctl_hi} {ctl_lo} 6n 100p 100p 20n 40n)
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vdd ltank
+XTANK lp ln vbrd ltank
 XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control

@@ -14,16 +14,17 @@ s11: output S11 with the carrier running, control on (transistors, schematic)
 .include top/offcore.spice
 .include top/orca_keyer.spice
 .param trec0=6n trec1=46n flo=3.75g fstep=50meg ntone=11 ta=5m
-VDD vdd 0 {vdd}
-IIREF vdd iref 100u
-XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
+VDD vbrd 0 {vdd}
+XPKG vbrd vdd host_pkg
+IIREF vbrd iref 100u
+XT vbrd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
 XK lp host_kick
 VCP cp 0 {ctl_hi}
 RCP cp ctlp 50
 VCN cn 0 {ctl_lo}
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vdd ltank
+XTANK lp ln vbrd ltank
 XMATCH rfo vrf port lmatch
 * the port: probe tones and an .ac source behind 50 ohm, current sensed into the match
 BPROBE pt 0 V = {ta}*(sin(2*pi*3.75g*time) + sin(2*pi*3.80g*time) + sin(2*pi*3.85g*time) + sin(2*pi*3.90g*time) + sin(2*pi*3.95g*time) + sin(2*pi*4.00g*time) + sin(2*pi*4.05g*time) + sin(2*pi*4.10g*time) + sin(2*pi*4.15g*time) + sin(2*pi*4.20g*time) + sin(2*pi*4.25g*time))

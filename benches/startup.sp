@@ -8,16 +8,17 @@ startup: oscillator start-up after the supply ramp (transistors, schematic)
 .include top/offcore.spice
 .include top/orca_keyer.spice
 .param tramp=1n tstop=150n
-VDD vdd 0 PWL(0 0 1n {vdd})
-IIREF vdd iref PWL(0 0 1n 100u)
-XT vdd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
+VDD vbrd 0 PWL(0 0 1n {vdd})
+XPKG vbrd vdd host_pkg
+IIREF vbrd iref PWL(0 0 1n 100u)
+XT vbrd t0 t1 t2 t3 host_trim b0=0 b1=0 b2=0 b3=1
 XK lp host_kick
 VCP cp 0 {ctl_hi}
 RCP cp ctlp 50
 VCN cn 0 {ctl_lo}
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vdd ltank
+XTANK lp ln vbrd ltank
 XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control

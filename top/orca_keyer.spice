@@ -26,6 +26,18 @@ Xatt  RFIN RFO VC VS VRF VDD VSS atten
 XCD1 LN LNDUM cap_cmim w=9u l=9u
 XCD2 LNDUM VSS cap_cmim w=13u l=13u
 XRDUM LNDUM VSS VSS rppd w=0.5u l=40u b=0  $ about 21 kohm: the dummy's DC path, as the buffer's gate feed
+* -- supply decoupling (ORCA-KEYER design review, D10): the host's supply reaches VDD
+*    through the package (1.5 nH, 0.2 ohm: benches/host.inc, host_pkg). Six MIMs of
+*    70 x 70 um (7.35 pF each by the kit's 1.5 fF/um2, 44 pF in all, 0.03 mm2):
+*    2 ohm at 4 GHz against the bond wire's 38 ohm, so the buffer's carrier current
+*    closes on chip; the pad-to-decap resonance sits near 620 MHz (sqrt(1.5n/44p)
+*    = 5.8 ohm).
+XCDEC1 VDD VSS cap_cmim w=70u l=70u
+XCDEC2 VDD VSS cap_cmim w=70u l=70u
+XCDEC3 VDD VSS cap_cmim w=70u l=70u
+XCDEC4 VDD VSS cap_cmim w=70u l=70u
+XCDEC5 VDD VSS cap_cmim w=70u l=70u
+XCDEC6 VDD VSS cap_cmim w=70u l=70u
 * -- estimated wire loads between blocks
 CwLP    LP    VSS 8.5f $ tank node LP: core and bank to buffer and pad, about 85 um (the 15 um run between osc_core and trim_bank is in trim_bank's estimate)
 CwLN    LN    VSS 8.5f $ tank node LN: core and bank to dummy and pad, about 85 um (the run between osc_core and trim_bank is in trim_bank's estimate)
