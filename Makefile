@@ -32,7 +32,7 @@ build/gds/%.gds: layout/%.py layout/draw.py
 	@test -s $@ || { echo "make: $< wrote no GDS" >&2; exit 1; }
 
 layout-png: $(GDS)
-	for b in $(DRAWN); do $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$b.gds -rd png=docs/plots/layout_$$b.png; done
+	for b in $(DRAWN); do $(KLAYOUT) -zz -r layout/png.py -rd gds=build/gds/$$b.gds -rd png=doc/plots/layout_$$b.png; done
 
 # product-code tests (measurement, trim)
 test:
@@ -42,10 +42,10 @@ test:
 check: test signoff
 
 # the main job: the whole macro keying a TH-PPM train at tt, bursts printed,
-# docs/plots/keying_tt.png drawn from the run's waveform
+# doc/plots/keying_tt.png drawn from the run's waveform
 keying: gds pex
 	signoff sim $(CONFIG) keying --corner tt
-	$(PY) benches/plot_keying.py build/signoff/orca_keyer.sim.keying/spec/keying/tt/keying.wrdata docs/plots/keying_tt.png
+	$(PY) benches/plot_keying.py build/signoff/orca_keyer.sim.keying/spec/keying/tt/keying.wrdata doc/plots/keying_tt.png
 
 # the frequency-per-code ratio table used by the production trim, made on the
 # transistor macro at tt and committed as orca/trim_table.csv

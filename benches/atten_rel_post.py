@@ -291,7 +291,7 @@ def main():
         if not np.isfinite(val):
             fail(f"{name} is not finite")
         print(f"{name} = {val:.2f}")
-    # the curves, for docs/atten.md (written next to the run's files)
+    # the curves, for doc/atten.md (written next to the run's files)
     with open(os.path.join(d, "atten_rel_curve.txt"), "w") as f:
         f.write("# x_V vc_V vs_V vg1_V a_tran_V a_ac a_rel\n")
         for k in ks:

@@ -1,4 +1,4 @@
-"""Draws the keying bench's port waveform and its envelope (docs/plots/keying_tt.png).
+"""Draws the keying bench's port waveform and its envelope (doc/plots/keying_tt.png).
 
     python3 benches/plot_keying.py KEYING_WRDATA OUT_PNG
 """

@@ -22,11 +22,11 @@
 * (XNVC) takes it out again, so the driver sees (nearly) no DC current from the network
 * and its levels stay where its replica puts them.
 * The shunt gate stays on VS: with the series gates referenced, shunt offsets gave
-* about 3 points of linearity at ss_cold only (study with ideal offsets, docs/atten.md).
+* about 3 points of linearity at ss_cold only (study with ideal offsets, doc/atten.md).
 *
-* RF DC level: Vrf = 0 V (docs/atten.md). The VRF port is the RF return of the off-core
+* RF DC level: Vrf = 0 V (doc/atten.md). The VRF port is the RF return of the off-core
 * L-match's shunt inductor, held at 0 V DC by XRV and decoupled to VSS by XCV.
-* Sizes, the attempts and every figure: docs/atten.md and docs/failures.md (atten_rel,
+* Sizes, the attempts and every figure: doc/atten.md and doc/failures.md (atten_rel,
 * lin, amp, rise, stress benches, schematic).
 *
 * Junction areas (rough rule, for ng fingers of total width W): as = ad = W*0.34u,
@@ -48,7 +48,7 @@
 *    2.22 / 2.26; series gate off minus Vt mV: -79 / -81, -109 / -111, -125 / -127,
 *    -9 / -9, -13 / -15; replica loop settling ns: 11.0 / 6.1, 8.1 / 3.4, 6.5 / 5.6,
 *    0 / 0.1, 19.6 / 9.6 (row at most 20: the loop's inner nodes' wiring, see
-*    docs/failures.md); tau at the series gates ps: 372 / 341, 373 / 343, 345 / 316,
+*    doc/failures.md); tau at the series gates ps: 372 / 341, 373 / 343, 345 / 316,
 *    372 / 345, 365 / 333;
 *  macro (every block extracted but the buffer, against all schematic): amp on mV
 *    122.3 / 125.6 at ss_hot; isolation dB 39.9 / 40.7, 42.3 / 43.6, 48.7 / 51.5,

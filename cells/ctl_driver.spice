@@ -74,12 +74,12 @@
 * normalised VC against normalised CTLP: 10.8 to 16.2% (the pair's S-shaped transfer);
 * whole macro (keying bench, tt) 18.7%.
 * Split tail with rppd degeneration weighed and rejected (fourth pass of the third
-* iteration): the on side's source has no headroom for it (docs/failures.md).
+* iteration): the on side's source has no headroom for it (doc/failures.md).
 * Tau alone sets a floor: a single pole of 125 ps on the 0.4 ns Gaussian gives 3.6%.
 * (The figures above are the fourth iteration's, schematic, with estimated wire loads
 * on X 5 fF, G 20 fF, T 15 fF, GP and GN 3 fF in this file.)
 *
-* Drawn (layout/ctl_driver.py, docs/plots/layout_ctl_driver.png): DRC clean, LVS
+* Drawn (layout/ctl_driver.py, doc/plots/layout_ctl_driver.png): DRC clean, LVS
 * match, LU.b and the wide-metal spacing rules 0 breaks (layout/rules.py). The
 * estimated wire loads are gone from this file; the extraction (capacitance only)
 * carries G 238 fF, T 147 fF (84 fF of it the tail's drain strips beside their source
@@ -111,7 +111,7 @@
 * NOT met, with the threshold-referenced attenuator: tau on VC 226.7 ps at ss_cold
 * (222.3 with the fourth iteration; 210.1 to 243.6 over the corners): the driver's own RC
 * is about 60 ps, the rest is the series gates behind their gate resistors and the gate
-* network's VC sink fading late (scratch split, docs/failures.md); three driver attempts
+* network's VC sink fading late (scratch split, doc/failures.md); three driver attempts
 * (pull-ups, feed-forward MIMs, lower RL) recorded there. VC + VS 5.35 to 7.70% of Vm:
 * VC's creep leaves it 65 mV short of VDD at the Gaussian's peak.
 * (Fourth iteration:) If more gate load on VC (the attenuator's threshold-referenced gates, estimated

@@ -19,7 +19,7 @@ the same measure (``track_err_pct``). State: **still open, listed** in
 signoff/pending. The driver's input levels (0 / 0.62 V) were set with its linear
 range so that it still steers fully (within 2%) at every corner; that costs 15 to
 21% of tracking in the whole macro. Four driver passes are recorded in
-docs/failures.md. The model, when built, is to be driven from CTLP/CTLN (its pending
+doc/failures.md. The model, when built, is to be driven from CTLP/CTLN (its pending
 row says so).
 
 2. Off trim switches could exceed the 1.65 V gate limit

@@ -31,7 +31,7 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   (XPB, XPREF, XPBN), the replica loop's PMOS (XPYR, XPDR, XPSD, XPCGR) and the Ic
   mirror (XPCR, XPCD, XPC) over their NMOS, the valve XPCG, the Ie mirror (XPD, XPG1,
   XPG2, XPN). The replica loop's nodes (Y, PR, DR, FR, IC, NB) are kept short: they
-  set its settling (docs/failures.md, atten).
+  set its settling (doc/failures.md, atten).
 - upper band, left (over the RF section): the loop capacitor XCC, its top plate (LC)
   dropped onto the LC track, its bottom plate onto the VDD track; bottom band, under
   the bias row's resistors: the RF

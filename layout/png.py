@@ -1,7 +1,7 @@
 """A small PNG of a drawn block for the docs (make layout-png): the GDS drawn with
 the kit's layer colours, no text layers, 800 px wide.
 
-    klayout -zz -r layout/png.py -rd gds=build/gds/BLOCK.gds -rd png=docs/plots/layout_BLOCK.png
+    klayout -zz -r layout/png.py -rd gds=build/gds/BLOCK.gds -rd png=doc/plots/layout_BLOCK.png
 """
 import os
 

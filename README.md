@@ -44,7 +44,7 @@ fingers merged by layout/pex_merge.py) and the buffer **schematic**; corners tt 
 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), ff_cold
 (1.32 V, -20 C). signoff's table words every row "on the schematic" while its last line
 names only the buffer as schematic: the drawn blocks were simulated extracted. The
-schematic figures beside them are from the runs named in docs/review.md and in each
+schematic figures beside them are from the runs named in doc/review.md and in each
 cell's header (the previous release's all-schematic figures are in its README).
 
 | row (specification) | limit | extracted, worst corner | range over corners | state |
@@ -86,13 +86,13 @@ The run ends `SIGNOFF OPEN` only once every failure is on the pending list: that
 ended FAIL on the two rows first seen there (trim_step, atten_bias_loop_settle), which
 were then listed; the configuration was not run in full again after that.
 
-Layouts: ![osc_core](docs/plots/layout_osc_core.png) ![trim_bank](docs/plots/layout_trim_bank.png)
-![ctl_driver](docs/plots/layout_ctl_driver.png) ![atten](docs/plots/layout_atten.png)
+Layouts: ![osc_core](doc/plots/layout_osc_core.png) ![trim_bank](doc/plots/layout_trim_bank.png)
+![ctl_driver](doc/plots/layout_ctl_driver.png) ![atten](doc/plots/layout_atten.png)
 
 The design's own rows, the review findings and the test or run that covers each, and
-the crossings run outside CI, are in `docs/review.md`; each design failure met, with
-cause and fix, in `docs/failures.md`; the attenuator's derived relation and its
-threshold-referenced gates in `docs/atten.md`.
+the crossings run outside CI, are in `doc/review.md`; each design failure met, with
+cause and fix, in `doc/failures.md`; the attenuator's derived relation and its
+threshold-referenced gates in `doc/atten.md`.
 
 ## Tools this project needs
 
@@ -111,7 +111,7 @@ On a fresh machine with the tools above, from the project's root:
 
 - The main job, the whole macro keying a 3-pulse TH-PPM train at tt, printing the
   burst count and drawing the port waveform and its envelope into
-  `docs/plots/keying_tt.png`:
+  `doc/plots/keying_tt.png`:
 
       make keying
 
@@ -128,10 +128,10 @@ build/gds, from layout/*.py), `make pex` (their extraction for simulation: `sign
 extract` through layout/extract.toml, then layout/pex_merge.py merges each MOS's
 fingers), `make trim-table` (remakes the committed frequency-per-code ratio table
 `orca/trim_table.csv` on the macro at tt), `make crossings` (the crossings outside CI,
-logs in build/crossings), `make layout-png` (the layout pictures in docs/plots),
+logs in build/crossings), `make layout-png` (the layout pictures in doc/plots),
 `make signoff` (every configuration in signoff/).
 
-![keying at tt](docs/plots/keying_tt.png)
+![keying at tt](doc/plots/keying_tt.png)
 
 ## Layout of the project
 
@@ -148,5 +148,5 @@ signoff/    orca_keyer.toml (kind models), orca_keyer.limits.toml (unchanged cop
             limits), osc_core/trim_bank/ctl_driver/atten.toml (kind analog), pending
 tests/      pytest for the product code and the layout tools; tests/cases (inputs written
             here), tests/faults (planted faults), known_misses.txt
-docs/       review.md, failures.md, atten.md, plots/;  doc/design_review.rst
+doc/        review.md, failures.md, atten.md, design_review.rst, plots/
 ```

@@ -61,7 +61,7 @@ The circuit (all in `cells/atten.spice`):
   the loop gain (row atten_bias_loop_stability, at least 45 deg). XNC is degenerated
   by XRNC (10 kohm): extracted, pm 52.8 deg at ff_cold (the least) to 86.9 at
   ss_cold, the loop clamped (Ic = 0, no crossing) at ff_hot; settling after a +20 mV
-  VDD step 6.6 to 14.7 ns (docs/failures.md, atten).
+  VDD step 6.6 to 14.7 ns (doc/failures.md, atten).
 - **The shunt gate stays on VS.** The design review asked for the shunt gate to be held
   about 0.05 V under the shunt's threshold keyer on as well. With the series gates
   referenced, a study with ideal offsets (below) read 4.1 to 8.4% FS without any shunt
@@ -254,7 +254,7 @@ Each at all five corners on atten_rel, then lin and amp on the macro, schematic.
 
 The failures met on the way (a fade that did not complete at ss_cold, an oscillation
 of the loop at ff_hot, the driver's start-up at the slow corners, the nominal offset
-shifted by the larger replica) are in docs/failures.md.
+shifted by the larger replica) are in doc/failures.md.
 
 ## What the network costs
 
@@ -282,7 +282,7 @@ shifted by the larger replica) are in docs/failures.md.
 The pages' earlier tables (the first cut with 54 um series devices and the gates on VC,
 real driver: block linearity 10.8 to 16.3% FS; the stand-in deck: 10.3 to 16.1% FS; six
 sizing attempts before D1) are in this file's history (git) and summarised in
-docs/failures.md. Series gate capacitance there was quoted as 92 fF for 54 um; a
+doc/failures.md. Series gate capacitance there was quoted as 92 fF for 54 um; a
 simulation of the 54 um device (.ac, VDS = 0, tt) reads 54 fF at VGS = 0 and 109 fF at
 1.2 V. The earlier page said that the macro lin and amp benches were not run with the
 real driver; they had been (lin 13.89% FS at ss_cold, isolation 35.2 dB at ff_hot,

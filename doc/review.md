@@ -16,7 +16,7 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 |---|---|---|---|
 | R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.160 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's margin at all five corners; rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met (223 to 273 mV), tail saturated (12.7 mV at ss_hot and up), extracted; **VC + VS constancy missed**: 5.3 to 6.7% of Vm (pending) |
 | R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner; atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1443 / 1335 / 1470 mV worst (VGS, VGD, VDS), extracted; **off series devices conduct at the trough** at the fast corners (pending atten_off_rule); isolation met |
-| R3 static linearity misses with the first guess | derived relation with the gate map (docs/atten.md, orca/atten_relation.py); atten_rel; lin bench on the macro; threshold-referenced series gates (D1) | `... atten_rel --corner C`; `... lin --corner C` | **met**: lin 6.0% FS worst (ff_hot), 4.3 to 6.0% over the corners, extracted; derived against simulated within 4.3 to 7.8% FS |
+| R3 static linearity misses with the first guess | derived relation with the gate map (doc/atten.md, orca/atten_relation.py); atten_rel; lin bench on the macro; threshold-referenced series gates (D1) | `... atten_rel --corner C`; `... lin --corner C` | **met**: lin 6.0% FS worst (ff_hot), 4.3 to 6.0% over the corners, extracted; derived against simulated within 4.3 to 7.8% FS |
 | R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running; power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -24.4 to -13.8 dB; power 15.42 mW at tt |
 | R5 trim range faces the wrong way | code 8 centred about 1.25% below 4.00 GHz (on the extracted core); trim command bench at the three 27 C corners; trim_sweep | `... trim --corner C`; `... trim_sweep --corner C` | met: untrimmed -1.46 to -1.22%, trimmed 0.191 to 0.339% (10 mismatch samples: at most 0.482%); the bank's largest step 1.212% at ss_cold misses its own 1.2% row (pending) |
 | R6 shared VC net carries RF around the shunt | every series gate behind its own rppd (1.5 kohm); isolation from the whole macro (amp) and atten_rel with the real driver | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 36.8 to 48.6 dB, block 37.6 to 48.4 dB, extracted |
@@ -32,7 +32,7 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 
 | finding | covered by | command | state today |
 |---|---|---|---|
-| D1 linearity can't close with the gates on VC and VS | threshold-referenced series gates: an offset generator in the attenuator whose replica loop holds the keyer-off series gate about 0.1 V under the series device's own threshold, fading to zero at the top of VC; 70/0.16 um series, 30/0.3 um shunt, 2.7 kohm Rp (cells/atten.spice, docs/atten.md); rows atten_series_gate_off(_mismatch), atten_shunt_gate_on, envelope_linearity | `signoff sim signoff/orca_keyer.toml lin --corner C`; `... atten_rel --corner ss_hot --samples 10` | **lin met**: see README (was 13.9% FS at ss_cold); offsets -78 to -125 mV at tt, ss_hot, ss_cold; 10 mismatch samples at ss_hot: lin 3.9 to 8.7% FS, isolation at ff_hot 32.4 to 40.2 dB, series offset -139 to -101 mV (schematic, the attenuator's helper run). Not built: the shunt gate's own reference (pending atten_shunt_reference); the gate network's replica loop has a settling row, no phase-margin bench (pending atten_bias_loop_stability) |
+| D1 linearity can't close with the gates on VC and VS | threshold-referenced series gates: an offset generator in the attenuator whose replica loop holds the keyer-off series gate about 0.1 V under the series device's own threshold, fading to zero at the top of VC; 70/0.16 um series, 30/0.3 um shunt, 2.7 kohm Rp (cells/atten.spice, doc/atten.md); rows atten_series_gate_off(_mismatch), atten_shunt_gate_on, envelope_linearity | `signoff sim signoff/orca_keyer.toml lin --corner C`; `... atten_rel --corner ss_hot --samples 10` | **lin met**: see README (was 13.9% FS at ss_cold); offsets -78 to -125 mV at tt, ss_hot, ss_cold; 10 mismatch samples at ss_hot: lin 3.9 to 8.7% FS, isolation at ff_hot 32.4 to 40.2 dB, series offset -139 to -101 mV (schematic, the attenuator's helper run). Not built: the shunt gate's own reference (pending atten_shunt_reference); the gate network's replica loop has a settling row, no phase-margin bench (pending atten_bias_loop_stability) |
 | D2 block benches loaded more lightly than the macro | drv_levels and atten_rel carry the macro's VC/VS wire loads; atten_rel is fed by the real buffer; osc and trim_sweep load the buffer with the real attenuator, driver, match and port, the dummy with its rppd | the block benches | done; rows re-closed (driver_tau now missed with the new attenuator: pending) |
 | D3 oscillator rows judge the easy code | osc bench: loop gain at code 15, amplitude at codes 0 and 15, control on and at rest, the worse of the two; rows osc_loop_gain (every corner), osc_amplitude_min (code 15), osc_amplitude_max (code 0) | `... osc --corner C` | met at every corner (README) |
 | D4 tank wire load a tenth of the drawn core's | honest floor-plan estimates, then the drawn core: the pair's extracted wiring 78.5 fF a side (estimate 76.9), the trim bank drawn unit by unit (6.2 fF a plate); the flat damping rppd removed (the bank's feeds damp the tank); code 8 re-centred on the extraction (fixed MIM 2.5 um) | `... osc --corner tt`; `make trim-table` | met: code 8 at 3.9491 GHz at tt (make trim-table, all four blocks extracted), loop gain at code 15 at least 3 at every corner |
@@ -43,7 +43,7 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 | D9 burst counting | orca/measure.py: burst_count removes the median delay; find_bursts starts the carrier fit from the strongest line inside 4.00 GHz +-10%; tests: one burst of three 0.6 ns late gives 0, bursts beside 80 and 150 mV baseband humps all counted | `python3 -m pytest -q tests/test_measure.py` | code and tests done (both tests failed on the old code); the keying row not yet rerun with it (pending measure_d9_bursts) |
 | D10 ideal VDD, no decoupling | the next issue | - | pending (supply_d10) |
 | D11 XRB can't be drawn | ctl_driver XRB 1.6u x 0.5u (125 ohm), drawn | `signoff run signoff/ctl_driver.toml` | fixed: DRC and LVS clean |
-| D12 comments and docs that disagree | series gate capacitance quoted from simulation (69 to 140 fF for 70 um); buffer load 82 ohm by the rppd rule; kick 1.2 fC, about 1 mV; VRF 0 V through an rppd; docs/atten.md says what was run | reading the files named | fixed |
+| D12 comments and docs that disagree | series gate capacitance quoted from simulation (69 to 140 fF for 70 um); buffer load 82 ohm by the rppd rule; kick 1.2 fC, about 1 mV; VRF 0 V through an rppd; doc/atten.md says what was run | reading the files named | fixed |
 | D13 trim details | orca/trim.py: the neighbour in the error's direction is tried when the error exceeds half the step towards it; test with unequal steps in both orders (fails on the old rule); untrimmed error signed, as before | `python3 -m pytest -q tests/test_trim.py` | code and test done; the trim rows not yet rerun with it (pending measure_d13_trim) |
 
 ## The drawn core
