@@ -10,3 +10,8 @@ and an empty file (`empty.wrdata`). The other cases are made in the tests.
 Magic's extraction (one instance a finger, channel nets in either order): a
 three-finger nmos, a one-finger nmos of another length, a two-finger pmos, an rppd,
 a MIM and a wiring capacitance.
+
+`values_small.csv`, `values_garbled.csv`: written by hand for
+tests/test_datasheet_table.py, in the form of a sign-off run's spec/values.csv: a few
+rows at a few corners with unequal values (a missed keying count, two mismatch samples
+of which one misses), and a value that is not a number.
