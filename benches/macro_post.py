@@ -129,13 +129,15 @@ def startup():
 
 
 def rise():
+    # the carrier's own rise through orca.measure.rise_figure, the path its tests
+    # cover (ORCA-KEYER design review, D8); t_read_ps is the detector's reading
+    # before its own response is taken out
     t, (port,) = M.read_wrdata(path("rise.wrdata"), 1)
     t_step, t_end = deck_params("tstep", "tstop")
-    fc, tu, env, on = settled_envelope(t, port, t_end, 5.5e-9, 4e-9)
-    r = M.rise_10_90(tu, env, on, t_from=t_step - 0.5e-9)
-    emit("t_ps", r * 1e12, "{:.1f}")
-    emit("t_corrected_ps", M.rise_corrected(r, fc) * 1e12, "{:.1f}")
-    emit("on_mv", on * 1e3, "{:.2f}")
+    fig = M.rise_figure(t, port, t_step, t_end)
+    emit("t_ps", fig["own"] * 1e12, "{:.1f}")
+    emit("t_read_ps", fig["read"] * 1e12, "{:.1f}")
+    emit("on_mv", fig["on"] * 1e3, "{:.2f}")
 
 
 def lin():

@@ -8,7 +8,8 @@ Definitions follow ORCA-KEYER figures (what each bench prints, and how):
 * bursts: envelope excursions above half the largest and above 50 mV whose own
   carrier is within 10% of 4.00 GHz (the fit starting inside that band), each
   matched to its control pulse after the median delay is removed
-* rise: 10 to 90% of the on level of the envelope
+* rise: 10 to 90% of the on level of the envelope, the carrier's own: read through a
+  detector whose kernel is taken out by a table of known edges (rise_figure)
 * linearity: deviation from the least-squares line over Vctrl in [0.2 Vm, 0.8 Vm]
 * S11: Gamma = b / a at each probe tone, from port voltage and current
 * power: mean supply current over whole carrier periods, times VDD
@@ -222,6 +223,112 @@ def rise_corrected(rise_measured, fc):
     if rise_measured <= d:
         raise MeasureError("measured rise is not longer than the detector's own")
     return math.sqrt(rise_measured ** 2 - d ** 2)
+
+
+# ----------------------------------------------------------------------------
+# The rise figure: the carrier's own rise (ORCA-KEYER design review, D8)
+# ----------------------------------------------------------------------------
+
+# The rise detector's low-pass after the I/Q mixer: moving averages over these
+# fractions of the carrier period T. The two one-period averages put a double null
+# on every multiple of fc, where the mixer puts the baseband (at fc), the carrier's
+# image (2 fc) and its harmonics (harmonic k at (k - 1) fc); the half-period average
+# adds a third null on the even multiples (the image). So no baseband removal runs
+# before the mixer: a smoothed copy of the record subtracted from it carries part of
+# a fast envelope edge with it, with a sign that depends on the carrier's phase.
+RISE_KERNEL = (1.0, 1.0, 0.5)
+RISE_SAMPLES_PER_PERIOD = 256
+# erf edges whose detector reading is tabulated to take the detector out
+RISE_TABLE_PS = tuple(range(40, 1201, 10))
+RISE_TABLE_PHASES = (0.0, math.pi / 4, math.pi / 2, 3 * math.pi / 4)
+
+
+def rise_envelope(t, v, fc):
+    """Envelope of the carrier at fc as the rise figure reads it: (tu, env).
+
+    The record is resampled with 256 samples per carrier period T, mixed down by
+    exp(-j 2 pi fc t) and low-passed by moving averages over RISE_KERNEL periods;
+    2 |I + jQ| is the peak amplitude. The result is the carrier's envelope convolved
+    with the known kernel (a triangle of 2 T with a T/2 box): rise_own takes that
+    kernel out.
+    """
+    if not (fc > 0):
+        raise MeasureError("envelope needs a positive carrier frequency")
+    n = RISE_SAMPLES_PER_PERIOD
+    dt = 1.0 / (fc * n)
+    tu, vu = uniform(np.asarray(t, float), np.asarray(v, float), dt)
+    if tu.size < 8 * n:
+        raise MeasureError("record shorter than eight carrier periods")
+    z = vu * np.exp(-2j * math.pi * fc * (tu - tu[0]))
+    for frac in RISE_KERNEL:
+        z = _boxcar(z, int(round(frac * n)))
+    return tu, 2.0 * np.abs(z)
+
+
+def _erf_edge(t, t0, rise):
+    """0 to 1 Gaussian-like edge centred on t0 whose 10 to 90% time is `rise`."""
+    sig = rise / 2.5631
+    x = (np.asarray(t, float) - t0) / (sig * math.sqrt(2.0))
+    return 0.5 * (1.0 + np.vectorize(math.erf)(x))
+
+
+def rise_table(fc):
+    """The rise detector's reading of known erf envelope edges at fc: (own, read)
+    in seconds, own = RISE_TABLE_PS, read = the 10 to 90% time that rise_envelope
+    and rise_10_90 give for that edge on a clean carrier, the mean over four
+    carrier phases. Made by the same code the rise figure runs, at that fc."""
+    T = 1.0 / fc
+    span = 20 * T + 2.0 * RISE_TABLE_PS[-1] * 1e-12
+    t = np.arange(0.0, span, T / 64)
+    centre = 8 * T + RISE_TABLE_PS[-1] * 1e-12
+    own, read = [], []
+    for r_ps in RISE_TABLE_PS:
+        r = r_ps * 1e-12
+        e = _erf_edge(t, centre, r)
+        rs = []
+        for ph in RISE_TABLE_PHASES:
+            tu, env = rise_envelope(t, e * np.sin(2 * math.pi * fc * t + ph), fc)
+            rs.append(rise_10_90(tu, env, 1.0, t_from=centre - 2 * r - 2 * T))
+        own.append(r)
+        read.append(float(np.mean(rs)))
+    read = np.array(read)
+    if np.any(np.diff(read) <= 0):
+        raise MeasureError("rise detector table is not monotonic")
+    return np.array(own), read
+
+
+def rise_own(read, fc, table=None):
+    """The carrier's own 10 to 90% rise from the detector's reading: the reading
+    is looked up in rise_table(fc) (the detector's reading of known edges made by
+    the same code), not corrected by a formula. Exact for a Gaussian-like (erf)
+    edge; for a first-order edge after a 100 ps ramp the tests bound the error."""
+    own, r = rise_table(fc) if table is None else table
+    if not (r[0] <= read <= r[-1]):
+        raise MeasureError(
+            f"reading {read * 1e12:.1f} ps lies outside the detector's table "
+            f"({r[0] * 1e12:.1f} to {r[-1] * 1e12:.1f} ps)")
+    return float(np.interp(read, r, own))
+
+
+def rise_figure(t, v, t_step, t_end, fit_span=5.5e-9, level_span=4e-9, table=None):
+    """The rise bench's figure from its port record (t, v), control step at t_step,
+    record ending at t_end: the carrier fitted over the last fit_span, the rise
+    envelope at that frequency, the on level (the median of the envelope over the
+    last level_span), the 10 to 90% reading from 0.5 ns before the step, and the
+    carrier's own rise. Returns dict(fc, on, read, own) (volts, seconds). `table`,
+    if given, is rise_table at (or within 0.1% of) that fc, made once for many
+    records; by default it is made here."""
+    tw, vw = window(t, v, t_end - fit_span, t_end)
+    fc = fit_sine(tw, vw)["freq"]
+    tu, env = rise_envelope(t, v, fc)
+    settled = tu > t_end - level_span
+    # the kernel's last 1.25 periods see past the record's end: left out
+    settled &= tu < tu[-1] - 1.25 / fc
+    if np.count_nonzero(settled) < 16:
+        raise MeasureError("no settled envelope to take the on level from")
+    on = float(np.median(env[settled]))
+    read = rise_10_90(tu, env, on, t_from=t_step - 0.5e-9)
+    return {"fc": fc, "on": on, "read": read, "own": rise_own(read, fc, table)}
 
 
 def crossing(t, y, level, start=0, rising=True):

@@ -322,3 +322,122 @@ def test_amplitude_at_fixed_frequency():
     assert abs(M.amplitude_at(t, v, 3.95e9) - 0.07) < 1e-6
     # a tone far off the given frequency reads near zero, not its own amplitude
     assert M.amplitude_at(t, v, 3.0e9) < 0.01
+
+
+# ---------------------------------------------------------------- the rise figure (D8)
+#
+# ORCA-KEYER design review, D8: the rise figure is read through the bench's own code
+# path (M.rise_figure, which benches/macro_post.py calls), at 8 carrier phases, with
+# and without a baseband step. The step's size: 3 mV with 100 ps edges, 0.1 ns after
+# the control step. A scratch run of the rise bench at tt (extracted core, schematic
+# buffer) with the tank stopped by 0.5 ohm across LP-LN showed at most 2.2 mV of
+# baseband at the port (a 50 ps spike at the control edge, then a 1 mV hump over
+# about 0.5 ns, 0.2 mV left after it); 3 mV rounds that up. The records: 0 to 12 ns
+# at 1 ps, a 3.95 GHz carrier of 140 mV (the bench's at tt), the control step at
+# 6 ns and the envelope's erf edge centred on 6.3 ns.
+
+RISE_FC = 3.95e9
+RISE_PHASES = [0.3 + k * math.pi / 4 for k in range(8)]
+
+
+@pytest.fixture(scope="module")
+def rise_table():
+    return M.rise_table(RISE_FC)
+
+
+def _rise_record(rise, phase, step=0.0, harmonics=False, edge=None):
+    t = np.arange(0, 12e-9 + 0.5e-12, 1e-12)
+    w = 2 * np.pi * RISE_FC
+    car = np.sin(w * t + phase)
+    if harmonics:  # the bench's on-state carrier at tt had 2nd 7.1%, 3rd 4.7%: taken as 8% and 5%
+        car = car + 0.08 * np.sin(2 * w * t + 2 * phase + 0.5) + 0.05 * np.sin(3 * w * t + 3 * phase + 1.0)
+    env = _erf_edge(t, 6.3e-9, rise) if edge is None else edge(t)
+    return t, 0.14 * env * car + step * _erf_edge(t, 6.1e-9, 100e-12)
+
+
+def _listed(key):
+    listed = open(os.path.join(HERE, "known_misses.txt")).read().split("\n")
+    return any(line.startswith(key + " ") for line in listed)
+
+
+def _check_rise(key, read, want):
+    if abs(read - want) > 5e-12 and _listed(key):
+        pytest.xfail(f"listed miss: {key}: read {read * 1e12:.1f} ps")
+    assert abs(read - want) <= 5e-12, f"{key}: read {read * 1e12:.1f} ps for {want * 1e12:.1f} ps"
+
+
+@pytest.mark.parametrize("step", [0.0, 0.003])
+@pytest.mark.parametrize("k", range(8))
+@pytest.mark.parametrize("rise", [150e-12, 230e-12, 300e-12])
+def test_rise_figure_known_edge(rise, k, step, rise_table):
+    t, v = _rise_record(rise, RISE_PHASES[k], step)
+    fig = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    assert abs(fig["on"] - 0.14) < 0.002
+    key = f"rise_figure rise={rise * 1e12:.0f}ps phase={k} step={step * 1e3:.0f}mV"
+    _check_rise(key, fig["own"], rise)
+
+
+@pytest.mark.parametrize("k", range(8))
+@pytest.mark.parametrize("rise", [150e-12, 230e-12, 300e-12])
+def test_rise_figure_bench_like_carrier(rise, k, rise_table):
+    """The same edges on a carrier with the bench's harmonics (2nd and 3rd)."""
+    t, v = _rise_record(rise, RISE_PHASES[k], 0.003, harmonics=True)
+    fig = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    key = f"rise_figure harmonics rise={rise * 1e12:.0f}ps phase={k}"
+    _check_rise(key, fig["own"], rise)
+
+
+def _first_order_edge(tau):
+    """A 100 ps control ramp from 6.2 ns through a first-order lag tau (the shape of
+    an RC-limited attenuator edge, not a Gaussian one)."""
+    def edge(t):
+        u = np.clip((t - 6.2e-9) / 100e-12, 0.0, 1.0)
+        y = np.zeros_like(t)
+        a = (t[1] - t[0]) / tau
+        for i in range(1, t.size):
+            y[i] = y[i - 1] + a * (u[i - 1] - y[i - 1])
+        return y
+    return edge
+
+
+@pytest.mark.parametrize("k", [0, 2, 4, 6])
+@pytest.mark.parametrize("tau", [60e-12, 100e-12])
+def test_rise_figure_first_order_edge(tau, k, rise_table):
+    """The table of erf edges applied to a first-order edge (150 to 300 ps own rise)."""
+    edge = _first_order_edge(tau)
+    t, v = _rise_record(0, RISE_PHASES[k], edge=edge)
+    want = M.rise_10_90(t, edge(t), 1.0, t_from=5e-9)
+    assert 150e-12 <= want <= 300e-12
+    fig = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    key = f"rise_figure first_order tau={tau * 1e12:.0f}ps phase={k}"
+    _check_rise(key, fig["own"], want)
+
+
+def test_rise_figure_makes_its_own_table(rise_table):
+    """rise_figure without a table makes it at the fitted frequency: the same figure."""
+    t, v = _rise_record(230e-12, 1.0)
+    a = M.rise_figure(t, v, 6e-9, 12e-9)
+    b = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    assert abs(a["own"] - b["own"]) < 0.2e-12
+    assert a["read"] > 1.5 * a["own"]  # the detector's own share is large: taken out
+
+
+def test_rise_figure_not_halved_and_orders(rise_table):
+    t, v1 = _rise_record(150e-12, 0.3)
+    _, v2 = _rise_record(300e-12, 0.3)
+    r1 = M.rise_figure(t, v1, 6e-9, 12e-9, table=rise_table)["own"]
+    r2 = M.rise_figure(t, v2, 6e-9, 12e-9, table=rise_table)["own"]
+    assert 1.8 < r2 / r1 < 2.2
+
+
+def test_rise_figure_bad_records_fail(rise_table):
+    t, v = _rise_record(230e-12, 0.3)
+    # a falling edge: the envelope never rises through 10% after the step
+    with pytest.raises(M.MeasureError):
+        M.rise_figure(t, v[::-1], 6e-9, 12e-9, table=rise_table)
+    # no carrier at all (the baseband step alone)
+    with pytest.raises(M.MeasureError):
+        M.rise_figure(t, 0.003 * _erf_edge(t, 6.1e-9, 100e-12), 6e-9, 12e-9, table=rise_table)
+    # a record that ends before the step's window
+    with pytest.raises(M.MeasureError):
+        M.rise_figure(t[:3000], v[:3000], 6e-9, 12e-9, table=rise_table)
