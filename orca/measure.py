@@ -210,7 +210,8 @@ def envelope(t, v, fc, remove_baseband=True, samples_per_period=256):
 
 
 def detector_rise(fc):
-    """10 to 90% rise that the detector's low-pass adds to a Gaussian-like edge:
+    """(Not the rise figure's path since ORCA-KEYER design review D8: see rise_figure.)
+    10 to 90% rise that the detector's low-pass adds to a Gaussian-like edge:
     2.563 sigma, sigma^2 = 2 (T/2)^2 / 12 with T = 1 / fc."""
     half = 0.5 / fc
     return 2.5631 * math.sqrt(LOWPASS_PASSES * half * half / 12.0)

@@ -90,7 +90,9 @@ def test_cli_good_file():
 @pytest.mark.parametrize("phase", [0.0, 0.8, 1.9, 3.0])
 def test_known_edge_read_within_5ps(rise, phase):
     """A known Gaussian-like envelope edge, read with the detector's own rise taken
-    out. Cases that miss are listed in tests/known_misses.txt (they stay in)."""
+    out. Cases that miss are listed in tests/known_misses.txt (they stay in). This is
+    the envelope detector of the keying and start-up figures with rise_corrected; the
+    rise figure's own path (rise_figure) is tested below (design review D8)."""
     fc = 4.0e9
     t = np.arange(0, 12e-9, 0.5e-12)
     v = 0.2 * _erf_edge(t, 3e-9, rise) * np.sin(2 * np.pi * fc * t + phase)

@@ -572,3 +572,50 @@ same extracted netlists) with one element changed, not committed.
   quadrature (exact for Gaussian-like edges). One test case (150 ps edge at phase
   1.9 rad) still reads 6.1 ps long against the 5 ps bound: listed in
   tests/known_misses.txt. The rise row is judged on the raw (longer) reading.
+
+### The rise figure's path (ORCA-KEYER design review, D8)
+
+All from scratch Python runs on synthetic records (erf envelope edges of 150, 230 and
+300 ps on a 3.95 GHz, 140 mV carrier at 8 phases) and on the port records of the rise
+bench at tt and ss_cold (extracted core, schematic buffer).
+
+- **The bench's path read the carrier's rise long, by the phase.** Symptom: the rise
+  bench printed t_ps 445.4 ps at tt and 410.2 ps at ss_cold (raw reading; the row's
+  figure), t_corrected_ps 414.8 / 376.8 ps. Cause: the one-period baseband average
+  subtracted before the mixer carries part of a fast carrier edge with it (the same
+  leak as the note above, now with a sign set by the carrier's phase); the T/2 low-pass
+  has no null at fc, where the mixer puts the carrier's 2nd harmonic (7.1% of the
+  fundamental at tt, 4.7% for the 3rd); the quadrature correction assumes a Gaussian
+  edge and a Gaussian detector. Fix: orca.measure.rise_figure: no baseband removal, a
+  low-pass of moving averages over T, T and T/2 (a null on every multiple of fc, where
+  the mixer puts the baseband, the image and the harmonics), the detector taken out by
+  its own reading of known erf edges (rise_table, made by the same code at the fitted
+  frequency); the bench prints that as t_ps. Without a baseband step, all 24 known-edge
+  cases read within 3.3 ps.
+- **Attempt: a global least-squares fit of the record.** Envelope as a 25 ps cubic
+  spline times the settled carrier waveform, baseband as a 62.5 to 250 ps spline.
+  Synthetic records read within 2 ps (3 mV step); the bench's records read 121 to 467 ps
+  at tt depending on the baseband spline's spacing, and 331 or 227 ps at ss_cold for a
+  0.1% change of the carrier frequency. Cause: a baseband spline with knots every 125 ps
+  or closer can follow the 3.95 GHz carrier (it beat against the knot rate), and the
+  real record's departures from the model (the off state's leakage carrier at another
+  frequency and phase, harmonics whose share changes along the edge) were amplified.
+  Not used.
+- **Attempt: a sliding-window least-squares fit** (baseband and envelope as
+  polynomials over a window of 1 to 2 periods, harmonics 2 and 3). Known edges read
+  -250 to +330 ps wrong; the bench 47 to 810 ps. Cause: over one or two periods a
+  polynomial baseband and a polynomial-times-carrier are nearly the same functions:
+  the fit is ill-conditioned. Not used.
+- **Attempt: iterative deconvolution of the kernel** (van Cittert, 5 to 40 passes).
+  The phase spread of the reading grew from about 2 ps to 15 to 30 ps as the passes
+  amplified the residue near the kernel's nulls. Not used; the table of known edges
+  replaced it.
+- **Still missed (listed in tests/known_misses.txt, xfail):** with a 3 mV baseband
+  step (100 ps edges, 0.1 ns after the control step; the bench showed at most 2.2 mV of
+  baseband at tt in a scratch run with the tank stopped) 12 of 24 cases read 5.1 to
+  8.0 ps off; with the bench's harmonics (8% and 5%) and the step, 15 of 24 read 5.6 to
+  16.3 ps off (150 ps edges worst); a first-order edge (100 ps ramp through a lag of
+  60 or 100 ps, own rise 155.7 and 235.1 ps) reads 5.6 to 10.1 ps long at 4 of 8
+  cases. Cause: what passes the mixer near fc from a 100 ps baseband edge or from
+  harmonics whose envelopes move is indistinguishable from carrier by any low-pass;
+  the table assumes an erf edge's shape. Not fixed.
