@@ -2,9 +2,9 @@ rise: envelope rise for a control step with 100 ps edges (transistors, schematic
 * ORCA-KEYER figures, rise.t_ps: control steps from off to on at 6 ns with 100 ps
 * edges (each pin from 50 ohm); envelope by I/Q at the fitted carrier; 10 to 90% of
 * the on level (the median of the envelope over the last 4 ns), the carrier's own
-* rise: the detector's response is taken out by its reading of known erf edges
-* (orca.measure.rise_figure; ORCA-KEYER design review, D8). The post script also
-* prints the detector's reading before that (t_read_ps).
+* rise: the detector's response is taken out by its reading of an erf edge carried by
+* the record's own settled carrier (orca.measure.rise_figure; ORCA-KEYER design
+* review, D8). The post script also prints the detector's reading (t_read_ps).
 * Start-up kick: host_kick (about 1 mV at 1.1 ns).
 .include benches/host.inc
 .include top/offcore.spice

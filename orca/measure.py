@@ -9,7 +9,8 @@ Definitions follow ORCA-KEYER figures (what each bench prints, and how):
   carrier is within 10% of 4.00 GHz (the fit starting inside that band), each
   matched to its control pulse after the median delay is removed
 * rise: 10 to 90% of the on level of the envelope, the carrier's own: read through a
-  detector whose kernel is taken out by a table of known edges (rise_figure)
+  detector whose kernel is taken out by its reading of an erf edge on the record's
+  own carrier (rise_figure)
 * linearity: deviation from the least-squares line over Vctrl in [0.2 Vm, 0.8 Vm]
 * S11: Gamma = b / a at each probe tone, from port voltage and current
 * power: mean supply current over whole carrier periods, times VDD
@@ -239,9 +240,9 @@ def rise_corrected(rise_measured, fc):
 # a fast envelope edge with it, with a sign that depends on the carrier's phase.
 RISE_KERNEL = (1.0, 1.0, 0.5)
 RISE_SAMPLES_PER_PERIOD = 256
-# erf edges whose detector reading is tabulated to take the detector out
-RISE_TABLE_PS = tuple(range(40, 1201, 10))
-RISE_TABLE_PHASES = (0.0, math.pi / 4, math.pi / 2, 3 * math.pi / 4)
+RISE_HARMONICS = 4          # harmonics of the settled carrier carried into the reference edge
+RISE_SEARCH_PS = (20.0, 2000.0)  # bounds of the reference edge's rise
+RISE_SEARCH_STEPS = 24      # bisection steps: (2000 - 20) ps / 2^24, under 0.001 ps
 
 
 def rise_envelope(t, v, fc):
@@ -249,9 +250,9 @@ def rise_envelope(t, v, fc):
 
     The record is resampled with 256 samples per carrier period T, mixed down by
     exp(-j 2 pi fc t) and low-passed by moving averages over RISE_KERNEL periods;
-    2 |I + jQ| is the peak amplitude. The result is the carrier's envelope convolved
-    with the known kernel (a triangle of 2 T with a T/2 box): rise_own takes that
-    kernel out.
+    2 |I + jQ| is the peak amplitude. The result is the carrier's envelope seen
+    through the known kernel (a triangle of 2 T with a T/2 box): rise_figure takes
+    that kernel out.
     """
     if not (fc > 0):
         raise MeasureError("envelope needs a positive carrier frequency")
@@ -273,54 +274,70 @@ def _erf_edge(t, t0, rise):
     return 0.5 * (1.0 + np.vectorize(math.erf)(x))
 
 
-def rise_table(fc):
-    """The rise detector's reading of known erf envelope edges at fc: (own, read)
-    in seconds, own = RISE_TABLE_PS, read = the 10 to 90% time that rise_envelope
-    and rise_10_90 give for that edge on a clean carrier, the mean over four
-    carrier phases. Made by the same code the rise figure runs, at that fc."""
-    T = 1.0 / fc
-    span = 20 * T + 2.0 * RISE_TABLE_PS[-1] * 1e-12
-    t = np.arange(0.0, span, T / 64)
-    centre = 8 * T + RISE_TABLE_PS[-1] * 1e-12
-    own, read = [], []
-    for r_ps in RISE_TABLE_PS:
-        r = r_ps * 1e-12
-        e = _erf_edge(t, centre, r)
-        rs = []
-        for ph in RISE_TABLE_PHASES:
-            tu, env = rise_envelope(t, e * np.sin(2 * math.pi * fc * t + ph), fc)
-            rs.append(rise_10_90(tu, env, 1.0, t_from=centre - 2 * r - 2 * T))
-        own.append(r)
-        read.append(float(np.mean(rs)))
-    read = np.array(read)
-    if np.any(np.diff(read) <= 0):
-        raise MeasureError("rise detector table is not monotonic")
-    return np.array(own), read
+def settled_carrier(t, v, fc, harmonics=RISE_HARMONICS):
+    """The settled carrier's waveform over the record (t, v), at fc: a function of
+    time, the least-squares sum of the fundamental and its harmonics (offset left
+    out), scaled to a fundamental of unit amplitude."""
+    t = np.asarray(t, float)
+    w = 2 * math.pi * fc
+    cols = [np.ones_like(t)]
+    for k in range(1, harmonics + 1):
+        cols += [np.cos(k * w * t), np.sin(k * w * t)]
+    coef, _, _, _ = np.linalg.lstsq(np.column_stack(cols), np.asarray(v, float), rcond=None)
+    a1 = math.hypot(coef[1], coef[2])
+    if not a1 > 0:
+        raise MeasureError("no carrier in the settled record")
+
+    def wave(tt):
+        tt = np.asarray(tt, float)
+        y = np.zeros_like(tt)
+        for k in range(1, harmonics + 1):
+            y += coef[2 * k - 1] * np.cos(k * w * tt) + coef[2 * k] * np.sin(k * w * tt)
+        return y / a1
+    return wave
 
 
-def rise_own(read, fc, table=None):
-    """The carrier's own 10 to 90% rise from the detector's reading: the reading
-    is looked up in rise_table(fc) (the detector's reading of known edges made by
-    the same code), not corrected by a formula. Exact for a Gaussian-like (erf)
-    edge; for a first-order edge after a 100 ps ramp the tests bound the error."""
-    own, r = rise_table(fc) if table is None else table
-    if not (r[0] <= read <= r[-1]):
+def rise_own(read, fc, carrier, t_mid, tu, t_from):
+    """The carrier's own 10 to 90% rise from the detector's reading `read`: the rise
+    of the erf envelope edge, centred on t_mid and carried by `carrier` (the record's
+    own settled waveform, its phase and harmonics) on the grid tu, that the same
+    detector reads as `read`, found by bisection. Not a correction formula: exact
+    for an erf edge whatever the carrier's phase and harmonics; for other edge shapes
+    the tests bound the error."""
+    car = carrier(tu)
+
+    def reading(r):
+        tt, env = rise_envelope(tu, _erf_edge(tu, t_mid, r) * car, fc)
+        return rise_10_90(tt, env, 1.0, t_from=t_from)
+
+    # the longest reference edge keeps its 10% point and the kernel's reach (two
+    # periods) after t_from, where the reading starts
+    lo = RISE_SEARCH_PS[0] * 1e-12
+    hi = min(RISE_SEARCH_PS[1] * 1e-12, 2.0 * (t_mid - t_from - 2.0 / fc))
+    if not (hi > lo and reading(lo) <= read <= reading(hi)):
         raise MeasureError(
-            f"reading {read * 1e12:.1f} ps lies outside the detector's table "
-            f"({r[0] * 1e12:.1f} to {r[-1] * 1e12:.1f} ps)")
-    return float(np.interp(read, r, own))
+            f"reading {read * 1e12:.1f} ps lies outside what the detector reads for "
+            f"{lo * 1e12:.0f} to {hi * 1e12:.0f} ps edges")
+    for _ in range(RISE_SEARCH_STEPS):
+        mid = 0.5 * (lo + hi)
+        if reading(mid) < read:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
 
 
-def rise_figure(t, v, t_step, t_end, fit_span=5.5e-9, level_span=4e-9, table=None):
+def rise_figure(t, v, t_step, t_end, fit_span=5.5e-9, level_span=4e-9):
     """The rise bench's figure from its port record (t, v), control step at t_step,
-    record ending at t_end: the carrier fitted over the last fit_span, the rise
-    envelope at that frequency, the on level (the median of the envelope over the
-    last level_span), the 10 to 90% reading from 0.5 ns before the step, and the
-    carrier's own rise. Returns dict(fc, on, read, own) (volts, seconds). `table`,
-    if given, is rise_table at (or within 0.1% of) that fc, made once for many
-    records; by default it is made here."""
+    record ending at t_end: the carrier fitted over the last fit_span (frequency,
+    then its waveform with harmonics), the rise envelope at that frequency, the on
+    level (the median of the envelope over the last level_span), the detector's
+    10 to 90% reading from 0.5 ns before the step, and the carrier's own rise
+    (rise_own, with the edge centred where the envelope crosses half its on level).
+    Returns dict(fc, on, read, own) (volts, seconds)."""
     tw, vw = window(t, v, t_end - fit_span, t_end)
     fc = fit_sine(tw, vw)["freq"]
+    carrier = settled_carrier(tw, vw, fc)
     tu, env = rise_envelope(t, v, fc)
     settled = tu > t_end - level_span
     # the kernel's last 1.25 periods see past the record's end: left out
@@ -328,8 +345,11 @@ def rise_figure(t, v, t_step, t_end, fit_span=5.5e-9, level_span=4e-9, table=Non
     if np.count_nonzero(settled) < 16:
         raise MeasureError("no settled envelope to take the on level from")
     on = float(np.median(env[settled]))
-    read = rise_10_90(tu, env, on, t_from=t_step - 0.5e-9)
-    return {"fc": fc, "on": on, "read": read, "own": rise_own(read, fc, table)}
+    t_from = t_step - 0.5e-9
+    read = rise_10_90(tu, env, on, t_from=t_from)
+    t_mid = crossing(tu, env, 0.5 * on, int(np.searchsorted(tu, t_from)))
+    own = rise_own(read, fc, carrier, t_mid, tu, t_from)
+    return {"fc": fc, "on": on, "read": read, "own": own}
 
 
 def crossing(t, y, level, start=0, rising=True):

@@ -339,12 +339,8 @@ def test_amplitude_at_fixed_frequency():
 # 6 ns and the envelope's erf edge centred on 6.3 ns.
 
 RISE_FC = 3.95e9
+# 8 phases over a whole turn: with a baseband step, a phase and its opposite differ
 RISE_PHASES = [0.3 + k * math.pi / 4 for k in range(8)]
-
-
-@pytest.fixture(scope="module")
-def rise_table():
-    return M.rise_table(RISE_FC)
 
 
 def _rise_record(rise, phase, step=0.0, harmonics=False, edge=None):
@@ -371,9 +367,9 @@ def _check_rise(key, read, want):
 @pytest.mark.parametrize("step", [0.0, 0.003])
 @pytest.mark.parametrize("k", range(8))
 @pytest.mark.parametrize("rise", [150e-12, 230e-12, 300e-12])
-def test_rise_figure_known_edge(rise, k, step, rise_table):
+def test_rise_figure_known_edge(rise, k, step):
     t, v = _rise_record(rise, RISE_PHASES[k], step)
-    fig = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    fig = M.rise_figure(t, v, 6e-9, 12e-9)
     assert abs(fig["on"] - 0.14) < 0.002
     key = f"rise_figure rise={rise * 1e12:.0f}ps phase={k} step={step * 1e3:.0f}mV"
     _check_rise(key, fig["own"], rise)
@@ -381,10 +377,10 @@ def test_rise_figure_known_edge(rise, k, step, rise_table):
 
 @pytest.mark.parametrize("k", range(8))
 @pytest.mark.parametrize("rise", [150e-12, 230e-12, 300e-12])
-def test_rise_figure_bench_like_carrier(rise, k, rise_table):
+def test_rise_figure_bench_like_carrier(rise, k):
     """The same edges on a carrier with the bench's harmonics (2nd and 3rd)."""
     t, v = _rise_record(rise, RISE_PHASES[k], 0.003, harmonics=True)
-    fig = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    fig = M.rise_figure(t, v, 6e-9, 12e-9)
     key = f"rise_figure harmonics rise={rise * 1e12:.0f}ps phase={k}"
     _check_rise(key, fig["own"], rise)
 
@@ -402,44 +398,43 @@ def _first_order_edge(tau):
     return edge
 
 
-@pytest.mark.parametrize("k", [0, 2, 4, 6])
+@pytest.mark.parametrize("k", range(8))
 @pytest.mark.parametrize("tau", [60e-12, 100e-12])
-def test_rise_figure_first_order_edge(tau, k, rise_table):
-    """The table of erf edges applied to a first-order edge (150 to 300 ps own rise)."""
+def test_rise_figure_first_order_edge(tau, k):
+    """A first-order edge (150 to 300 ps own rise) read through the erf reference."""
     edge = _first_order_edge(tau)
     t, v = _rise_record(0, RISE_PHASES[k], edge=edge)
     want = M.rise_10_90(t, edge(t), 1.0, t_from=5e-9)
     assert 150e-12 <= want <= 300e-12
-    fig = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
+    fig = M.rise_figure(t, v, 6e-9, 12e-9)
     key = f"rise_figure first_order tau={tau * 1e12:.0f}ps phase={k}"
     _check_rise(key, fig["own"], want)
 
 
-def test_rise_figure_makes_its_own_table(rise_table):
-    """rise_figure without a table makes it at the fitted frequency: the same figure."""
+def test_rise_figure_takes_the_detector_out():
+    """The detector's own reading is far longer than the edge: it is taken out."""
     t, v = _rise_record(230e-12, 1.0)
-    a = M.rise_figure(t, v, 6e-9, 12e-9)
-    b = M.rise_figure(t, v, 6e-9, 12e-9, table=rise_table)
-    assert abs(a["own"] - b["own"]) < 0.2e-12
-    assert a["read"] > 1.5 * a["own"]  # the detector's own share is large: taken out
+    fig = M.rise_figure(t, v, 6e-9, 12e-9)
+    assert fig["read"] > 1.5 * fig["own"]
+    assert abs(fig["fc"] - RISE_FC) < 1e6
 
 
-def test_rise_figure_not_halved_and_orders(rise_table):
+def test_rise_figure_not_halved_and_orders():
     t, v1 = _rise_record(150e-12, 0.3)
     _, v2 = _rise_record(300e-12, 0.3)
-    r1 = M.rise_figure(t, v1, 6e-9, 12e-9, table=rise_table)["own"]
-    r2 = M.rise_figure(t, v2, 6e-9, 12e-9, table=rise_table)["own"]
+    r1 = M.rise_figure(t, v1, 6e-9, 12e-9)["own"]
+    r2 = M.rise_figure(t, v2, 6e-9, 12e-9)["own"]
     assert 1.8 < r2 / r1 < 2.2
 
 
-def test_rise_figure_bad_records_fail(rise_table):
+def test_rise_figure_bad_records_fail():
     t, v = _rise_record(230e-12, 0.3)
     # a falling edge: the envelope never rises through 10% after the step
     with pytest.raises(M.MeasureError):
-        M.rise_figure(t, v[::-1], 6e-9, 12e-9, table=rise_table)
+        M.rise_figure(t, v[::-1], 6e-9, 12e-9)
     # no carrier at all (the baseband step alone)
     with pytest.raises(M.MeasureError):
-        M.rise_figure(t, 0.003 * _erf_edge(t, 6.1e-9, 100e-12), 6e-9, 12e-9, table=rise_table)
+        M.rise_figure(t, 0.003 * _erf_edge(t, 6.1e-9, 100e-12), 6e-9, 12e-9)
     # a record that ends before the step's window
     with pytest.raises(M.MeasureError):
-        M.rise_figure(t[:3000], v[:3000], 6e-9, 12e-9, table=rise_table)
+        M.rise_figure(t[:3000], v[:3000], 6e-9, 12e-9)

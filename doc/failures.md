@@ -588,10 +588,19 @@ bench at tt and ss_cold (extracted core, schematic buffer).
   fundamental at tt, 4.7% for the 3rd); the quadrature correction assumes a Gaussian
   edge and a Gaussian detector. Fix: orca.measure.rise_figure: no baseband removal, a
   low-pass of moving averages over T, T and T/2 (a null on every multiple of fc, where
-  the mixer puts the baseband, the image and the harmonics), the detector taken out by
-  its own reading of known erf edges (rise_table, made by the same code at the fitted
-  frequency); the bench prints that as t_ps. Without a baseband step, all 24 known-edge
-  cases read within 3.3 ps.
+  the mixer puts the baseband, the image and the harmonics), and the detector taken
+  out by its own reading of a reference: the erf edge, carried by the record's own
+  settled carrier (its phase and harmonics, fitted) and centred where the record's
+  envelope crosses half its on level, whose reading equals the record's (bisection).
+  The bench prints that as t_ps: 389.9 ps at ss_cold and 387.3 ps at tt (rise bench,
+  extracted core, schematic buffer; the detector's reading 482.6 and 481.0 ps). Without
+  a baseband step, all 24 known-edge cases read within 0.3 ps.
+- **First version of that fix: a table of erf edges on a clean carrier** (mean of 4
+  phases). Without a step the cases read within 3.3 ps, but the bench's harmonics
+  (taken as 8% and 5%) with a 3 mV step put 15 of 24 cases 5.6 to 16.3 ps off. Cause:
+  harmonics whose envelopes move leak past the kernel's nulls, by the phase. Fix: the
+  reference carries the record's own settled waveform (above); 8 of 24 cases still
+  miss, by the step alone.
 - **Attempt: a global least-squares fit of the record.** Envelope as a 25 ps cubic
   spline times the settled carrier waveform, baseband as a 62.5 to 250 ps spline.
   Synthetic records read within 2 ps (3 mV step); the bench's records read 121 to 467 ps
@@ -608,14 +617,13 @@ bench at tt and ss_cold (extracted core, schematic buffer).
   the fit is ill-conditioned. Not used.
 - **Attempt: iterative deconvolution of the kernel** (van Cittert, 5 to 40 passes).
   The phase spread of the reading grew from about 2 ps to 15 to 30 ps as the passes
-  amplified the residue near the kernel's nulls. Not used; the table of known edges
-  replaced it.
+  amplified the residue near the kernel's nulls. Not used.
 - **Still missed (listed in tests/known_misses.txt, xfail):** with a 3 mV baseband
   step (100 ps edges, 0.1 ns after the control step; the bench showed at most 2.2 mV of
-  baseband at tt in a scratch run with the tank stopped) 12 of 24 cases read 5.1 to
-  8.0 ps off; with the bench's harmonics (8% and 5%) and the step, 15 of 24 read 5.6 to
-  16.3 ps off (150 ps edges worst); a first-order edge (100 ps ramp through a lag of
-  60 or 100 ps, own rise 155.7 and 235.1 ps) reads 5.6 to 10.1 ps long at 4 of 8
-  cases. Cause: what passes the mixer near fc from a 100 ps baseband edge or from
-  harmonics whose envelopes move is indistinguishable from carrier by any low-pass;
-  the table assumes an erf edge's shape. Not fixed.
+  baseband at tt in a scratch run with the tank stopped) 8 of 24 cases read 5.7 to
+  7.6 ps off, and with the bench's harmonics added 8 of 24 read 5.4 to 7.5 ps off; a
+  first-order edge (100 ps ramp through a lag of 60 or 100 ps, own rise 155.7 and
+  235.1 ps) reads 5.0 to 15.9 ps long at 10 of 16 cases. Cause: what passes the mixer
+  near fc from a 100 ps baseband edge is indistinguishable from carrier by a low-pass;
+  the reference assumes an erf edge's shape, and a first-order edge's corner leaks
+  into the kernel's image by the phase. Not fixed.
