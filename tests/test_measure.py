@@ -334,7 +334,7 @@ def test_amplitude_at_fixed_frequency():
 # the control step. A scratch run of the rise bench at tt (extracted core, schematic
 # buffer) with the tank stopped by 0.5 ohm across LP-LN showed at most 2.2 mV of
 # baseband at the port (a 50 ps spike at the control edge, then a 1 mV hump over
-# about 0.5 ns, 0.2 mV left after it); 3 mV rounds that up. The records: 0 to 12 ns
+# about 0.5 ns, 0.2 mV left after it), and 1.8 mV at ss_cold; 3 mV rounds that up. The records: 0 to 12 ns
 # at 1 ps, a 3.95 GHz carrier of 140 mV (the bench's at tt), the control step at
 # 6 ns and the envelope's erf edge centred on 6.3 ns.
 

@@ -620,7 +620,8 @@ bench at tt and ss_cold (extracted core, schematic buffer).
   amplified the residue near the kernel's nulls. Not used.
 - **Still missed (listed in tests/known_misses.txt, xfail):** with a 3 mV baseband
   step (100 ps edges, 0.1 ns after the control step; the bench showed at most 2.2 mV of
-  baseband at tt in a scratch run with the tank stopped) 8 of 24 cases read 5.7 to
+  baseband at tt and 1.8 mV at ss_cold in scratch runs with the tank stopped by
+  0.5 ohm across LP-LN) 8 of 24 cases read 5.7 to
   7.6 ps off, and with the bench's harmonics added 8 of 24 read 5.4 to 7.5 ps off; a
   first-order edge (100 ps ramp through a lag of 60 or 100 ps, own rise 155.7 and
   235.1 ps) reads 5.0 to 15.9 ps long at 10 of 16 cases. Cause: what passes the mixer
