@@ -161,6 +161,97 @@ configuration signoff/atten.toml, layout/rules.py; figures extracted unless said
   bench prints clamped = 1 and pm_deg = 180 where the gain stays 6 dB or more under
   unity at every frequency, and fails otherwise.
 
+### The shunt gate's own reference and the off-at-trough rule (D1, R2)
+
+Figures below: atten_rel, `signoff sim signoff/orca_keyer.toml atten_rel --corner C
+--schematic --samples 0` (one corner a run, scratch copies of the cell; the committed
+cell is unchanged), and the whole-macro lin bench where named. The committed cell,
+same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transient)
+6.56, 8.13, 6.92, 5.32, 3.77% FS; loss 2.25, 2.53, 2.10, 2.70, 2.26 dB; isolation
+45.12, 46.09, 53.78, 39.21, 43.88 dB; shunt_on_vt_mv -67.4, -120.2, -197.5, +88.4,
++45.7; off_trough_vgs_mv +48.1, +23.4, +18.8, +102.2, +101.1; macro lin 5.89% ss_hot,
+5.41% ff_hot (amplitude fully on 126.24 and 133.28 mV).
+
+- **An exact shunt reference costs linearity (attempt 1 of atten_shunt_reference,
+  ideal stand-in).** Symptom: with the shunt gate held at its own threshold less
+  50 mV keyer on at every corner (an ideal source in series with XRG3, offset fading
+  linearly to zero at VC = VL; a direction, not a result), shunt_on_vt_mv -57.0,
+  -58.0, -50.2, -54.1, -52.7, but block lin 6.51, 8.13, 7.10, 6.65, 5.73% FS (worse
+  at ss_cold, ff_hot and ff_cold), loss 2.27, 2.63, 2.36, 2.42, 2.09 dB (0.26 dB
+  worse at ss_cold, 0.28 dB better at ff_hot), isolation within 0.5 dB; macro lin
+  5.96% ss_hot and 5.76% ff_hot (5.89 and 5.41 without), amplitude fully on 124.83 and
+  137.07 mV. Cause: with the series gates referenced (D1), the shunt's knee no longer
+  helps the window: held just under threshold at the slow corners it conducts into
+  the top of the window and lowers the on level; pulled down at the fast corners it
+  starts conducting later in the window. The earlier study's 3 points at ss_cold were
+  read with Rs = 500 ohm, before the generator was built. Fix: none; the shunt gate
+  stays on VS (the better design).
+- **An open-loop shunt replica does not track the shunt's threshold (attempt 2,
+  transistors).** Symptom: a diode-connected shunt replica (200/0.3 um, 40 fingers,
+  fed twice XPB's current) switched onto G3 by an NMOS on VC (2/0.5 um), XRG3 raised
+  to 5 kohm: the replica's level minus the shunt's triode-fit threshold -55 tt, -94
+  ss_hot, -82 ss_cold, -9 ff_hot, +13 ff_cold mV (scratch DC); block lin 14.02% FS at
+  ff_hot and 8.93% at ss_cold, shunt_on_vt_mv +7.4 and -114.6, loss 2.51 / 2.15 dB.
+  Cause: (1) the row's threshold is a triode fit over the gate's range up to VDD, and
+  a diode at a fixed current density sits 60 to 110 mV higher against it at the fast
+  corners than at the slow ones (scratch DC of one 5/0.3 um finger: at 0.3 uA/um
+  -56, -84, -75, -26, -1 mV), against the +-40 mV that D1 allows the offsets; (2)
+  the switch conducts while VS is already high, so G3 is pulled 170 to 510 mV under
+  VS in the middle of the window at the fast corners. Fix: none.
+- **A loop replica would not track it either (attempt 3, scratch study).** A triode
+  threshold extractor (two shunt replicas at equal VDS, widths 1:2, gates D apart, a
+  loop setting equal currents, so that V1 - D = Vt for a linear triode conductance)
+  against the same fit: V1 - D - Vt +26, +15, +5, +61, +63 mV (D = 0.3 V, VDS 20 mV)
+  and +43, +19, +23, +74, +92 mV (D = 0.15 V): 58 to 73 mV of spread. A signed offset
+  (up at the slow corners, down at the fast ones) also needs a source and a sink on
+  G3 and a matched pair on VS, two generators of the series generator's size; with
+  attempt 1 showing no row to gain, it was not built.
+- **The off series devices conduct at the RF trough at every corner
+  (atten_off_rule).** Symptom: extracted (signoff sim ... atten_rel --corner C
+  --samples 0), off_trough_vgs_mv +53.1 tt, +30.3 ss_hot, +24.7 ss_cold, +105.95
+  ff_hot, +104.8 ff_cold: over the threshold at every corner (the plan's inequality
+  asks at most -100 mV). Cause: keyer off, the 1.5 kohm gate resistor leaves each
+  series gate floating at 4 GHz between its source and drain: at ff_hot RFIN swings
+  -0.255 to +0.323 V and G1 0.122 to 0.379 V, half of it, so VGS at the trough and
+  VGD at the crest peak alike at the gate's DC level plus about half the swing (0.12
+  to 0.15 V). The rule asks the keyer-off gate at Vt - 0.25 V, while D1's row
+  atten_series_gate_off and the linearity study hold it at Vt - 0.1 V +- 40 mV. At the
+  fast corners it is not even there: at ff_hot the generator adds nothing (gate on VL,
+  series_off_vt_mv -19.8), and at ff_cold its replica, biased in saturation, puts the
+  gate at Vt - 21 mV, not Vt - 0.1 V (the same triode-against-saturation spread as in
+  attempt 2 above).
+  Attempts (stand-ins in scratch copies of the cell, a direction):
+  1. Series gates pulled down 105 mV keyer off at the fast corners, fading linearly
+     to zero at VC = VDD: off_trough_vgs_mv +34.3 ff_hot, +43.1 ff_cold; block lin
+     6.23 and 7.98% FS (5.32 and 3.77 without); isolation 53.8 and 62.9 dB.
+  2. The same with 205 mV: -28.3 and -26.3 mV (off at the trough, short of the -100 mV
+     margin); block lin 8.15 and 12.55% FS; macro lin at ff_cold 12.58% FS (locked
+     limit 10; 4.56 without, same bench and flags).
+  3. Vrf about 0.1 V from an rppd divider to VDD (transistor-level cell change):
+     the keyer-off trough does not move (largest VG1 - min(VRFIN, VMID) 0.384 V against
+     0.386 V at ff_hot, 0.542 against 0.543 V at ss_cold; the bench's figure reads
+     +136.7 / +99.5 mV because it subtracts the on-state Vrf). Cause: keyer off, the
+     shunt ties MID, and through Rp1 and Rp2 RFIN and RFO, to VSS; Vrf reaches the path
+     only when the shunt is off.
+  4. Series gates pulled down 160 mV at the keyer-off level only, released linearly
+     between VC = 0.207 VDD and 0.235 VDD, under the window's start (0.2 Vm): block lin
+     unchanged (6.56, 8.13, 6.93, 5.31, 3.77% FS), off_trough_vgs_mv -39.9, -57.1,
+     -48.0, -0.8, +10.7; isolation 55.0 to 67.9 dB; series_off_vt_mv -241 to -257 at
+     tt and the slow corners, outside the row atten_series_gate_off (-140 to -60 mV,
+     read keyer off); macro lin at ff_cold 4.56% FS, as without.
+  5. A second shunt at RFIN (30/0.3 um, its gate on VS through its own 250 ohm), so
+     that the buffer is loaded keyer off: at ff_hot off_trough_vgs_mv +62.0, block lin
+     3.12% FS, isolation 45.7 dB, loss 3.01 dB (block row at most 3 dB: missed), macro
+     lin 2.88% FS and amplitude fully on 129.09 mV (133.28 without); at ss_hot
+     -27.5 mV, block lin 11.94% FS, loss 2.68 dB.
+  Fix: not made. Attempt 4 shows the rule can be met without touching the window,
+  but as transistors it needs a sink on each series gate that acts only near the
+  keyer-off level (a comparator on VC against a VDD fraction between VL and 0.2 Vm),
+  a matched source into VC (the sink's current would otherwise pull the driver's VL
+  down by RL x 2 I, about 80 mV for 160 mV at the gates), and the row
+  atten_series_gate_off read at the window's start instead of keyer off; not built
+  in this session.
+
 ## ctl_driver (control driver)
 
 - **Tail mirror short (first cut).** Symptom: VL 333 mV at tt, Itail 12% short.
