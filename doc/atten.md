@@ -13,7 +13,8 @@ the gate bias.
 
 Sizes: series 70/0.16 um (13 fingers), shunt 30/0.3 um (6 fingers), Rp 2.7 kohm,
 series gate rppd Rs 1.5 kohm, shunt gate rppd 250 ohm, Vrf = 0 V. Every figure on this
-page is from a schematic simulation (ngspice, IHP SG13G2 models); none is from a layout.
+page is from an ngspice simulation (IHP SG13G2 models), schematic unless marked
+extracted (the drawn cell, extracted by Magic, capacitance only).
 
 ## Why the gates are referenced, and how
 
@@ -63,13 +64,14 @@ The circuit (all in `cells/atten.spice`):
   ss_cold, the loop clamped (Ic = 0, no crossing) at ff_hot; settling after a +20 mV
   VDD step 6.6 to 14.7 ns (doc/failures.md, atten).
 - **The shunt gate stays on VS.** The design review asked for the shunt gate to be held
-  about 0.05 V under the shunt's threshold keyer on as well. With the series gates
-  referenced, a study with ideal offsets (below) read 4.1 to 8.4% FS without any shunt
-  offset and 4.4 to 6.5% with it, the difference at ss_cold only; a second generator of
-  the same kind on VS would have doubled the network and its dynamic load on VS, so it
-  was not built. The shunt's on level minus its threshold is printed
-  (atten_rel.shunt_on_vt_mv): -195 mV at ss_cold to +108 mV at ff_hot; at ff_hot the
-  shunt conducts a little keyer on (block loss 2.75 dB there, limit 3).
+  about 0.05 V under the shunt's threshold keyer on as well. An exact ideal stand-in of
+  that offset, run on the built cell, makes linearity worse, not better (section "The
+  shunt gate's own reference", below), and no open-loop replica of the shunt tracks
+  the threshold as the bench defines it within the +-40 mV the offsets are allowed;
+  it was therefore not built. The shunt's on level minus its threshold is printed
+  (atten_rel.shunt_on_vt_mv): extracted -67.4 tt, -120.2 ss_hot, -197.4 ss_cold,
+  +88.4 ff_hot, +45.7 mV ff_cold; at the fast corners the shunt conducts a little
+  keyer on (block loss 2.66 dB at ff_hot extracted, limit 3).
 
 Why not a divider to VDD at each gate (the design review's suggestion for a positive
 offset): a divider carries its offset current through the gate resistor into VC. For
@@ -242,6 +244,70 @@ With the fixed-slope fade (0.27), the macro's rise at ss_cold read 358.8 ps with
 Rs = 500 ohm, 358.9 ps with 1 kohm and 439.7 ps with 2 kohm: the gate starts from just
 under its threshold, so Rs costs little below 1.5 kohm; 1.5 kohm halves the offset
 current against 750 ohm.
+
+## The shunt gate's own reference, and the off-at-trough rule
+
+Run on the committed cell and on scratch copies of it (never committed), atten_rel
+one corner a run: `signoff sim signoff/orca_keyer.toml atten_rel --corner C --schematic
+--samples 0`; the whole-macro lin bench the same way where named. Stand-ins are ideal
+sources in series with a gate resistor: a direction, not a result. Each attempt, with
+its cause, is in doc/failures.md (atten).
+
+Committed cell, extracted (`... atten_rel --corner C --samples 0`):
+
+| corner | shunt on - Vt mV | series off - Vt mV | off trough VGS - Vt mV | block lin % FS | iso dB | loss dB |
+|---|---|---|---|---|---|---|
+| tt | -67.4 | -86.6 | +53.1 | 6.46 | 43.99 | 2.21 |
+| ss_hot | -120.2 | -121.9 | +30.3 | 8.16 | 43.94 | 2.47 |
+| ss_cold | -197.4 | -133.4 | +24.7 | 7.03 | 49.47 | 2.05 |
+| ff_hot | +88.4 | -19.8 | +105.95 | 5.41 | 39.01 | 2.66 |
+| ff_cold | +45.7 | -20.6 | +104.8 | 4.04 | 43.21 | 2.22 |
+
+Shunt reference (schematic; committed cell / exact stand-in, shunt gate at its
+threshold less 50 mV keyer on, fading linearly to zero at VC = VL):
+
+| corner | shunt on - Vt mV | block lin % FS | loss dB | iso dB |
+|---|---|---|---|---|
+| tt | -67.4 / -57.0 | 6.56 / 6.51 | 2.25 / 2.27 | 45.12 / 45.10 |
+| ss_hot | -120.2 / -58.0 | 8.13 / 8.13 | 2.53 / 2.63 | 46.09 / 45.98 |
+| ss_cold | -197.5 / -50.2 | 6.92 / 7.10 | 2.10 / 2.36 | 53.78 / 53.52 |
+| ff_hot | +88.4 / -54.1 | 5.32 / 6.65 | 2.70 / 2.42 | 39.21 / 39.49 |
+| ff_cold | +45.7 / -52.7 | 3.77 / 5.73 | 2.26 / 2.09 | 43.88 / 44.05 |
+
+Macro lin (schematic): 5.89 / 5.96% FS at ss_hot, 5.41 / 5.76% FS at ff_hot; amplitude
+fully on 126.24 / 124.83 mV and 133.28 / 137.07 mV. With the series gates referenced
+the shunt's knee no longer shapes the window's top in the envelope's favour: the exact
+offset costs up to 2 points of block linearity and 0.26 dB of loss at ss_cold, and buys
+only loss at the fast corners. A transistor replica was tried too (a diode-connected
+shunt replica switched onto G3 by VC): 14.02% FS at ff_hot. A diode at a fixed
+current density sits 60 to 110 mV higher against the triode-fit threshold at the fast
+corners than at the slow ones, and a two-point triode extractor 58 to 73 mV; D1 allows
++-40 mV.
+
+Off-at-trough rule (row atten_off_rule, pending). The plan's inequality asks an off
+series device's VGS at the RF trough at least 0.1 V under its threshold; it is over
+the threshold at every corner (table above), not only at the fast ones. Keyer off,
+each series gate floats at 4 GHz behind its 1.5 kohm and rides half the RF swing
+(ff_hot: RFIN -0.255 to +0.323 V, G1 0.122 to 0.379 V), so the worst VGS is the gate's
+DC level plus 0.12 to 0.15 V; the rule then asks the keyer-off gate at about
+Vt - 0.25 V, the linearity (and the row atten_series_gate_off) at Vt - 0.1 V +-
+40 mV. Stand-ins at the fast corners, schematic (off trough mV / block lin % FS):
+
+| attempt | ff_hot | ff_cold | other |
+|---|---|---|---|
+| committed cell | +102.2 / 5.32 | +101.1 / 3.77 | |
+| gates -105 mV keyer off, fading to zero at VC = VDD | +34.3 / 6.23 | +43.1 / 7.98 | iso 53.8 / 62.9 dB |
+| gates -205 mV, same fade | -28.3 / 8.15 | -26.3 / 12.55 | macro lin ff_cold 12.58% FS (4.56 without) |
+| Vrf about 0.1 V (rppd divider; transistor-level) | no change (largest VGS 0.384 against 0.386 V) | | keyer off the shunt ties the path to VSS |
+| gates -160 mV at the keyer-off level only, released between VC = 0.207 and 0.235 VDD | -0.8 / 5.31 | +10.7 / 3.77 | tt -39.9 / 6.56, ss_hot -57.1 / 8.13, ss_cold -48.0 / 6.93; series off - Vt -241 to -257 mV at tt and the slow corners; macro lin ff_cold 4.56% FS, as without |
+| second shunt at RFIN (30/0.3 um, gate on VS) | +62.0 / 3.12 | | loss 3.01 dB at ff_hot (block row 3 dB), macro lin 2.88% FS there; at ss_hot -27.5 mV, block lin 11.94% FS, loss 2.68 dB |
+
+The keyer-off level lies under the window's start (0.2 Vm), so a pull-down that acts
+only there meets the rule with the window untouched (fourth row). Built as
+transistors it needs a sink on each series gate switched by VC against a VDD fraction
+between VL and 0.2 Vm, a matched source into VC (or the driver's VL falls by about
+80 mV), and the row atten_series_gate_off read at the window's start; not built in
+this session, so the rule stays pending.
 
 ## Attempts (ORCA-KEYER design review, D1)
 
