@@ -21,8 +21,18 @@
 * The current Ig that enters each gate returns into VC through Rs; a matched sink on VC
 * (XNVC) takes it out again, so the driver sees (nearly) no DC current from the network
 * and its levels stay where its replica puts them.
-* The shunt gate stays on VS: with the series gates referenced, shunt offsets gave
-* about 3 points of linearity at ss_cold only (study with ideal offsets, doc/atten.md).
+* The shunt gate stays on VS (ORCA-KEYER design review, D1, asks it about 0.05 V under
+* the shunt's own threshold keyer on). On this cell an exact ideal stand-in of that
+* offset made linearity worse: block 5.32 -> 6.65% FS at ff_hot, 6.92 -> 7.10 at
+* ss_cold; macro lin 5.41 -> 5.76 at ff_hot, 5.89 -> 5.96 at ss_hot (atten_rel and
+* lin, schematic, --samples 0); and no open-loop shunt replica tracks the bench's
+* triode-fit threshold within the +-40 mV allowed (the diode replica tried: 107 mV
+* of spread over the corners). Printed, extracted (atten_rel --corner C --samples 0;
+* tt, ss_hot, ss_cold, ff_hot, ff_cold): shunt on minus Vt -67.4, -120.2, -197.4,
+* +88.4, +45.7 mV; off series devices' VGS at the RF trough minus Vt +53.1, +30.3,
+* +24.7, +105.95, +104.8 mV (over the threshold at every corner; the plan's
+* inequality asks at most -100 mV).
+* Attempts and their figures: doc/atten.md, doc/failures.md (atten).
 *
 * RF DC level: Vrf = 0 V (doc/atten.md). The VRF port is the RF return of the off-core
 * L-match's shunt inductor, held at 0 V DC by XRV and decoupled to VSS by XCV.
