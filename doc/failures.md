@@ -238,7 +238,9 @@ same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transien
      unchanged (6.56, 8.13, 6.93, 5.31, 3.77% FS), off_trough_vgs_mv -39.9, -57.1,
      -48.0, -0.8, +10.7; isolation 55.0 to 67.9 dB; series_off_vt_mv -241 to -257 at
      tt and the slow corners, outside the row atten_series_gate_off (-140 to -60 mV,
-     read keyer off); macro lin at ff_cold 4.56% FS, as without.
+     read keyer off); macro lin at ff_cold 4.56% FS, as without; macro amp at ff_hot
+     132.31 mV on and 57.94 dB isolation (132.31 mV and 39.93 dB without); rise at
+     ss_cold 359.0 ps (380.4 without).
   5. A second shunt at RFIN (30/0.3 um, its gate on VS through its own 250 ohm), so
      that the buffer is loaded keyer off: at ff_hot off_trough_vgs_mv +62.0, block lin
      3.12% FS, isolation 45.7 dB, loss 3.01 dB (block row at most 3 dB: missed), macro
