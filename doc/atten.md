@@ -279,7 +279,8 @@ fully on 126.24 / 124.83 mV and 133.28 / 137.07 mV. With the series gates refere
 the shunt's knee no longer shapes the window's top in the envelope's favour: the exact
 offset costs up to 2 points of block linearity and 0.26 dB of loss at ss_cold, and buys
 only loss at the fast corners. A transistor replica was tried too (a diode-connected
-shunt replica switched onto G3 by VC): 14.02% FS at ff_hot. A diode at a fixed
+shunt replica switched onto G3 by VC): shunt on - Vt -37.8, -100.3, -114.6, +7.4,
++38.4 mV (tt, ss_hot, ss_cold, ff_hot, ff_cold), block lin 8.16 to 14.29% FS. A diode at a fixed
 current density sits 60 to 110 mV higher against the triode-fit threshold at the fast
 corners than at the slow ones, and a two-point triode extractor 58 to 73 mV; D1 allows
 +-40 mV.

@@ -190,8 +190,10 @@ same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transien
   transistors).** Symptom: a diode-connected shunt replica (200/0.3 um, 40 fingers,
   fed twice XPB's current) switched onto G3 by an NMOS on VC (2/0.5 um), XRG3 raised
   to 5 kohm: the replica's level minus the shunt's triode-fit threshold -55 tt, -94
-  ss_hot, -82 ss_cold, -9 ff_hot, +13 ff_cold mV (scratch DC); block lin 14.02% FS at
-  ff_hot and 8.93% at ss_cold, shunt_on_vt_mv +7.4 and -114.6, loss 2.51 / 2.15 dB.
+  ss_hot, -82 ss_cold, -9 ff_hot, +13 ff_cold mV (scratch DC); atten_rel (tt, ss_hot,
+  ss_cold, ff_hot, ff_cold): shunt_on_vt_mv -37.8, -100.3, -114.6, +7.4, +38.4; block
+  lin 11.70, 8.16, 8.93, 14.02, 14.29% FS; tau at G3 (tau_vs_ps) 344 to 512 ps against
+  225 to 236 with 250 ohm.
   Cause: (1) the row's threshold is a triode fit over the gate's range up to VDD, and
   a diode at a fixed current density sits 60 to 110 mV higher against it at the fast
   corners than at the slow ones (scratch DC of one 5/0.3 um finger: at 0.3 uA/um
