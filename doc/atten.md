@@ -301,19 +301,24 @@ Vt - 0.25 V, the linearity (and the row atten_series_gate_off) at Vt - 0.1 V +-
 | gates -205 mV, same fade | -28.3 / 8.15 | -26.3 / 12.55 | macro lin ff_cold 12.58% FS (4.56 without) |
 | Vrf about 0.1 V (rppd divider; transistor-level) | no change (largest VGS 0.384 against 0.386 V) | | keyer off the shunt ties the path to VSS |
 | gates -160 mV at the keyer-off level only, released between VC = 0.207 and 0.235 VDD | -0.8 / 5.31 | +10.7 / 3.77 | tt -39.9 / 6.56, ss_hot -57.1 / 8.13, ss_cold -48.0 / 6.93; series off - Vt -241 to -257 mV at tt and the slow corners; macro lin ff_cold 4.56% FS, as without; macro amp at ff_hot 132.31 mV on, isolation 57.94 dB (39.93 without); rise at ss_cold 359.0 ps (380.4 without) |
+| the same as transistors (comparator on VC against 0.215 VDD, gate sinks, matched VC source) | +45.6 / 5.35 | +33.7 / 3.83 | tt -7.6 / 6.62, ss_hot -21.3 / 8.20, ss_cold -22.5 / 6.94; macro lin 5.97 ff_hot, 6.18 ss_hot; **macro rise at ss_cold 697.7 ps** (locked 500; 380.4 without): the comparator releases the sinks 1 to 2 ns late |
 | second shunt at RFIN (30/0.3 um, gate on VS) | +62.0 / 3.12 | | loss 3.01 dB at ff_hot (block row 3 dB), macro lin 2.88% FS there; at ss_hot -27.5 mV, block lin 11.94% FS, loss 2.68 dB |
 
 The keyer-off level lies under the window's start (0.2 Vm), so a pull-down that acts
 only there meets the rule with the window untouched (the row "keyer-off level
 only"). Built as
-transistors it needs a sink on each series gate switched by VC against a VDD fraction
-between VL and 0.2 Vm, a matched source into VC (or the driver's VL falls by about
-80 mV), and the row atten_series_gate_off read at the window's start; not built in
-this session, so the rule stays pending. Nothing was added to the cell or its
+transistors (a sink on each series gate switched by VC against a VDD fraction between
+VL and 0.2 Vm, a matched source into VC) it cost the locked rise row at ss_cold, since
+a comparator on the bias network's 11 to 22 uA releases the gates 1 to 2 ns late; a
+faster one needs tens of uA more and headroom at 1.08 V. At tt and the slow corners
+the rule also takes the row atten_series_gate_off (read keyer off) out of its band:
+there the two can't both hold. The rule stays pending; the committed cell is
+unchanged. Nothing was added to the cell or its
 layout: no redraw, extraction, atten_loop, amp, rise, stress or S11 run was needed
 for these attempts, and none of the stand-ins was run extracted or with mismatch
 samples; of the macro rows, lin ran with the stand-ins where the tables name it, and
-amp (ff_hot) and rise (ss_cold) with the keyer-off pull-down only.
+amp (ff_hot) and rise (ss_cold) with the keyer-off pull-down (ideal and as
+transistors) only.
 
 ## Attempts (ORCA-KEYER design review, D1)
 

@@ -248,13 +248,33 @@ same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transien
      3.12% FS, isolation 45.7 dB, loss 3.01 dB (block row at most 3 dB: missed), macro
      lin 2.88% FS and amplitude fully on 129.09 mV (133.28 without); at ss_hot
      -27.5 mV, block lin 11.94% FS, loss 2.68 dB.
-  Fix: not made. Attempt 4 shows the rule can be met without touching the window,
-  but as transistors it needs a sink on each series gate that acts only near the
-  keyer-off level (a comparator on VC against a VDD fraction between VL and 0.2 Vm),
-  a matched source into VC (the sink's current would otherwise pull the driver's VL
-  down by RL x 2 I, about 80 mV for 160 mV at the gates), and the row
-  atten_series_gate_off read at the window's start instead of keyer off; not built
-  in this session.
+  6. Attempt 4 as transistors (scratch cell): a PMOS pair (VC against a tap VT of the
+     VL-copy divider at 0.215 VDD, tail one XPB unit), its VC side mirrored against
+     half the tail into a node whose inverter switches a sink of 6 bias units
+     (NB mirror) on each series gate and a 10-unit PMOS source into VC (the sinks'
+     current back into VC). atten_rel (tt, ss_hot, ss_cold, ff_hot, ff_cold):
+     off_trough_vgs_mv -7.6, -21.3, -22.5, +45.6, +33.7; block lin 6.62, 8.20, 6.94,
+     5.35, 3.83% FS; isolation 59.1 to 64.2 dB; series_off_vt_mv -210 to -232 at tt
+     and the slow corners; tau at the series gates 529 to 578 ps (330 to 359 without).
+     Macro: lin 5.97% ff_hot and 6.18% ss_hot (5.41, 5.89 without); amp at ff_hot
+     132.25 mV, 56.22 dB, pulling 1.78% (0.057 without); **rise at ss_cold 697.7 ps
+     (locked limit 500 ps; 380.4 without)**. Cause: the comparator runs on 11 to
+     22 uA, so its output node slews for 1 to 2 ns after VC passes VT and the sinks
+     hold the gates down into the rise; at the fast corners the sinks sit in triode
+     (gates near 0.1 V) and pull 130 mV, not 160.
+  7. The same with sinks of 9 units and a 15-unit source: off_trough_vgs_mv -25.2,
+     -38.5, -40.7 (tt, ss_hot, ss_cold), +18.5 ff_cold; at ff_hot the bench's level
+     placement failed (the levels do not cover 0.2 Vm: VC steps up by the
+     sink-to-source mismatch when the comparator releases, VL moves -16 to +7 mV over
+     the corners in a DC sweep). A faster comparator (tail 8 units) lost its tail's
+     headroom at 1.08 V (no pull-down at the slow corners, scratch DC).
+  Fix: not made; the committed cell is unchanged. Attempt 4 shows the rule can be met
+  without touching the window; built as transistors (6, 7) it costs the locked rise
+  row at ss_cold unless the comparator is fast (tens of uA more, with headroom at
+  1.08 V), needs the VC source matched to the sinks over the corners, and takes the
+  project row atten_series_gate_off (read keyer off, -140 to -60 mV) out of its band
+  at tt and the slow corners: there the rule and that row can't both hold (ss_cold:
+  -135 mV keyer off already leaves +19 mV at the trough).
 
 ## ctl_driver (control driver)
 
