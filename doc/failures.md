@@ -267,7 +267,7 @@ same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transien
      placement failed (the levels do not cover 0.2 Vm: VC steps up by the
      sink-to-source mismatch when the comparator releases, VL moves -16 to +7 mV over
      the corners in a DC sweep). Faster comparators (tail 4 or 8 units) gave no pull-down at
-     the slow corners in a scratch DC sweep (its tail likely short of headroom at
+     the slow corners in a scratch DC sweep (their tails likely short of headroom at
      1.08 V; not analysed further).
   Fix: not made; the committed cell is unchanged. Attempt 4 shows the rule can be met
   without touching the window; built as transistors (6, 7) it costs the locked rise
