@@ -2,7 +2,7 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings
+.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings model-tb
 
 # the drawn core: one KLayout Python script a block places the kit's PCells and
 # wires them; the GDS is built here, never committed
@@ -65,6 +65,22 @@ signoff: gds pex
 # supply, passives against transistors): logs and a summary in build/crossings/
 crossings: gds pex
 	bash benches/crossings.sh
+
+# the real-number model (model/orca_keyer.sv) and its testbench in Icarus: one
+# Gaussian control pulse (sigma 0.4 ns) at code 8 from a parameter file
+# (MODEL_PARAMS: by default the test table of tests/cases; the model bench writes a
+# corner's own into its run folder), the port waveform in build/model/gauss.txt
+MODEL_PARAMS ?= tests/cases/model_params_example.txt
+MODEL_SV := model/orca_keyer.sv model/tb_orca_keyer.sv
+
+build/model/tb.vvp: $(MODEL_SV)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SV)
+
+model-tb: build/model/tb.vvp
+	vvp -n build/model/tb.vvp +params=$(MODEL_PARAMS) +out=build/model/gauss.txt \
+	  +mode=gauss +t0_ns=5 +sig_ns=0.4 +code=8 +tstop_ns=10
+	@echo "port waveform: build/model/gauss.txt"
 
 pending:
 	cat signoff/pending

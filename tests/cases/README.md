@@ -10,3 +10,11 @@ and an empty file (`empty.wrdata`). The other cases are made in the tests.
 Magic's extraction (one instance a finger, channel nets in either order): a
 three-finger nmos, a one-finger nmos of another length, a two-finger pmos, an rppd,
 a MIM and a wiring capacitance.
+
+`model_params_example.txt`: a parameter file of the real-number model
+(model/orca_keyer.sv) written by hand for tests/test_model.py, not from a simulation:
+f(code) = 4.20 GHz - code x 20 MHz, a three-point envelope table (2, 40 and 125 mV
+at CTLP - CTLN = -0.62, 0 and +0.62 V), tau 100 ps. `model_params_garbled.txt` (a
+word where a frequency stands), `model_params_no_tau.txt` (its tau_s line left out)
+and `model_params_unordered.txt` (envelope points out of order) are copies of it that
+the model must refuse.
