@@ -572,3 +572,23 @@ same extracted netlists) with one element changed, not committed.
   quadrature (exact for Gaussian-like edges). One test case (150 ps edge at phase
   1.9 rad) still reads 6.1 ps long against the 5 ps bound: listed in
   tests/known_misses.txt. The rise row is judged on the raw (longer) reading.
+
+## model (real-number model, its bench and its planted fault)
+
+- **Frequency fit refused at codes 0 and 15.** Symptom: the model bench stopped with
+  'record holds 19.0 cycles, fewer than 20' (window 5 to 10 ns), then '20.0 cycles,
+  fewer than 20' (5 to 10.5 ns), model bench, tt, core extracted, buffer schematic.
+  Cause: fit_sine counts the cycles at its starting frequency, the strongest FFT bin,
+  which sits up to one bin (1/span, 180 MHz) under the carrier, so a window of just
+  over 20 periods at code 15's 3.73 GHz reads under 20. Fix: the window 5 to 11.5 ns
+  (6.5 ns, 24 periods at code 15), runs of 11.5 ns.
+- **A schematic-only slip in the drawn trim bank could not be simulated.** Symptom:
+  with bit 2 built from two units in cells/trim_bank.spice only, the extraction
+  (build/pex) still holds four, so no simulated row moves; with the patched schematic
+  copied over the extracted netlist (a scratch copy of the project), signoff refused
+  the run: 'build/pex/trim_bank.spice is not an extraction of this cell: it holds 0 fF
+  of wiring, under half of the 467.4 fF that Magic finds' (trim_sweep, tt). Cause:
+  signoff simulates a drawn block's extraction, which must match its schematic and
+  hold Magic's wiring; a slip in the schematic alone is seen only by LVS. Fix: the
+  planted fault (tests/faults/trim_bit2_units.patch) carries the same slip into the
+  layout script's row sequence, and its build redraws and re-extracts the bank.
