@@ -2,7 +2,7 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings model-tb
+.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings model-tb model-params model-train model-trim-sweep
 
 # the drawn core: one KLayout Python script a block places the kit's PCells and
 # wires them; the GDS is built here, never committed
@@ -81,6 +81,34 @@ model-tb: build/model/tb.vvp
 	vvp -n build/model/tb.vvp +params=$(MODEL_PARAMS) +out=build/model/gauss.txt \
 	  +mode=gauss +t0_ns=5 +sig_ns=0.4 +code=8 +tstop_ns=10
 	@echo "port waveform: build/model/gauss.txt"
+
+# the long sweeps on the model (outside CI; results committed as small text and a
+# PNG in doc/): each corner's parameters from the model bench at that corner (one
+# signoff sim each, one ngspice at a time; make -j2 runs two corners at once)
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+MODEL_DEPS := $(MODEL_SV) benches/model_bench.py benches/host.inc top/orca_keyer.spice \
+  top/offcore.spice $(wildcard cells/*.spice) $(PEX)
+
+build/model/params_%.txt: $(MODEL_DEPS)
+	@mkdir -p build/model
+	signoff sim $(CONFIG) model --corner $* --samples 0 -j 1 --out build/model/bench_$*
+	cp build/model/bench_$*/spec/model/$*/model_params.txt $@
+
+model-params: $(MODEL_CORNERS:%=build/model/params_%.txt)
+
+build/model/train.vvp: $(MODEL_SV)
+	@mkdir -p build/model
+	iverilog -g2012 -Ptb_orca_keyer.DT_PS=1.0 -o $@ $(MODEL_SV)
+
+# a TH-PPM train of 1024 pulses at each corner: PSD, -10 dB bandwidth, burst shape
+# against the control Gaussian (doc/model_train.md, doc/plots/model_train.png)
+model-train: model-params build/model/train.vvp
+	$(PY) model/sweeps.py train $(MODEL_CORNERS)
+
+# the production trim procedure on the model at each corner, every code's frequency
+# (doc/model_trim_sweep.md)
+model-trim-sweep: model-params build/model/tb.vvp
+	$(PY) model/sweeps.py trim $(MODEL_CORNERS)
 
 pending:
 	cat signoff/pending

@@ -6,8 +6,7 @@ on-state amplitude against the transistor macro's, at the run's corner.
 Everything is simulated here, at the run's corner, through signoff's
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn blocks extracted unless the run is
 --schematic), in $SIGNOFF_DIR; nothing is read from another bench, a cache or a
-committed table. ngspice runs one at a time (num_threads=1, from the header's
-[spice] init and set again in each deck).
+committed table. ngspice runs one deck at a time, each with set num_threads=1.
 
 1. Whole macro at code 8, control held on (the amp bench's on state: the host of
    benches/amp.sp, package model, start-up kick, 1 ps step, 2 ps largest step),
@@ -18,10 +17,11 @@ committed table. ngspice runs one at a time (num_threads=1, from the header's
    definitions allow it (same state, same window).
 2. The keying path as blocks (ctl_driver, atten, buffer, osc_core for NBIAS, the
    match and the 50 ohm port; every port loaded as the macro loads it: the macro's
-   wire loads and decoupling, the package model), its carrier an ideal sine on LP and
-   LN at the tank's swing and f8 from step 1 (osc_core's pair hangs on those sources
-   as it hangs on the tank): the control from 50 ohm each, CTLP = x and CTLN =
-   ctl_lo + ctl_hi - x (the host's fixed levels of benches/host.inc),
+   wire loads and decoupling, the package model; LP and LN, held by the sources
+   below, need none), its carrier an ideal sine on LP and LN at the tank's swing
+   and f8 from step 1 (osc_core's pair hangs on those sources as it hangs on the
+   tank): the control from 50 ohm each, CTLP = x and CTLN = ctl_lo + ctl_hi - x
+   (the host's fixed levels of benches/host.inc),
    - on from time 0 (the .op on), the on amplitude fitted over 7 to 13 ns as A_on
      is in step 1;
    - then a descending staircase of static levels of vd = CTLP - CTLN, 2.5 ns

@@ -121,3 +121,24 @@ def test_no_parameter_file_named_fails(vvp, tmp_path):
     proc = subprocess.run(["vvp", "-n", vvp, f"+out={wave}"], capture_output=True, text=True)
     assert proc.returncode != 0
     assert "+params" in proc.stdout + proc.stderr
+
+
+def test_pulse_train_mode(vvp, tmp_path):
+    # two control pulses (sigma 0.4 ns) at 3 and 6 ns: two bursts of the table's on
+    # amplitude, each within 0.3 ns of its pulse (the two poles delay it about
+    # 0.2 ns); an unordered pulse file must fail
+    pulses = tmp_path / "pulses.txt"
+    pulses.write_text("2\n3.0 6.0\n")
+    proc, wave = run(vvp, tmp_path, EXAMPLE, "+mode=pulses", f"+pulses={pulses}", "+code=10",
+                     "+tstop_ns=9")
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    t, (v,) = M.read_wrdata(wave, 1)
+    bursts = M.find_bursts(t, v)
+    assert len(bursts) == 2
+    for b, c in zip(bursts, (3e-9, 6e-9)):
+        assert abs(b["t_centre"] - c) < 0.3e-9
+        assert 0.09 < b["peak"] < 0.13
+    bad = tmp_path / "bad.txt"
+    bad.write_text("2\n6.0 3.0\n")
+    proc, _ = run(vvp, tmp_path, EXAMPLE, "+mode=pulses", f"+pulses={bad}", "+tstop_ns=2")
+    assert proc.returncode != 0

@@ -592,3 +592,14 @@ same extracted netlists) with one element changed, not committed.
   hold Magic's wiring; a slip in the schematic alone is seen only by LVS. Fix: the
   planted fault (tests/faults/trim_bit2_units.patch) carries the same slip into the
   layout script's row sequence, and its build redraws and re-extracts the bank.
+- **The train's -10 dB bandwidth depended on the smoothing.** Symptom: on the model's
+  1024-pulse TH-PPM train at tt (make model-train), the -10 dB bandwidth of the
+  train's PSD read 0.020 GHz smoothed over 20 MHz, and 0.80, 1.30, 1.40 and 1.45 GHz
+  smoothed over 100, 200, 300 and 400 MHz. Cause: the train's PSD is lines (the
+  carrier runs on between bursts, so the envelope train's mean puts a line at the
+  carrier; the frames repeat every 5 ns and the hopping code every 40 ns), and a
+  boxcar over lines follows the strongest one. Fix: the bandwidth is read from the
+  bursts' mean energy spectrum (the mean |FFT|^2 of 3.6 ns about each burst whose
+  neighbours lie at least 3.6 ns away), the envelope under the lines: 1.383 GHz at
+  tt against 1.209 GHz for the control Gaussian itself (1.21 GHz by hand for sigma
+  0.4 ns).
