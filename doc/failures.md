@@ -744,3 +744,34 @@ bench at tt and ss_cold (extracted core, schematic buffer).
   near fc from a 100 ps baseband edge is indistinguishable from carrier by a low-pass;
   the reference assumes an erf edge's shape, and a first-order edge's corner leaks
   into the kernel's image by the phase. Not fixed.
+
+## model (real-number model, its bench and its planted fault)
+
+- **Frequency fit refused at codes 0 and 15.** Symptom: the model bench stopped with
+  'record holds 19.0 cycles, fewer than 20' (window 5 to 10 ns), then '20.0 cycles,
+  fewer than 20' (5 to 10.5 ns), model bench, tt, core extracted, buffer schematic.
+  Cause: fit_sine counts the cycles at its starting frequency, the strongest FFT bin,
+  which sits up to one bin (1/span, 180 MHz) under the carrier, so a window of just
+  over 20 periods at code 15's 3.73 GHz reads under 20. Fix: the window 5 to 11.5 ns
+  (6.5 ns, 24 periods at code 15), runs of 11.5 ns.
+- **A schematic-only slip in the drawn trim bank could not be simulated.** Symptom:
+  with bit 2 built from two units in cells/trim_bank.spice only, the extraction
+  (build/pex) still holds four, so no simulated row moves; with the patched schematic
+  copied over the extracted netlist (a scratch copy of the project), signoff refused
+  the run: 'build/pex/trim_bank.spice is not an extraction of this cell: it holds 0 fF
+  of wiring, under half of the 467.4 fF that Magic finds' (trim_sweep, tt). Cause:
+  signoff simulates a drawn block's extraction, which must match its schematic and
+  hold Magic's wiring; a slip in the schematic alone is seen only by LVS. Fix: the
+  planted fault (tests/faults/trim_bit2_units.patch) carries the same slip into the
+  layout script's row sequence, and its build redraws and re-extracts the bank.
+- **The train's -10 dB bandwidth depended on the smoothing.** Symptom: on the model's
+  1024-pulse TH-PPM train at tt (make model-train), the -10 dB bandwidth of the
+  train's PSD read 0.020 GHz smoothed over 20 MHz, and 0.80, 1.30, 1.40 and 1.45 GHz
+  smoothed over 100, 200, 300 and 400 MHz. Cause: the train's PSD is lines (the
+  carrier runs on between bursts, so the envelope train's mean puts a line at the
+  carrier; the frames repeat every 5 ns and the hopping code every 40 ns), and a
+  boxcar over lines follows the strongest one. Fix: the bandwidth is read from the
+  bursts' mean energy spectrum (the mean |FFT|^2 of 3.6 ns about each burst whose
+  neighbours lie at least 3.6 ns away), the envelope under the lines: 1.383 GHz at
+  tt against 1.209 GHz for the control Gaussian itself (1.21 GHz by hand for sigma
+  0.4 ns).

@@ -15,3 +15,11 @@ a MIM and a wiring capacitance.
 tests/test_datasheet_table.py, in the form of a sign-off run's spec/values.csv: a few
 rows at a few corners with unequal values (a missed keying count, two mismatch samples
 of which one misses), and a value that is not a number.
+
+`model_params_example.txt`: a parameter file of the real-number model
+(model/orca_keyer.sv) written by hand for tests/test_model.py, not from a simulation:
+f(code) = 4.20 GHz - code x 20 MHz, a three-point envelope table (2, 40 and 125 mV
+at CTLP - CTLN = -0.62, 0 and +0.62 V), tau 100 ps. `model_params_garbled.txt` (a
+word where a frequency stands), `model_params_no_tau.txt` (its tau_s line left out)
+and `model_params_unordered.txt` (envelope points out of order) are copies of it that
+the model must refuse.
