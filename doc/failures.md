@@ -56,6 +56,24 @@ signoff runs them.
   attempts (shorter mirrors and bleed resistors gave 176 to 223 ps at tt in scratch runs
   and cost offset range or VC balance); the driver's rows are left to the driver.
 
+- **One mismatch sample outside the offset's band after the loop's degeneration.**
+  Symptom: atten_series_gate_off_mismatch -142.62 mV at ss_hot, sample 7 of 10 (bound
+  -140; nominal -121.9 mV; 10 values -142.6 to -111.0), once XRNC (10 kohm) was under XNC
+  (atten_rel --corner ss_hot --samples 10, core extracted, on main after the replica
+  loop's branch was merged). Attempt 1: the reference current four times XPB's instead
+  of three (XPREF 8u/0.5u): nominal -108.7 mV, but sample 7 -146.85 mV (its offset
+  stayed at 91.9 mV while the nominal rose to 117 mV: the sample's error is in the main
+  generator, not in the replica). Attempt 2: as 1, with the main generator's Ie mirrors
+  (XND, XNP, XPD, XPG1, XPG2, XPN) at 0.26 um and four times the area: -117.8 to
+  -75.9 mV over the ten samples (met), -74.2 mV tt, -106.3 mV ss_cold, but the replica
+  loop's phase margin 47.5 deg at ff_cold (from 53.2) and its settling 17.2 ns at
+  ss_cold (from 14.7; bound 20). Fix (attempt 3): the 0.26 um mirrors with the reference
+  current back at three times XPB's: ten samples -135.9 to -87.1 mV at ss_hot (met, 4 mV
+  from the bound), nominal -84.9 mV tt, -107.4 ss_hot, -113.1 ss_cold; phase margin
+  53.6 deg at ff_cold; settling 6.9 / 11.8 / 16.0 ns at tt / ss_hot / ss_cold (atten_rel,
+  atten_loop, core extracted, `signoff sim ... --samples 0` one corner a run, and
+  `--samples 10` at ss_hot).
+
 ### Before D1 (gates on VC)
 
 Six attempts, each run at all five corners (atten_rel bench, .ac at 4 GHz and a 3 ns
