@@ -117,17 +117,17 @@ XPC FX IC VDD VDD sg13_lv_pmos w=8u l=0.5u ng=4 as=2.72p ad=2.72p ps=18.72u pd=1
 XMT FX VC TE VSS sg13_lv_nmos w=20u l=0.3u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u ; L = 0.3 um: turns on near VL; 20 um absorbs Ic at VC = 1 V at ss_cold with TE <= 0.55 V; about 30 fF on VC
 XRE TE VSS VSS rppd w=1u l=18.96u b=0 ; Re 5.0 kohm: fade slope about 0.3 with Rs = 1.5k, k = 2
 XPCG XD VB FX VDD sg13_lv_pmos w=48u l=0.13u ng=4 as=16.32p ad=16.32p ps=98.72u pd=98.72u ; valve: wide (|VGS| about 0.5 V at 80 uA) so that XPC keeps its headroom
-XND XD XD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u ; excess diode, Ie
-XNP XP XD VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u ; copy of Ie into the PMOS mirror
-XPD XP XP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u ; PMOS diode, Ie; short, high Vov: small mirror capacitance
-XPG1 G1 XP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; k = 2: Ig = 2 Ie into G1 (about 110 uA at ss_cold, 66 uA at tt)
-XPG2 G2 XP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; as XPG1, into G2
+XND XD XD VSS VSS sg13_lv_nmos w=4u l=0.26u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; excess diode, Ie; 8 x 0.5/0.26 um as the replica's mirrors (0.13 um devices put one of ten mismatch samples 25 mV off in offset at ss_hot)
+XNP XP XD VSS VSS sg13_lv_nmos w=4u l=0.26u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; copy of Ie into the PMOS mirror, matched to XND
+XPD XP XP VDD VDD sg13_lv_pmos w=4u l=0.26u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; PMOS diode, Ie; 0.26 um for matching (about 60 fF on XP with its copies)
+XPG1 G1 XP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; k = 2: Ig = 2 Ie into G1 (about 110 uA at ss_cold, 66 uA at tt)
+XPG2 G2 XP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; as XPG1, into G2
 * VC sink: a third copy XPN, with its drain near the gates' level (XNS at 0.3 to 0.4 V, the
 * gates at 0.28 to 0.42 V off), so that it carries what XPG1 and XPG2 carry; XNVC sinks
 * 2.75 times it from VC: 2 for the two gates and 0.75 for the drain-voltage difference
 * between XNVC (VC = VL, about 0.23 to 0.28 V) and its diode (net VC current within
 * 26 uA of zero at every corner, keyer off).
-XPN XS XP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u ; copy of Ig
+XPN XS XP VDD VDD sg13_lv_pmos w=8u l=0.26u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u ; copy of Ig
 XNS XS XS VSS VSS sg13_lv_nmos w=5.2u l=0.13u ng=4 as=1.768p ad=1.768p ps=13.12u pd=13.12u ; diode of the VC sink
 XNVC VC XS VSS VSS sg13_lv_nmos w=14.3u l=0.13u ng=11 as=4.862p ad=4.862p ps=36.08u pd=36.08u ; 11 of 4 fingers: sinks the two gate currents from VC
 * ---------------------------------------------------------------- replica loop (1/4)
