@@ -84,8 +84,9 @@ model-tb: build/model/tb.vvp
 
 # the long sweeps on the model (outside CI; results committed as small text and a
 # PNG in doc/): each corner's parameters from the model bench at that corner (one
-# signoff sim each, one ngspice at a time; make -j2 runs two corners at once)
-MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+# signoff sim each, one ngspice at a time; make -j2 runs two corners at once), at the
+# five corners and the two crossings of passives against transistors (ss_bcs, ff_wcs)
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold ss_bcs ff_wcs
 MODEL_DEPS := $(MODEL_SV) benches/model_bench.py benches/host.inc top/orca_keyer.spice \
   top/offcore.spice $(wildcard cells/*.spice) $(PEX)
 

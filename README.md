@@ -104,6 +104,8 @@ threshold-referenced gates in `doc/atten.md`.
   under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout (the `klayout` command, for the layout scripts) and Python 3 with numpy,
   pytest, matplotlib and the klayout module (`.ci/run` installs the Python packages).
+- Icarus Verilog (`iverilog`, `vvp`; 13, with -g2012) for the real-number model
+  (model/orca_keyer.sv), which the model bench and the model's tests run.
 
 ## Commands
 
@@ -129,7 +131,12 @@ extract` through layout/extract.toml, then layout/pex_merge.py merges each MOS's
 fingers), `make trim-table` (remakes the committed frequency-per-code ratio table
 `orca/trim_table.csv` on the macro at tt), `make crossings` (the crossings outside CI,
 logs in build/crossings), `make layout-png` (the layout pictures in doc/plots),
-`make signoff` (every configuration in signoff/).
+`make signoff` (every configuration in signoff/), `make model-tb` (the model in Icarus
+on a Gaussian pulse from a parameter file), `make model-params` (the model bench at
+each corner, its parameter files in build/model), `make model-train` (a 1024-pulse
+TH-PPM train on the model at each corner: spectrum, -10 dB bandwidth and burst shape,
+doc/model_train.md and doc/plots/model_train.png), `make model-trim-sweep` (the
+production trim on the model at every code and corner, doc/model_trim_sweep.md).
 
 ![keying at tt](doc/plots/keying_tt.png)
 
@@ -141,12 +148,17 @@ layout/     one KLayout script a drawn block (osc_core trim_bank ctl_driver atte
             (drawing primitives), rules.py (LU.b, wide-metal spacing), pex_merge.py,
             extract.toml, png.py; the GDS is built by make, never committed
 top/        orca_keyer.spice (the macro), offcore.spice (tank inductor, L-match)
-benches/    plain ngspice decks, their post scripts, the trim command benches
+benches/    plain ngspice decks, their post scripts, the trim and model command benches,
+            host.inc (the host: package model, trim pins, kick), crossings.sh
+model/      orca_keyer.sv (real-number SystemVerilog model), tb_orca_keyer.sv (its
+            testbench), sweeps.py (the pulse-train and trim sweeps on the model)
 orca/       measure.py (frequency, amplitude, envelope, bursts, rise, linearity, S11, power),
             trim.py (production trim), trim_table.csv (generated), atten_relation.py
 signoff/    orca_keyer.toml (kind models), orca_keyer.limits.toml (unchanged copy of the locked
             limits), osc_core/trim_bank/ctl_driver/atten.toml (kind analog), pending
 tests/      pytest for the product code and the layout tools; tests/cases (inputs written
             here), tests/faults (planted faults), known_misses.txt
-doc/        review.md, failures.md, atten.md, design_review.rst, plots/
+doc/        datasheet.md (with its generators datasheet_table.py, plot_datasheet.py),
+            review.md, failures.md, atten.md, design_review.rst, model_train.md,
+            model_trim_sweep.md, plots/
 ```
