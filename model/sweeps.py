@@ -328,12 +328,14 @@ def cmd_trim(corners):
                  "extracted), the others linear in capacitance between them, so the codes "
                  "other than 0, 8 and 15 are the model's interpolation, not transistor "
                  "figures. Untrimmed error (f8 - 4.00 GHz)/4.00 GHz, signed; trimmed error "
-                 f"|f - 4.00 GHz|/4.00 GHz, limit {TRIM_LIMIT_PCT}%. Run at the five corners, each "
-                 "at its own temperature (the locked trim row trims at 27 C; the model has no "
-                 "temperature of its own); not at the crossings. Check of the interpolation "
-                 "at tt: the trim_sweep bench (transistors, core extracted, all 16 codes) read "
-                 "4.1002 GHz at code 4 and 3.9847 GHz at code 7, against the model's 4.1003 "
-                 "and 3.9855 GHz.\n\n")
+                 f"|f - 4.00 GHz|/4.00 GHz, limit {TRIM_LIMIT_PCT}%. Run at {', '.join(corners)} "
+                 "(ss_bcs and ff_wcs, where listed, are the configuration's crossings of "
+                 "passives against transistors), each at its corner's own temperature (the "
+                 "locked trim row trims at 27 C; the model has no temperature of its own). "
+                 "Check of the interpolation at tt, read by hand from one earlier run: the "
+                 "trim_sweep bench (transistors, core extracted, all 16 codes) read 4.1002 GHz "
+                 "at code 4 and 3.9847 GHz at code 7, against the model's 4.1003 and "
+                 "3.9855 GHz.\n\n")
         fh.write("| corner | untrimmed error (%) | code | trimmed error (%) | codes measured | met |\n")
         fh.write("|---|---|---|---|---|---|\n")
         for corner, every, res in rows:

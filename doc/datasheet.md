@@ -78,8 +78,34 @@ doc/datasheet_table.py from that run's values; regenerate with
 
 ## Open rows
 
-Rows not met, each with its best figure and why, are listed in signoff/pending (CI
-prints it) and below.
+Every row of the specification is met. Open are three of the project's own rows and two
+parts of the design review's linearity repair, each held out of reach by analysis and
+at least three recorded attempts (signoff/pending, which CI prints, and the failures log,
+doc/failures.md); figures from the per-bench runs named in signoff/pending (extracted
+core), reread by the sign-off run above:
+
+| open | bound | best figure | why |
+|---|---|---|---|
+| vc_tracking (VC against the control Gaussian) | at most 5% of the swing | 12.4% (ss_bcs); 13.5 to 15.2% at the five corners | the driver steers fully over a narrower range than the fixed control swing: it squares the Gaussian (the model's pulse train below shows the cost) |
+| driver_sum (VC + VS constant) | at most 2% of Vm | 6.7% (ss_bcs) | VC creeps up behind the 70 um series gates at the pulse's peak |
+| driver_tau (RL x C on VC, ss_cold) | at most 130 ps | 224.1 ps | the series gates behind 825 ohm; closing it costs about 3 mW; the locked rise row it serves is met |
+| the shunt gate's own threshold reference (design review, D1) | about 0.05 V under its threshold | not built | an exact ideal reference made linearity worse; replicas tried spread 60 to 110 mV over the corners |
+| an off series device stays off at the RF trough (plan) | VGS under Vt at the trough | +24.7 mV (ss_cold) to +106 mV (ff_hot) over Vt | the keyer-off gate rides half the RF swing; meeting it cost the locked linearity or rise rows; isolation is met by the shunt |
+
+## The model
+
+model/orca_keyer.sv is a real-number SystemVerilog model of the macro (Icarus,
+-g2012): carrier phase from the frequency-per-code table, the envelope as the static
+transfer from CTLP - CTLN through the driver and the attenuator, two equal real poles
+for the rise, times the carrier. Its parameters are made at each corner by the model
+bench from the transistor macro and its blocks (core extracted); the row
+model_agreement holds its on-state amplitude within 1 dB of the transistor macro's at
+every corner (table above). On the model: a 1024-pulse TH-PPM train at each corner
+(doc/model_train.md: the bursts' -10 dB bandwidth against the control Gaussian's, what
+the driver's squaring costs) and the production trim at every code and corner
+(doc/model_trim_sweep.md).
+
+![the model's pulse-train spectrum and burst shape](plots/model_train.png)
 
 ## Curves
 

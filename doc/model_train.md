@@ -6,10 +6,12 @@ Train: 1024 Gaussian control pulses (sigma 0.4 ns, CTLP 0.0 to 0.62 V and CTLN c
 
 | corner | carrier (GHz) | spectrum peak (GHz) | -10 dB BW (GHz) | ideal Gaussian envelope -10 dB BW (GHz) | burst peak (mV) | burst FWHM (ns, control 0.942) | delay (ps) | shape gap (% of peak) | bursts read |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.9494 | 3.9501 | 1.383 | 1.209 | 139.8 | 0.946 | 315 | 19.4 | 447 |
-| ss_hot | 3.9490 | 3.9482 | 1.381 | 1.209 | 118.9 | 0.934 | 325 | 16.5 | 447 |
-| ss_cold | 3.9509 | 3.9501 | 1.406 | 1.209 | 141.9 | 0.934 | 320 | 19.2 | 447 |
-| ff_hot | 3.9403 | 3.9406 | 1.299 | 1.209 | 125.1 | 1.000 | 280 | 19.4 | 447 |
-| ff_cold | 3.9405 | 3.9406 | 1.404 | 1.209 | 148.8 | 0.951 | 285 | 19.9 | 447 |
+| tt | 3.9494 | 3.9501 | 1.387 | 1.209 | 140.0 | 0.945 | 315 | 19.7 | 447 |
+| ss_hot | 3.9490 | 3.9482 | 1.379 | 1.209 | 119.1 | 0.934 | 320 | 16.0 | 447 |
+| ss_cold | 3.9509 | 3.9501 | 1.383 | 1.209 | 142.1 | 0.947 | 320 | 19.5 | 447 |
+| ff_hot | 3.9404 | 3.9406 | 1.297 | 1.209 | 125.1 | 1.000 | 280 | 19.4 | 447 |
+| ff_cold | 3.9405 | 3.9406 | 1.408 | 1.209 | 149.0 | 0.950 | 285 | 20.7 | 447 |
+| ss_bcs | 4.0620 | 4.0627 | 1.442 | 1.209 | 109.0 | 0.927 | 250 | 20.0 | 447 |
+| ff_wcs | 3.8357 | 3.8357 | 1.389 | 1.209 | 165.4 | 0.953 | 305 | 20.2 | 447 |
 
 Plot: doc/plots/model_train.png (the bursts' spectrum at each corner, the ideal Gaussian envelope's and the train's PSD at tt; the mean burst shape against the control Gaussian).
