@@ -21,7 +21,7 @@
 * 320 ohm at code 15's 3.7 GHz). Small-signal tank C at code 8, tt, 1.07 pF per side
 * (.ac of the osc bench's tank, schematic; 0.91 pF at code 0, 1.21 pF at code 15): the
 * pair's own Cgs, Cdb and Miller Cgd (4 Cgd in the differential half circuit), its
-* wiring (extracted, below, about 78 fF), the fixed MIM (13.5 fF), the trim
+* wiring (extracted, below, about 78 fF), the fixed MIM (20.7 fF, below), the trim
 * bank at code 8 with its wiring, the buffer input or its dummy (about 83 fF) and the
 * macro's LP/LN wire. Carrier at code 8, tt: about 3.95 GHz, 1.25% below 4.00 GHz
 * (ORCA-KEYER design review, R5); the large-signal carrier sits above the
@@ -54,8 +54,9 @@
 * the 3.1 um MIM), -1.31%: a 2.95 um fixed MIM put it back
 * at 3.9496 GHz (-1.26%) with the trim bank's schematic and its estimated wiring. With
 * the trim bank drawn and extracted too (unit by unit, its own wiring), code 8 read
-* 3.9433 GHz at tt (-1.42%, osc bench): the fixed MIM is now 2.5 um (below), which
-* puts it at 3.9493 GHz (-1.27%; osc bench, tt, core and bank extracted).
+* 3.9433 GHz at tt (-1.42%, osc bench): a 2.5 um fixed MIM put it at 3.9493 GHz
+* (-1.27%; osc bench, tt, core and bank extracted); with the bank's 4.45 um unit the
+* fixed MIM is now 3.66 um (Sizing, below).
 *
 * Sizing. Tail: 20 x 100 uA (2.01 mA at ss_cold to 2.21 mA at ff_cold; target 2.0 to
 * 2.5 mA). Amplitude per side is about (2/pi) Itail Rp. The loop gain is gm over all
