@@ -327,7 +327,8 @@ Each at all five corners on atten_rel, then lin and amp on the macro, schematic.
 | # | what | block lin / iso / loss worst | macro lin / iso / amp ss_hot | mismatch (ss_hot, 10 samples) |
 |---|---|---|---|---|
 | 1 | offset generator with a 1/4 replica of minimum-size mirrors (0.5/0.13 um) | 8.70% ss_cold / 35.77 dB ff_hot / 2.75 dB ff_hot | 7.33% ss_hot / 36.39 dB ff_hot / 120.25 mV | series off - Vt -145.5 to -94.4 mV (sigma 18.2): one sample outside +-40 mV |
-| 2 (final) | replica mirrors 8 x 0.5/0.26 um, standing currents in the loop, reference current x3, loop capacitor to VDD | 7.68% ss_cold / 35.77 dB ff_hot / 2.75 dB ff_hot | see Results | see Results |
+| 2 | replica mirrors 8 x 0.5/0.26 um, standing currents in the loop, reference current x3, loop capacitor to VDD | 7.68% ss_cold / 35.77 dB ff_hot / 2.75 dB ff_hot | see Results | see Results |
+| 3 (final, extracted) | as 2, with XRNC (10 kohm) under XNC for the loop's phase margin, and the main generator's Ie mirrors (XND, XNP, XPD, XPG1, XPG2, XPN) at 0.26 um, four times the area | see Results | see Results | series off - Vt -135.9 to -87.1 mV (atten_rel --samples 10 at ss_hot, core extracted; -142.6 mV in one sample with XRNC and the 0.13 um mirrors) |
 
 The failures met on the way (a fade that did not complete at ss_cold, an oscillation
 of the loop at ff_hot, the driver's start-up at the slow corners, the nominal offset
