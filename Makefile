@@ -26,9 +26,14 @@ build/pex/%.spice: build/gds/%.gds cells/%.spice layout/extract.toml layout/pex_
 	signoff extract layout/extract.toml $*
 	$(PY) layout/pex_merge.py build/extracted/$*.spice $@
 
+# each KLayout run gets its own TMPDIR: the kit's PCell library writes its
+# preprocessed modules to the temporary folder under fixed names, so two runs at once
+# (the planted faults' builds run side by side) would take each other's files; the old
+# GDS is removed first, so that a run that fails leaves none behind
 build/gds/%.gds: layout/%.py layout/draw.py
-	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r $< -rd out=$@
+	@mkdir -p build/gds build/tmp/$*
+	@rm -f $@
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r $< -rd out=$@
 	@test -s $@ || { echo "make: $< wrote no GDS" >&2; exit 1; }
 
 layout-png: $(GDS)

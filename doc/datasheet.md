@@ -81,16 +81,15 @@ doc/datasheet_table.py from that run's values; regenerate with
 Every row of the specification is met. Open are three of the project's own rows and two
 parts of the design review's linearity repair, each held out of reach by analysis and
 at least three recorded attempts (signoff/pending, which CI prints, and the failures log,
-doc/failures.md); figures from the per-bench runs named in signoff/pending (extracted
-core), reread by the sign-off run above:
+doc/failures.md); figures from the sign-off run above (extracted core):
 
 | open | bound | best figure | why |
 |---|---|---|---|
-| vc_tracking (VC against the control Gaussian) | at most 5% of the swing | 12.4% (ss_bcs); 13.5 to 15.2% at the five corners | the driver steers fully over a narrower range than the fixed control swing: it squares the Gaussian (the model's pulse train below shows the cost) |
-| driver_sum (VC + VS constant) | at most 2% of Vm | 6.7% (ss_bcs) | VC creeps up behind the 70 um series gates at the pulse's peak |
-| driver_tau (RL x C on VC, ss_cold) | at most 130 ps | 224.1 ps | the series gates behind 825 ohm; closing it costs about 3 mW; the locked rise row it serves is met |
+| vc_tracking (VC against the control Gaussian) | at most 5% of the swing | 12.7% (ss_bcs); 13.5 to 15.1% at the five corners | the driver steers fully over a narrower range than the fixed control swing: it squares the Gaussian (the model's pulse train below shows the cost) |
+| driver_sum (VC + VS constant) | at most 2% of Vm | 5.6% (ff_hot); 8.1% worst (ss_hot) | VC creeps up behind the 70 um series gates at the pulse's peak |
+| driver_tau (RL x C on VC, ss_cold) | at most 130 ps | 247.6 ps | the series gates behind 825 ohm; closing it costs about 3 mW; the locked rise row it serves is met |
 | the shunt gate's own threshold reference (design review, D1) | about 0.05 V under its threshold | not built | an exact ideal reference made linearity worse; replicas tried spread 60 to 110 mV over the corners |
-| an off series device stays off at the RF trough (plan) | VGS under Vt at the trough | +24.7 mV (ss_cold) to +106 mV (ff_hot) over Vt | the keyer-off gate rides half the RF swing; meeting it cost the locked linearity or rise rows; isolation is met by the shunt |
+| an off series device stays off at the RF trough (plan) | VGS under Vt at the trough | +23.3 mV (ss_bcs) to +118.8 mV (ff_wcs) over Vt | the keyer-off gate rides half the RF swing; meeting it cost the locked linearity or rise rows; isolation is met by the shunt |
 
 ## The model
 

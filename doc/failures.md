@@ -72,7 +72,12 @@ signoff runs them.
   from the bound), nominal -84.9 mV tt, -107.4 ss_hot, -113.1 ss_cold; phase margin
   53.6 deg at ff_cold; settling 6.9 / 11.8 / 16.0 ns at tt / ss_hot / ss_cold (atten_rel,
   atten_loop, core extracted, `signoff sim ... --samples 0` one corner a run, and
-  `--samples 10` at ss_hot).
+  `--samples 10` at ss_hot). Cost, read in the whole sign-off run afterwards (`bash
+  .ci/run`, commit 4f8b38d, core extracted): the larger XPG1/XPG2 drains on the series
+  gates put the driver's tau on VC at 247.6 ps at ss_cold (224.1 before; a row already
+  missed, pending) and VC + VS at 5.6 to 8.1% of Vm (5.3 to 7.7); the locked rise row
+  holds (379.6 ps at ss_cold). Not tried for lack of time: the 0.26 um devices on the
+  NMOS side (XND, XNP) only, which leave the gates' load as it was.
 
 ### Before D1 (gates on VC)
 
