@@ -8,14 +8,18 @@ attenuator, driven by a differential-pair control driver, makes the carrier's
 envelope follow a Gaussian control pulse; an off-core L-match drives a 50 ohm port.
 A production trim (Python) sets the carrier to 4.00 GHz.
 
-This release has the core drawn: the oscillator core, the trim bank, the control
-driver and the attenuator are KLayout Python scripts from the kit's PCells, DRC clean
-and LVS matched, and every whole-macro bench simulates their extraction (capacitance
-only); the buffer stays schematic. The attenuator's series gates are referenced to
-the devices' own threshold by a replica-biased offset generator, which closes the
-static linearity at every corner. The real-number model, the circuit faults, the
-measurement repairs, the supply model and the datasheet are the next step, listed in
-`signoff/pending` with every row not met.
+This release builds every row and part of the specification: the core is drawn (the oscillator core,
+the trim bank, the control driver and the attenuator are KLayout Python scripts from the
+kit's PCells, DRC clean and LVS matched) and every whole-macro bench simulates their
+extraction (capacitance only); the buffer stays schematic. The attenuator's series gates
+are referenced to the devices' own threshold by a replica-biased offset generator, which
+closes the static linearity at every corner. The host's supply reaches the macro through
+a stated package model, and the macro carries 44 pF of its own decoupling. A real-number
+SystemVerilog model (model/orca_keyer.sv), fed at each corner by block simulations,
+agrees with the transistor macro, and carries the long pulse-train and trim sweeps. The
+datasheet is doc/datasheet.md. Three of the project's own rows and two parts of the
+design review's linearity repair stay open, each held out of reach by analysis and three
+recorded attempts (`signoff/pending`, with their best figures).
 
 ## Block diagram
 
@@ -36,55 +40,67 @@ VRF (the RF path's reference, 0 V DC, made and decoupled inside the attenuator).
 
 ## Results
 
-From the run `bash .ci/run` of 2026-12-24 in a fresh clone (commit 0f642de; the cells and
-benches of this commit are the same, later commits changed comments, docs and the
-pending list): `signoff run` on signoff/orca_keyer.toml with **osc_core, trim_bank,
-ctl_driver and atten extracted** from their layouts (Magic, capacitance only, each MOS's
-fingers merged by layout/pex_merge.py) and the buffer **schematic**; corners tt (1.2 V,
-27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C), ff_hot (1.32 V, 85 C), ff_cold
-(1.32 V, -20 C). signoff's table words every row "on the schematic" while its last line
-names only the buffer as schematic: the drawn blocks were simulated extracted. The
-schematic figures beside them are from the runs named in doc/review.md and in each
-cell's header (the previous release's all-schematic figures are in its README).
+From the run `bash .ci/run` of 2026-12-24 in a fresh clone (commit 4f8b38d; later commits
+changed the Makefile's KLayout temporary folder, after that run's planted driver fault
+failed to build when two faults' layout builds collided, and docs): `signoff run` on
+signoff/orca_keyer.toml with **osc_core, trim_bank, ctl_driver and atten extracted**
+from their layouts (Magic, capacitance only, each MOS's fingers merged by
+layout/pex_merge.py) and the buffer **schematic**, the host's supply through the
+package model; corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
+-20 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -20 C) and the two crossings of
+passives against transistors kept as corners, ss_bcs (slow MOS, fast passives, 1.08 V,
+85 C) and ff_wcs (fast MOS, slow passives, 1.32 V, -20 C). signoff words every row "on
+the schematic" while its last line names only the buffer as schematic: the drawn blocks
+were simulated extracted. Every row at every corner: doc/datasheet.md (generated from
+that run). The schematic figures of each block are in its cell's header and in
+doc/review.md.
 
-| row (specification) | limit | extracted, worst corner | range over corners | state |
+| row (specification) | limit | extracted, worst corner | range over the seven corners | state |
 |---|---|---|---|---|
-| Main function: TH-PPM keying, 3 bursts | 3 at tt; 3 at every corner | 3 | 3 at all five | met |
-| Start-up | at most 20 ns | 6.00 ns ss_cold | 2.57 to 6.00 ns | met |
-| Carrier error after trim (27 C) | at most 0.75% | 0.339% tt | 0.191 to 0.339% (tt, ss_hot, ff_hot) | met |
-| Carrier error after trim, 10 mismatch samples | at most 0.75% | 0.482% (tt, sample 3) | 0.004 to 0.482% | met |
-| Untrimmed carrier error (code 8, 27 C) | reported | -1.27% tt | -1.46 to -1.22% | reported |
-| On-state amplitude, ss_hot | at least 100 mV | 122.5 mV | | met |
-| Off-state carrier below on | at least 30 dB | 36.8 dB ff_cold | 36.8 to 48.6 dB; 35.9 dB worst of 10 mismatch samples (ff_hot) | met |
-| Static envelope linearity | at most 10% FS | 6.0% ff_hot | 4.3 to 6.0%; 7.3% worst of 10 mismatch samples (ss_hot) | met (was 13.9% in the previous release) |
-| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -13.8 dB ff_cold | -24.4 to -13.8 dB | met |
-| Envelope rise 10-90%, ss_cold | at most 500 ps | 368.6 ps | | met |
-| On-state supply power, tt | at most 16 mW | 15.42 mW | | met |
-| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.065% ss_hot at 85 C | 0.013 to 0.065% | met |
-| Model against transistors | within 1 dB | model not built | | **pending** |
-| Driver loop phase margin | at least 45 deg | 50.5 deg ss_cold | 50.5 to 62.9 deg | met |
-| Driver start-up | at most 20 ns | 8.81 ns ss_hot | 5.64 to 8.81 ns | met |
+| Main function: TH-PPM keying, 3 bursts | 3 at tt; 3 at every corner | 3 | 3 at all seven | met |
+| Start-up | at most 20 ns | 4.82 ns ss_bcs | 2.27 to 4.82 ns | met |
+| Carrier error after trim (27 C) | at most 0.75% | 0.381% tt | 0.179 to 0.381% (tt, ss_hot, ff_hot) | met |
+| Carrier error after trim, 10 mismatch samples (tt) | at most 0.75% | 0.443% (sample 6) | 0.213 to 0.443% | met |
+| Untrimmed carrier error (code 8, 27 C) | reported | -1.455% ff_hot | -1.455 to -1.209% | reported |
+| On-state amplitude, ss_hot | at least 100 mV | 123.0 mV | 110.5 mV at ss_bcs (own row, design review D7) | met |
+| Off-state carrier below on | at least 30 dB | 39.9 dB ff_hot | 39.9 to 48.3 dB | met |
+| Static envelope linearity | at most 10% FS | 6.66% tt | 3.86 to 6.66% | met |
+| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -13.7 dB ff_cold | -23.7 to -13.7 dB | met |
+| Envelope rise 10-90%, ss_cold | at most 500 ps | 379.6 ps (the carrier's own rise, design review D8) | | met |
+| On-state supply power, tt | at most 16 mW | 15.41 mW | | met |
+| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.068% ss_hot at 85 C | 0.011 to 0.068% | met |
+| Model against transistors, on-state amplitude | within 1 dB | 0.078 dB ss_cold | 0.004 to 0.078 dB | met |
+| Driver loop phase margin | at least 45 deg | 52.4 deg ff_wcs | 52.4 to 70.1 deg | met |
+| Driver start-up | at most 20 ns | 12.67 ns ss_bcs | 7.01 to 12.67 ns | met |
 
-The project's own rows missed, all in `signoff/pending` with their reasons: the
-driver's VC + VS constancy (5.3 to 6.7% against 2%), its tau on VC (222 ps at ss_cold
-against 130), VC tracking of the Gaussian (13.4 to 14.8% against 5), the trim bank's
-largest step (1.212% at ss_cold against 1.2), and the attenuator's gate-network loop
-settling (30.5 ns at ff_cold against 20). The stress rows hold (largest |VGS| 1443 mV,
-|VGD| 1335 mV, |VDS| 1470 mV), and so do the osc rows (loop gain at code 15 at least
-3.18, amplitude 406 to 457 mV), VL and the tail (met, also over 10 mismatch samples).
+Every row of the specification is met. The rows still open, each held out of reach by
+analysis and three or more recorded attempts, with their best figures, are listed in
+`signoff/pending` (CI prints it): three of the project's own rows on the control driver
+(VC against the control Gaussian 12.7 to 15.1% of the swing against 5%; VC + VS 5.6 to
+8.1% of Vm against 2%; tau on VC 247.6 ps at ss_cold against 130 ps) and two parts of
+the design review's linearity repair (the shunt gate's own threshold reference, not
+built; an off series device off at the RF trough, missed by 23 to 119 mV). The
+attenuator's own rows hold: gate-network loop phase margin at least 52.5 deg (ff_hot
+has no unity-gain crossing: its gain stays 54 dB under unity), settling at most 16.0 ns
+(limit 20), the series gate's keyer-off offset -135.9 to -87.1 mV over ten mismatch
+samples at ss_hot; the trim bank's largest step 1.137% (ss_cold, limit 1.2%).
+
+The model (model/orca_keyer.sv, Icarus) on pulse trains and the trim sweep, at the seven
+corners: doc/model_train.md (a 1024-pulse TH-PPM train: -10 dB bandwidth 1.30 to
+1.44 GHz against the control Gaussian's 1.21 GHz, what the driver's squaring costs)
+and doc/model_trim_sweep.md (trimmed error 0.06 to 0.36% at every corner). Model
+figures, not transistor figures.
 
 The drawn core, each in its own configuration (kind analog: the kit's DRC, LVS,
 extraction and a row on the block alone, at tt, ss_hot, ff_cold), all **SIGNOFF PASS**
-in that run: osc_core 1402 um2, trim_bank 5076 um2, ctl_driver 9467 um2, atten 24167 um2.
-The project's own LU.b and wide-metal spacing measurement (layout/rules.py, the rules
-bench) finds no break in any of the four; the planted layout fault (trim bank's ties
-left out) is caught. The whole sign-off took 44 min in that run, on 8 cores shared with
-other simulations (the aim is 30 min; the extraction and the unit-by-unit trim bank
-made the transients slower).
-
-The run ends `SIGNOFF OPEN` only once every failure is on the pending list: that run
-ended FAIL on the two rows first seen there (trim_step, atten_bias_loop_settle), which
-were then listed; the configuration was not run in full again after that.
+in that run: osc_core, trim_bank (with the planted trim-bit fault caught on its bank
+bench), ctl_driver, atten (26173 um2). The project's own LU.b and wide-metal spacing
+measurement (layout/rules.py) finds no break in any of the four. In the macro's
+configuration the planted layout fault (the trim bank's ties left out) was caught and
+the planted driver fault's build failed (the collision above, since mended); that run
+therefore ended SIGNOFF FAIL on the faults check alone. The whole CI took 2816 s (47
+min) on 8 cores (aim 30 min): the two crossing corners and the model bench added about
+a third.
 
 Layouts: ![osc_core](doc/plots/layout_osc_core.png) ![trim_bank](doc/plots/layout_trim_bank.png)
 ![ctl_driver](doc/plots/layout_ctl_driver.png) ![atten](doc/plots/layout_atten.png)
@@ -92,7 +108,7 @@ Layouts: ![osc_core](doc/plots/layout_osc_core.png) ![trim_bank](doc/plots/layou
 The design's own rows, the review findings and the test or run that covers each, and
 the crossings run outside CI, are in `doc/review.md`; each design failure met, with
 cause and fix, in `doc/failures.md`; the attenuator's derived relation and its
-threshold-referenced gates in `doc/atten.md`.
+threshold-referenced gates in `doc/atten.md`; the datasheet in `doc/datasheet.md`.
 
 ## Tools this project needs
 

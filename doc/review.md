@@ -4,29 +4,29 @@ For each finding of the design review of the plan (ORCA-KEYER design review, R1 
 R13), each finding of the review of the first landing (D1 to D13) and each case of the
 second plan review (doc/design_review.rst): the test or run that covers it, its command,
 and its state today. Unless a line says otherwise, a figure is from the sign-off run of
-this commit (`bash .ci/run` in a fresh clone: `signoff run` on signoff/orca_keyer.toml
-and the four drawn blocks' configurations), with **osc_core, trim_bank, ctl_driver and
+the run `bash .ci/run` in a fresh clone at commit 4f8b38d (`signoff run` on
+signoff/orca_keyer.toml and the four drawn blocks' configurations), with **osc_core, trim_bank, ctl_driver and
 atten extracted** from their layouts (Magic, capacitance only, fingers merged) and the
 buffer schematic. Figures marked schematic are from the named `signoff sim ...
---schematic` run. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold.
+--schematic` run. Corners: tt, ss_hot, ss_cold, ff_hot, ff_cold, and the crossings kept as corners ss_bcs and ff_wcs.
 
 ## Findings
 
 | finding | covered by | command | state today |
 |---|---|---|---|
-| R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.160 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's margin at all five corners; rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met (223 to 273 mV), tail saturated (12.7 mV at ss_hot and up), extracted; **VC + VS constancy missed**: 5.3 to 6.7% of Vm (pending) |
-| R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner; atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1443 / 1335 / 1470 mV worst (VGS, VGD, VDS), extracted; **off series devices conduct at the trough** at the fast corners (pending atten_off_rule); isolation met |
+| R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.160 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's margin at all five corners; rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met, tail saturated at the seven corners, extracted; **VC + VS constancy missed**: 5.6 to 8.1% of Vm (pending, three attempts recorded) |
+| R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner; atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1347 / 1335 / 1431 mV worst (VGS, VGD, VDS), extracted; **off series devices conduct at the trough**, +23 to +119 mV over Vt over the seven corners (pending atten_off_rule, seven attempts recorded); isolation met |
 | R3 static linearity misses with the first guess | derived relation with the gate map (doc/atten.md, orca/atten_relation.py); atten_rel; lin bench on the macro; threshold-referenced series gates (D1) | `... atten_rel --corner C`; `... lin --corner C` | **met**: lin 6.0% FS worst (ff_hot), 4.3 to 6.0% over the corners, extracted; derived against simulated within 4.3 to 7.8% FS |
-| R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running; power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -24.4 to -13.8 dB; power 15.42 mW at tt |
-| R5 trim range faces the wrong way | code 8 centred about 1.25% below 4.00 GHz (on the extracted core); trim command bench at the three 27 C corners; trim_sweep | `... trim --corner C`; `... trim_sweep --corner C` | met: untrimmed -1.46 to -1.22%, trimmed 0.191 to 0.339% (10 mismatch samples: at most 0.482%); the bank's largest step 1.212% at ss_cold misses its own 1.2% row (pending) |
-| R6 shared VC net carries RF around the shunt | every series gate behind its own rppd (1.5 kohm); isolation from the whole macro (amp) and atten_rel with the real driver | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 36.8 to 48.6 dB, block 37.6 to 48.4 dB, extracted |
-| R7 driver RC against width and power | tau on VC from drv_levels (own row driver_tau, ss_cold); rise at ss_cold | `... drv_levels --corner ss_cold`; `... rise --corner ss_cold` | rise met (368.6 ps); **tau on VC 222 ps** with the threshold-referenced attenuator (pending) |
+| R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running; power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -23.7 to -13.7 dB; power 15.41 mW at tt |
+| R5 trim range faces the wrong way | code 8 centred about 1.25% below 4.00 GHz (on the extracted core); trim command bench at the three 27 C corners; trim_sweep | `... trim --corner C`; `... trim_sweep --corner C` | met: untrimmed -1.455 to -1.209%, trimmed 0.179 to 0.381% (10 mismatch samples: at most 0.443%); the bank's largest step 1.137% at ss_cold (row 1.2%, met after the unit MIM went to 4.45 um) |
+| R6 shared VC net carries RF around the shunt | every series gate behind its own rppd (1.5 kohm); isolation from the whole macro (amp) and atten_rel with the real driver | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 39.9 to 48.3 dB, block 39.0 to 46.2 dB, extracted |
+| R7 driver RC against width and power | tau on VC from drv_levels (own row driver_tau, ss_cold); rise at ss_cold | `... drv_levels --corner ss_cold`; `... rise --corner ss_cold` | rise met (379.6 ps, the carrier's own rise); **tau on VC 247.6 ps** (pending, three attempts recorded) |
 | R8 keying passes a dead carrier | envelope by I/Q at the fitted carrier; a burst needs 50 mV and a carrier within 10% of 4.00 GHz; tests with a baseband-only record (no burst) and a carrier plus a baseband step (the carrier's own rise); every macro transient states its kick | `make test` (tests/test_measure.py) | met: both tests pass; the known-edge test reads within 5 ps in 11 of 12 cases (one listed miss, 6.1 ps) |
 | R9 power budget arithmetic | power bench | `... power --corner tt` | 15.42 mW at tt (limit 16, budget 14.0): the larger driver and the gate network |
 | R10 envelope detector test | tests/test_measure.py, known 150 / 220 / 300 ps Gaussian-like edges at four phases | `make test` | 11 of 12 within 5 ps; 150 ps at 1.9 rad reads 6.1 ps long (listed miss) |
 | R11 oscillator voltage target | osc bench prints \|VGS\|, \|VGD\| of the core; stress bench for the macro | `... osc --corner C` | met: under 1 V in the core; macro at most 1.47 V |
 | R12 trim switches at the trough | off plates biased near VDD/2; trim_sweep prints the bank's largest \|VGS\| and \|VGD\| over all codes | `... trim_sweep --corner C` | met: 1330 / 1326 mV at ff_hot |
-| R13 CI time | the whole CI | `bash .ci/run` | 44 min on 8 cores shared with other simulations (aim 30 min); under CI's 120 min |
+| R13 CI time | the whole CI | `bash .ci/run` | 47 min (2816 s) on 8 cores (aim 30 min), with the two crossing corners and the model bench at seven corners |
 
 ## Review of the first landing (D1 to D13)
 
@@ -88,9 +88,15 @@ merged (on the earlier 54 um attenuator), the osc runs while it was being merged
 atten_rel runs on the final attenuator's schematic; tau on VC with the final
 attenuator is in the README. VL stays within
 0.22 VDD at every crossing (the rows' bounds in mV are the locked corners' supplies).
-Misses, listed in signoff/pending: the driver's tail out of saturation at ss_bcs,
-1.08 V, 85 C (crossing_driver_tail); the attenuator's loop settling at ff_wcs, 1.32 V,
--20 C (crossing_atten_settle).
+Misses in this table, both mended and kept: the driver's tail out of saturation at
+ss_bcs, 1.08 V, 85 C, and the attenuator's loop settling at ff_wcs, 1.32 V, -20 C. The
+driver was resized (pair 80 um, tail 36 + 3 units) and the attenuator's replica loop
+degenerated (XRNC, 10 kohm); both crossings are now corners of the sign-off
+configuration (ss_bcs, ff_wcs), where every row that lists no corners runs: in the
+sign-off run at commit 4f8b38d the tail holds 10.8 mV at ss_bcs (row driver_tail), the
+loop settles in 14.4 ns at ff_wcs (row atten_bias_loop_settle), and the amplitude holds
+110.5 mV at ss_bcs (own row amplitude_on_fast_passives, D7). Fast and hot at the low
+supply stays a row of its own (driver_tail_fast_low_supply, ff_hot at 1.08 V).
 
 Whole macro, core extracted (amp with its mismatch samples; lin and s11 with
 `--samples 0`, run at commit f7b1828 by `signoff sim benches/crossings.toml BENCH
