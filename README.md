@@ -98,9 +98,14 @@ bench), ctl_driver, atten (26173 um2). The project's own LU.b and wide-metal spa
 measurement (layout/rules.py) finds no break in any of the four. In the macro's
 configuration the planted layout fault (the trim bank's ties left out) was caught and
 the planted driver fault's build failed (the collision above, since mended); that run
-therefore ended SIGNOFF FAIL on the faults check alone. The whole CI took 2816 s (47
-min) on 8 cores (aim 30 min): the two crossing corners and the model bench added about
-a third.
+therefore ended SIGNOFF FAIL on the faults check alone. The CI run after the mend
+(`bash .ci/run` in a fresh clone at commit 8bdb6b3, 2691 s, 45 min on 8 cores; aim 30
+min: the two crossing corners and the model bench added about a third) read the same
+figure for every row at every corner (values compared line by line), caught all three
+planted faults (the layout fault and the driver's VREF divider in the macro's
+configuration, the trim bit built from two units in the trim bank's), and ended
+`SIGNOFF OPEN` on orca_keyer (everything that failed is on the pending list) and
+`SIGNOFF PASS` on the four drawn blocks; CI passed.
 
 Layouts: ![osc_core](doc/plots/layout_osc_core.png) ![trim_bank](doc/plots/layout_trim_bank.png)
 ![ctl_driver](doc/plots/layout_ctl_driver.png) ![atten](doc/plots/layout_atten.png)

@@ -26,7 +26,7 @@ buffer schematic. Figures marked schematic are from the named `signoff sim ...
 | R10 envelope detector test | tests/test_measure.py, known 150 / 220 / 300 ps Gaussian-like edges at four phases | `make test` | 11 of 12 within 5 ps; 150 ps at 1.9 rad reads 6.1 ps long (listed miss) |
 | R11 oscillator voltage target | osc bench prints \|VGS\|, \|VGD\| of the core; stress bench for the macro | `... osc --corner C` | met: under 1 V in the core; macro at most 1.47 V |
 | R12 trim switches at the trough | off plates biased near VDD/2; trim_sweep prints the bank's largest \|VGS\| and \|VGD\| over all codes | `... trim_sweep --corner C` | met: 1330 / 1326 mV at ff_hot |
-| R13 CI time | the whole CI | `bash .ci/run` | 47 min (2816 s) on 8 cores (aim 30 min), with the two crossing corners and the model bench at seven corners |
+| R13 CI time | the whole CI | `bash .ci/run` | 45 min (2691 s, commit 8bdb6b3; 47 min at 4f8b38d) on 8 cores (aim 30 min), with the two crossing corners and the model bench at seven corners |
 
 ## Review of the first landing (D1 to D13)
 
