@@ -27,9 +27,11 @@ RT3 s3 t3 1k
 * {vdd} source with its board decoupling) and the macro's VDD pad: bond wire and
 * lead, 1.5 nH and 0.2 ohm in series (about 1 mm of bond wire and a QFN lead).
 * VSS is down-bonded to the exposed paddle with several wires in parallel and is the
-* benches' reference (node 0). The off-core tank inductor's centre tap and the IREF
-* source hang on the board's supply, outside the package.
-* (ORCA-KEYER design review, D10.)
+* benches' reference (node 0). The IREF source hangs on the board's supply; the
+* off-core tank inductor's centre tap is on the macro's VDD, behind the package, as
+* the plan puts it, so the oscillator sees the package and the macro's own supply
+* ripple (every whole-macro deck: XTANK lp ln vdd ltank).
+* (ORCA-KEYER design review, D10 and S3.)
 .subckt host_pkg brd vdd
 RPKG brd pk 0.2
 LPKG pk vdd 1.5n

@@ -18,7 +18,7 @@ RCP cp ctlp 50
 BCN cn 0 V = {ctl_hi} - ({ctl_hi}-{ctl_lo})*(exp(-0.5*((time-{c1})/{ctl_sig})^2) + exp(-0.5*((time-{c2})/{ctl_sig})^2) + exp(-0.5*((time-{c3})/{ctl_sig})^2))
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vbrd ltank
+XTANK lp ln vdd ltank
 XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control

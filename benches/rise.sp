@@ -20,7 +20,7 @@ RCP cp ctlp 50
 VCN cn 0 PULSE({ctl_hi} {ctl_lo} 6n 100p 100p 20n 40n)
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vbrd ltank
+XTANK lp ln vdd ltank
 XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control

@@ -24,7 +24,7 @@ RCP cp ctlp 50
 VCN cn 0 {ctl_lo}
 RCN cn ctln 50
 XDUT vdd 0 iref ctlp ctln t0 t1 t2 t3 lp ln rfo vrf orca_keyer
-XTANK lp ln vbrd ltank
+XTANK lp ln vdd ltank
 XMATCH rfo vrf port lmatch
 * the port: probe tones and an .ac source behind 50 ohm, current sensed into the match
 BPROBE pt 0 V = {ta}*(sin(2*pi*3.75g*time) + sin(2*pi*3.80g*time) + sin(2*pi*3.85g*time) + sin(2*pi*3.90g*time) + sin(2*pi*3.95g*time) + sin(2*pi*4.00g*time) + sin(2*pi*4.05g*time) + sin(2*pi*4.10g*time) + sin(2*pi*4.15g*time) + sin(2*pi*4.20g*time) + sin(2*pi*4.25g*time))
