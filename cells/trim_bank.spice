@@ -1,106 +1,42 @@
 * trim_bank: 4-bit binary MIM frequency trim bank on the tank nodes LP/LN.
 * ORCA-KEYER architecture, Blocks, trim_bank; design review R5 (centring), R12 (off
-* switch at the trough) and the later stress finding (off plates at VDD/2, below);
-* ORCA-KEYER design review (landing), D3 and D4 (the bank's wiring, the tank's damping).
+* switch at the trough); ORCA-KEYER design review (landing), D3 and D4.
 *
-* LP, LN       tank nodes (top plates of the bank's MIMs)
-* TRIM0..3     static trim code, CMOS levels 0 / VDD; TRIM0 is the LSB; TRIMn high =
-*              bit n on = its capacitance added (a higher code is a lower frequency)
-* VDD, VSS     supply (VDD only feeds the off-plate bias dividers)
+* LP, LN     tank nodes (top plates of the bank's MIMs)
+* TRIM0..3   static code, CMOS 0 / VDD, TRIM0 the LSB; TRIMn high adds bit n's
+*            capacitance (a higher code is a lower frequency)
+* VDD, VSS   supply (VDD only feeds the off-plate bias dividers)
 *
-* Bit n = 2^n repeated units. A unit is one cap_cmim 4.45u x 4.45u from LP to its
-* LP-side bottom plate PPn_k, one from LN to its LN-side plate PNn_k, one NMOS switch
-* between the two plates (a differential switch: the current flows plate to plate,
-* the switch sits at the tank's virtual ground, and each side sees half its Ron),
-* and for each plate its own bias feed (9 kohm to VMn) and pull-down (0.5 um to
-* VSS). Every RF node of the bank is thus a unit's own, with the same devices and
-* the same drawn wiring in every unit, so the bank is binary by construction (the
-* drawn first cut shared one plate net a bit across the column: its buses loaded bit
-* 0's plate with 15 fF against bit 3's 7.6 fF a unit, extracted). Repeated instances,
-* never m=, so every unit gets its own mismatch draw. Odd units' switches are
-* mirrored (inner strips on PNn_k), so a bit's plates see equal junctions.
+* Bit n = 2^n repeated units (instances, never m=: each unit its own mismatch draw).
+* A unit: a MIM from LP to its plate PPn_k, one from LN to PNn_k, a differential NMOS
+* switch between the plates (at the tank's virtual ground, each side sees Ron/2), and
+* each plate's own 9 kohm feed from VMn and 0.5 um pull-down. Every RF node is a unit's
+* own, wired alike in every unit, so the bank is binary by construction; odd units'
+* switches are mirrored (inner strips on PNn_k) so a bit's plates see equal junctions.
 *
-* Every simulated figure below is schematic, from the trim_sweep and osc benches
-* (the macro's tank with every port loaded as in the macro) at the corner named, or
-* from the scratch runs named beside it (not committed).
+* Sizes (tank about 1.07 pF a side at 3.95 GHz):
+* - Unit MIM 4.45 um, 30.4 fF (1.5 fF/um2, 0.04 fF/um of edge). An off plate sees Cx
+*   (switch, wiring, pull-down, feed) to the virtual ground; LSB = Cu^2/(Cu + Cx),
+*   19.6 fF a side, DNL 0.03 LSB (bank bench, tt, extracted). The largest step, code
+*   0 -> 1 at ss_cold (smallest tank, MIMs 10% up), sets the unit: 1.137% against 1.2%
+*   (sign-off run, commit 4f8b38d, extracted).
+* - Switch 16/0.13 um: Ron about 58 ohm at VGS = 1.08 V, ss, 85 C (933 ohm um), so
+*   w Cu Ron/2 is about 0.023 a side (branch Q about 43; the aim is well under 0.1).
+* - Off plates at VDD/2 (R12): per bit a divider XRTn/XRBn (80 kohm each) makes VMn, a
+*   virtual ground (the plates swing in antiphase). An off plate swings at r = Cu/(Cu +
+*   Cx), about 0.64, of the tank: its switch's VGD reaches about 0.96 V at the fast
+*   corners and its VGS stays under zero. The largest |VGS|, |VGD| are the on switches' (gate at VDD,
+*   plates at VSS): 1330 / 1326 mV at ff_hot (sign-off run, extracted).
+* - Damping: an off unit's feeds load the tank like 9 kohm / r^2 a side, an on unit's
+*   (across Ron/2) nothing: most at code 0 (largest amplitude), none at code 15 (least
+*   loop gain), so the amplitude is nearly flat; 9 kohm keeps code 0 the largest.
+* - On: the pull-downs hold the plates at VSS (under 15 uA through XRTn and the feeds,
+*   VMn near VSS), so the switch sees VGS = VDD from the static TRIM pin (no RF on it).
+*   Dividers 7.5 uA a bit, bit off; after a fast supply step the off plates settle to
+*   VDD/2 with tau about 35 ns (bit 3: 40 kohm x about 0.8 pF).
 *
-* Layout (layout/trim_bank.py, drawn): one column of 15 unit rows at a 6.45 um pitch,
-* each row [LP MIM | PP plate's feed and pull-down | unit switch | PN plate's pull-down
-* and feed | LN MIM], mirror images about the switch's centre line. Rows carry the
-* bits 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so every bit's units are spread about the middle
-* row. The top plates of a side are one TopMetal1 strip (LP left, LN right); the
-* bottom plates reach their switch, feed and pull-down within the row. Only static
-* nets run the column: VM0..VM3 (Metal3, both sides), TRIM0..TRIM3 (Metal4) and the
-* VSS spine (Metal5); the dividers sit below the column. The estimated wire loads of
-* the floor plan before drawing (2.0 fF a plate, 2.4 fF plate to plate, 0.3 fF plate
-* to gate, 4.8 fF a side of top-plate bus, 2.0 fF LP-LN) were removed when the bank
-* was drawn; the extraction supplies the wiring (make pex).
-*
-* Hand calculation (tank about 1.07 pF per side at 3.95 GHz, w = 2.48e10 rad/s); the
-* simulated figures in it are schematic with the floor plan's estimated wiring, before
-* drawing:
-* - unit cap: 1.5 fF/um2 x 19.80 um2 + 0.04 fF/um of edge = 30.4 fF (4.45 um; the
-*   4.55 um unit's 31.8 fF read 1.212% at ss_cold, extracted: Design failures).
-* - unit switch, 16 um / 0.13 um: Ron about 58 ohm at VGS = 1.08 V, ss, 85 C
-*   (933 ohm um, simulated), so per side w Cu Ron/2 is about 0.023 (branch Q about
-*   43; the target is well below 0.1; 10 um gave Q about 27 and cost 5% of loop
-*   gain at code 15 in the first cut). Off, each plate sees Cx to the virtual
-*   ground: the switch's junction, overlap and drain-source capacitance, the wiring
-*   (its plate-to-plate part twice), the pull-down and the bias feed: about 18 fF as the tank reads
-*   it (the bank alone, .ac at tt: 180 fF a side at code 0, 485 fF at code 15).
-* - LSB: dC = Cu^2/(Cu + Cx), 20.4 fF at tt (15 LSB between codes 0 and 15): about
-*   1.9% of the tank, a 0.93% mean step at tt; the largest step is at code 0 -> 1,
-*   where the tank is 8 LSB smaller: 1.13% at ss_cold, where the MIMs are 10% up
-*   (limit 1.2%; the 4.65 um unit read 1.21% there with the wiring above).
-*   Extracted (bank bench, tt): LSB 19.6 fF a side with the 4.45 um unit (20.7 fF
-*   with 4.55 um), DNL 0.03 LSB; largest step 1.137% at ss_cold (code 0 -> 1,
-*   trim_sweep, core and bank extracted, fixed MIM 3.66 um; 1.212% with 4.55 um).
-* - Code 8 adds per side 8 Cu (on) + 7 Cu Cx/(Cu + Cx) (off), about 0.34 pF with the
-*   buses; osc_core's fixed MIM is sized around that.
-* - Every part on a plate is a unit's own, so the bank stays binary: a first cut with
-*   the same 40 kohm feed and pull-down on every bit read its 7 -> 8 step as 1.2 x the
-*   mean (1.22%, ss_hot).
-*
-* Off-plate bias and the tank's damping. Each bit has a divider XRTn/XRBn (80 kohm
-* each) from VDD to VSS whose midpoint VMn feeds every plate of the bit through its own feed
-* (XRPn_k, XRNn_k: 9 kohm). PPn_k and PNn_k swing in antiphase, so VMn is a
-* virtual ground and needs no decoupling.
-* - Bias (R12): an off plate sits at VDD/2 and swings at r = |Cu/(Cu + Cx)| of the
-*   tank, about 0.64: VGD of an off switch reaches about 0.66 + 0.3 = 0.96 V at the
-*   fast corners (1.32 V) and the trough (0.66 - 0.3 V) stays above VSS, so an off
-*   switch never sees a positive VGS. The largest |VGS| and |VGD| over the bank,
-*   1.33 V at ff_hot (trim_sweep), are the on switches' (gate at VDD, plates at VSS).
-* - Damping: the feeds are also the tank's amplitude-setting loss. An off unit's two
-*   feeds load the tank like 9 kohm / r^2 per side, so all 15 units off (code 0) load
-*   each side like 0.7 mS (the bank alone, .ac at tt and ff_hot: 0.70 and 0.71 mS at
-*   code 0, 0.20 and 0.16 mS at code 15; the inductor's is 2.3 mS at code 0); an on
-*   unit's feed lies across Ron/2 and loads nothing. The loss is thus largest at code
-*   0 (highest carrier, largest inductor Rp, largest amplitude) and gone at code 15
-*   (lowest carrier, every switch's Ron in the tank, lowest loop gain), so the
-*   amplitude over the codes is nearly flat (433 to 456 mV at tt, osc bench) and code
-*   15's loop gain is not spent on damping. The first cut damped the tank with a flat
-*   3.9 kohm rppd across LP-LN in osc_core and 20 kohm x 2^n feeds: loop gain 3.00 at
-*   code 15 (ff_hot) against 3, amplitude 496 mV at code 0 (ss_cold) against 500.
-*   Too much loss at code 0 moves the largest amplitude to code 15 at the fast
-*   corners, where rppd is 10% low: 7 kohm did (scratch run of the osc bench, ff_hot);
-*   9 kohm keeps code 0 the largest at every corner (a scratch run of trim_sweep
-*   printing every code's amplitude; at ff_cold the amplitude is flat within 3 mV over
-*   the codes, and code 14 reads 0.06 mV under code 15).
-* - After a supply step of a nanosecond the off plates start near the MIM ratio and
-*   settle to VDD/2 through the divider (bit 3: 40 kohm x about 0.8 pF of plates,
-*   tau about 35 ns).
-* - On: the pull-downs hold the plates at VSS (they sink VDD through XRTn and the
-*   feeds, under 15 uA; VMn then sits near VSS), so the switch sees VGS = VDD. Gates are driven
-*   straight from the static TRIM pins (the pin carries no RF: the switch is
-*   differential). Static current of the dividers: 7.5 uA a bit at 1.2 V with the
-*   bit off.
-*
-* Junction areas from the drawn PCells' geometry, the kit model's own rule (the one it
-* applies when as = 0): inner diffusion strips 0.38 um long, shared by two fingers, end
-* strips 0.34 um. For ng fingers of wf = W/ng, ng even, drain inside:
-* ad = W x 0.19u, pd = (wf + 0.38u) ng, as = wf (0.68u + (ng/2 - 1) 0.38u),
-* ps = 2 (wf (ng/2 + 1) + 0.68u + (ng/2 - 1) 0.38u); for one finger
-* as = ad = W x 0.34u, ps = pd = 2 (W + 0.34u).
+* Junction areas: the kit model's rule for the drawn PCells (osc_core's header). Drawn:
+* layout/trim_bank.py, simulated extracted. History: doc/failures.md (trim_bank).
 .subckt trim_bank LP LN TRIM0 TRIM1 TRIM2 TRIM3 VDD VSS
 * -- per bit: the VDD/2 divider whose midpoint VMn feeds every off plate of the bit
 XRT0 VDD VM0 VSS rppd w=0.5u l=154u b=0  $ 308 squares, about 80 kohm: top of the VDD/2 divider (7.5 uA with the bit off)

@@ -551,9 +551,15 @@ same extracted netlists) with one element changed, not committed.
   f8 = 3.9999 GHz at tt. Cause: the on plates sat about 0.9 V high after a 1 ns supply
   ramp and drained through 40 kohm with tau about 20 ns, so bit 3's switches were
   half off. Fix: pull-down devices on the plates themselves.
-- **Non-binary steps.** Symptom: largest step 1.22% at ss_hot (7 to 8). Cause: a fixed
+- **Non-binary steps.** Symptom: largest step 1.22% at ss_hot (7 to 8), 1.2 times the
+  mean step, with the same 40 kohm feed and pull-down on every bit. Cause: a fixed
   per-bit plate capacitance (about 4 fF) in every bit. Fix: the plate feed and the
-  pull-down scale with the bit's weight.
+  pull-down scale with the bit's weight; since the drawn bank, every part on a plate is
+  a unit's own (trim_bank, drawn).
+- **A 10 um unit switch cost loop gain (first cut).** Symptom: branch Q (1 / (w Cu
+  Ron/2)) about 27, and 5% of code 15's loop gain. Cause: the on switches' Ron lies in
+  the tank at code 15. Fix: 16 um / 0.13 um: Ron about 58 ohm at ss, 85 C (933 ohm um),
+  w Cu Ron/2 about 0.023 a side (Q about 43).
 
 - **The oscillator's rows judged the easy code (ORCA-KEYER design review, D3).**
   Symptom: osc_loop_gain read code 8 (3.34 at ss_hot) while code 15 read 3.04 (3.00
@@ -573,28 +579,35 @@ same extracted netlists) with one element changed, not committed.
   moved code 15's loop gain from 3.267 to 3.268 (on) and 3.254 (at rest), tt
   (scratch run, osc bench, schematic).
 - **The tank's wiring was a tenth of the drawn core's (D4).** Symptom: with the wire
-  loads estimated from a floor plan (osc_core and trim_bank headers: the 240 um pair
-  85 fF a side, 28% of it LP-LN coupling counted twice; the bank's switch straps and
-  plates 20 fF more at code 8; its buses 9 fF) and the fixed MIM removed, code 8's
-  small-signal tank went from 1.075 to 1.142 pF a side at tt: about 3.83 GHz in place
-  of 3.95 (.ac of the osc bench, schematic). Cause: the first estimate was 10 fF of
-  plain wire per side; the pair's own Metal1 straps against the sources and the
-  gates, which the kit's Magic extraction counts, were not in it. The junction rule
-  gave each finger its own 0.34 um drain, twice the drawn drain of a multi-finger
-  PCell (31 fF a side too much on the pair; the kit model's own rule now). Fix: pair
-  216 um (from 240), the bank's unit 4.55 um (from 4.65), fixed MIM 3.1 um (from 2.3)
-  to re-centre code 8 at 3.950 GHz at tt (osc bench, -1.24%), and the damping moved
-  (next note) to pay for the gm lost.
+  loads estimated from a floor plan (then in the osc_core and trim_bank headers: the
+  240 um pair 85 fF a side, 28% of it LP-LN coupling counted twice; the bank's switch
+  straps and plates 20 fF more at code 8, its buses 9 fF: 2.0 fF a plate, 2.4 fF plate
+  to plate, 0.3 fF plate to gate, 4.8 fF a side of top-plate bus, 2.0 fF LP-LN) and
+  the fixed MIM removed, code 8's small-signal tank went from 1.075 to 1.142 pF a side
+  at tt: about 3.83 GHz in place of 3.95 (.ac of the osc bench, schematic). Cause: the
+  first estimate was 10 fF of plain wire per side; the pair's own Metal1 straps
+  against the sources and the gates, which the kit's Magic extraction counts, were not
+  in it. The junction rule gave each finger its own 0.34 um drain, twice the drawn
+  drain of a multi-finger PCell (31 fF a side too much on the pair; the kit model's
+  own rule now). Fix: pair 216 um (from 240), the bank's unit 4.55 um (from 4.65),
+  fixed MIM 3.1 um (from 2.3) to re-centre code 8 at 3.950 GHz at tt (osc bench,
+  -1.24%; the tank then about 1.07 pF a side at code 8, 0.91 pF at code 0, 1.21 pF at
+  code 15, .ac of the osc bench's tank, schematic), and the damping moved (next note)
+  to pay for the gm lost (about 4%; a pair micron is about 2.7 fF a side with its
+  wiring).
 - **Flat damping spends code 15's loop gain on code 0's amplitude.** Symptom: with the
   honest wiring and the 216 um pair, the flat 15-square rppd across LP-LN left code
   15's loop gain at 3.21 at tt (scratch run, osc bench, schematic; about 2.98 at
   ss_hot by scaling), while code 0's amplitude was 489 mV at tt. Cause: the inductor's
   loss is largest at code 15 (lowest carrier) and the flat resistor loads every code
   alike, so the amplitude falls 18% from code 0 to code 15 and the loop gain must be
-  bought at code 15 with an amplitude that code 0 cannot afford. Fix: no flat
+  bought at code 15 with an amplitude that code 0 cannot afford (the first cut: a
+  flat 3.9 kohm rppd across LP-LN and 20 kohm x 2^n plate feeds; loop gain 3.00 at
+  code 15, ff_hot, against 3, and 496 mV at code 0, ss_cold, against 500). Fix: no flat
   resistor; the trim bank's plate feeds (9 kohm a unit, scaled 1/2^n with the bit)
-  damp the tank only through off bits: 0.70 mS a side at code 0, none at code 15
-  (the bank alone, .ac, tt). With 10 kohm feeds, code 15's loop gain 3.52 at tt
+  damp the tank only through off bits: 0.70 mS a side at code 0 (0.71 at ff_hot;
+  the inductor's 2.3 mS), 0.20 mS at code 15 (0.16 at ff_hot) (the bank alone, .ac,
+  schematic before drawing). With 10 kohm feeds, code 15's loop gain 3.52 at tt
   (from 3.21), code 0's amplitude 482 mV (from 489; tail 21 units, scratch runs, osc
   bench).
 - **Too much feed damping moved the largest amplitude to code 15.** Symptom: 7 kohm
@@ -602,7 +615,8 @@ same extracted netlists) with one element changed, not committed.
   gain over code 8's (scratch run, osc bench, schematic). Cause: rppd is 10% low at
   the fast corners, so the loss at code 0 overtook the inductor's slope. Fix: 9 kohm;
   code 0 is the largest at every corner (a scratch run of trim_sweep printing every
-  code's amplitude; flat within 3 mV at ff_cold).
+  code's amplitude; flat within 3 mV at ff_cold, where code 14 reads 0.06 mV under
+  code 15); 433 to 456 mV over the codes at tt (osc bench, schematic).
 - **Amplitude margin at code 0 3.4% with 21 tail units.** Symptom: 483 mV at ss_cold
   (code 0, on) against 500, while code 15's loop gain had 8.5% (scratch runs, osc
   bench, schematic, both states). Fix: 20 units (2.01 mA at ss_cold, the architecture's
@@ -611,7 +625,10 @@ same extracted netlists) with one element changed, not committed.
   4.65 um unit and the wiring above (trim_sweep, schematic). Cause: the code-0 tank is
   the smallest and the MIMs are 10% up at ss, so the LSB is the largest share of it.
   Fix: 4.55 um unit (LSB 20.4 fF at tt), fixed MIM 3.1 um to re-centre: 1.13% at
-  ss_cold, 0.91 to 1.12% elsewhere.
+  ss_cold, 0.91 to 1.12% elsewhere. In that state (schematic, the floor plan's
+  wiring): Cx about 18 fF a plate as the tank reads it; the bank alone (.ac, tt) 180 fF
+  a side at code 0 and 485 fF at code 15; a 0.93% mean step at tt; code 8 adding about
+  0.34 pF a side (8 Cu on, 7 Cu Cx / (Cu + Cx) off) with the buses.
 - **The loop gain read a device probe that the extraction takes away.** Symptom: the
   osc bench read the pair's gm from `@n.xo.xm1.nsg13_lv_nmos[gm]`; once osc_core's
   layout key is in the macro's configuration, its extracted netlist has the fingers
@@ -630,25 +647,38 @@ same extracted netlists) with one element changed, not committed.
   3.1 um). Cause: the drawn core's wiring came out 78.5 fF on LP and 78.3 fF on LN
   against the floor plan's 76.9 fF, mostly to VSS (20.1 and 19.3 fF against 17.7):
   the spines' stacks up to TopMetal1 and the straps over the MIMs, which the scratch
-  drawing of the estimate did not have. Fix: the fixed MIM from 3.1 to 2.95 um
-  (14.9 to 13.5 fF a side): 3.9496 GHz at tt (-1.26%), osc bench, extracted.
+  drawing of the estimate did not have. Elsewhere as estimated: to TAIL 37.7 fF (LP)
+  and 38.2 fF (LN) against 38.0; LP to LN 10.4 fF against 10.6; TAIL to VSS 11.3 fF
+  and to NBIAS 3.0 fF (3 fF in all estimated); NBIAS to VSS 11.5 fF (the tail's gate
+  bar). Fix: the fixed MIM from 3.1 to 2.95 um (14.9 to 13.5 fF a side): 3.9496 GHz at
+  tt (-1.26%), osc bench, extracted. That state (core extracted, trim bank schematic
+  with its estimated wiring; osc bench, every corner, worse of the two control
+  states): loop gain at code 15 3.187 (ss_hot) to 3.754; amplitude at code 0 at most
+  463.6 mV (ss_cold), at code 15 at least 407.3 mV (ss_hot); gm 15.8 mS at tt and
+  14.7 mS at ss_hot, gds 1.29 and 1.19 mS; code 8 3.9412 (ff_cold) to 3.9501 GHz
+  (ss_cold); the schematic read the same within 0.003 in loop gain and 0.4 mV.
 
 ## trim_bank, drawn
 
+- **Code 8 lower again with the drawn bank (extracted).** Symptom: 3.9433 GHz at tt
+  (-1.42%, osc bench, core and bank extracted, fixed MIM 2.95 um). Cause: the drawn
+  bank (unit by unit, its own wiring) added about 3.6 fF a side at code 8 against the
+  floor plan's estimate. Fix: fixed MIM 2.5 um square (9.8 fF): 3.9493 GHz (-1.27%; osc
+  bench, tt, core and bank extracted); with the 4.45 um unit (next note) it is 3.66 um.
 - **Largest trim step 1.212% at ss_cold on the drawn bank (extracted).** Symptom:
   trim_step 1.212% (code 0 -> 1, trim_sweep, ss_cold, core and bank extracted) against
-  1.2%; 1.134% on the schematic with the floor plan's wiring. Cause: the drawn plates
-  carry less wiring than estimated, so the LSB grew (20.7 fF a side, bank bench, tt,
-  extracted), and the step is largest where the tank is smallest (code 0). Attempt 1,
-  fix: unit MIM 4.45 um (from 4.55): LSB 19.6 fF a side (bank bench, tt, extracted),
-  code 8 down 12.1 fF a side; fixed MIM 3.77 um read code 8 at 3.9474 GHz at tt
-  (-1.31%, osc bench, extracted) and the step 1.136% at ss_cold; fixed MIM 3.66 um:
-  code 8 3.9493 GHz at tt (-1.27%, osc bench and make trim-table), step 1.137% at
-  ss_cold (trim_sweep, extracted), monotonic. Trim rows (trim bench, extracted, 27 C):
-  0.384% tt, 0.243% ss_hot, 0.176% ff_hot; mismatch (10 samples) at most 0.439% (tt);
-  osc at ss_hot: loop gain at code 15 3.207, amplitude 409.7 mV (code 15) to
-  445.5 mV (code 0). Not run on this change: trim_sweep at tt, ss_hot, ff_cold,
-  ff_hot; osc at ss_cold and ff_cold; drift, startup, keying.
+  1.2%, with the 4.55 um unit (31.8 fF); 1.134% on the schematic with the floor plan's
+  wiring. Cause: the drawn plates carry less wiring than estimated, so the LSB grew
+  (20.7 fF a side, bank bench, tt, extracted), and the step is largest where the tank
+  is smallest (code 0). Attempt 1, fix: unit MIM 4.45 um (from 4.55): LSB 19.6 fF a
+  side (bank bench, tt, extracted), code 8 down 12.1 fF a side; fixed MIM 3.77 um read
+  code 8 at 3.9474 GHz at tt (-1.31%, osc bench, extracted) and the step 1.136% at
+  ss_cold; fixed MIM 3.66 um: code 8 3.9493 GHz at tt (-1.27%, osc bench and make
+  trim-table), step 1.137% at ss_cold (trim_sweep, extracted), monotonic. Trim rows
+  (trim bench, extracted, 27 C): 0.384% tt, 0.243% ss_hot, 0.176% ff_hot; mismatch (10
+  samples) at most 0.439% (tt); osc at ss_hot: loop gain at code 15 3.207, amplitude
+  409.7 mV (code 15) to 445.5 mV (code 0). Not run on this change: trim_sweep at tt,
+  ss_hot, ff_cold, ff_hot; osc at ss_cold and ff_cold; drift, startup, keying.
 
 - **Shared plate nets made the drawn bank non-binary.** Symptom: the first drawing
   (one column, the bit's plates joined by a Metal3 bus a bit down to the pull-downs
