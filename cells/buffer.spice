@@ -2,9 +2,13 @@
 * ORCA-KEYER architecture, Blocks, buffer; design review R4 (class A behind a MIM
 * gate divider, so the device never cuts off or enters triode).
 *
-* IN   tank node LP (the LN side carries an equal capacitive dummy in the macro)
-* OUT  AC-coupled RF output to the attenuator's RFIN
-* NBIAS gate of the IREF diode in osc_core (100 uA at W/L = 4u/0.5u)
+* IN       tank node LP (the LN side carries an equal capacitive dummy in the macro)
+* OUT      AC-coupled RF output to the attenuator's RFIN
+* NBIAS    gate of the IREF diode in osc_core (100 uA at W/L = 4u/0.5u)
+* VDD, VSS supply
+*
+* Not drawn: the macro simulates this schematic, with the estimated wire loads Cw1 and
+* Cw2 below.
 *
 * Hand calculation (tt): M1 at 6.0 mA and VGS about 0.72 V gives gm about 60 mS;
 * the load is 82 ohm by the rppd rule (0.29 sq x 260 + 2 x 35/10), so the
