@@ -313,12 +313,17 @@ same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transien
 - **Plain diode replica tracks the wrong way.** Symptom: VL at ss_cold 60 mV above
   ss_hot, while ss_hot needs VL >= 0.21 V for tail headroom and ss_cold allows at
   most 0.238 V. Cause: a weak-inversion Vgs reference falls about 1 mV/K. Fix: a
-  replica loop with VREF = 0.167 VDD plus an rppd term.
+  replica loop with VREF = 0.167 VDD plus an rppd term (now 0.160 VDD + 8 uA x
+  6.4 kohm; the cell's header gave VL as 0.206 to 0.209 VDD, run not named; the
+  sign-off run of commit 4f8b38d, extracted, reads VL 222.3 mV at ss_cold to 269.2 mV
+  at ff_cold over the five corners).
 - **Unequal loads on VC and VS.** Symptom: tau_vc 140 to 150 ps against tau_vs 55 to
-  75 ps; sum deviation 9 to 15%. Cause: the attenuator loads VC with about 300 fF
-  and VS with about 150 fF at mid transition (first-cut attenuator; the present one,
-  .ac at 200 MHz in a scratch run: 110 to 230 fF on VC, 15 to 43 fF on VS, 140 to
-  180 fF apart over mid transition). Fix: a 150 fF balance MIM on VS.
+  75 ps; sum deviation 9 to 15%. Cause: the attenuator loads VC with about 300 fF and
+  VS with about 150 fF at mid transition (first-cut attenuator; a later one, .ac at
+  200 MHz on the attenuator alone in a scratch run, schematic, tt, ss_cold and
+  ff_cold: 110 to 230 fF on VC, the two series gates behind 500 ohm each, rising with
+  VC; 15 to 43 fF on VS, the shunt gate; 140 to 180 fF apart over mid transition).
+  Fix: a 150 fF balance MIM on VS.
 - **The driver squares the Gaussian.** Symptom: normalised VC off the normalised CTLP
   pulse by 17 to 21% (first cut), 10 to 14% (second cut, driver bench), 15 to 21% in
   the whole macro (keying bench). Cause: the pair's linear range is narrower than the
@@ -419,15 +424,32 @@ figure schematic.
   moved VC + VS back up at ss_cold (4.4%).
 - **XRB could not be drawn (D11).** Symptom: 1.5u x 0.46u rppd, under the kit's 0.50
   um minimum length. Fix: 1.6u x 0.5u, 125 ohm as before.
-- **VC + VS still not constant (one attempt recorded).** Symptom: 2.96
-  to 5.10% of Vm across the Gaussian (drv_levels, all five corners; limit 2%; 5.10% at
-  ff_cold). Attempt: the balance MIM re-swept on the fourth-iteration candidate
-  (before the tail's final fingering and VREF), 96 / 150 / 216 fF: 4.2 to 7.4% / 3.0
-  to 5.7% / 4.5 to 7.0% (tt, ss_hot, ss_cold, ff_cold): 150 fF stays. Cause: at mid transition T sits about 20 mV under its level at the
-  ends and the tail current falls with it (Vm +20 mV static at ff_cold, 1.3%); and VC
-  rises slower than VS falls by a ratio that moves over corners (tau_vs/tau_vc 0.79 at
-  ff_cold, 0.95 at ss_cold), so no one cap balances every corner. Not fixed; the row
-  stays missed.
+- **VC + VS still not constant (one attempt recorded).** Symptom: 2.96 to 5.10% of Vm
+  across the Gaussian (drv_levels, all five corners; limit 2%; 5.10% at ff_cold).
+  Attempt: the balance MIM re-swept on the fourth-iteration candidate (before the
+  tail's final fingering and VREF), 96 / 150 / 216 fF: 4.2 to 7.4% / 3.0 to 5.7% / 4.5
+  to 7.0% (tt, ss_hot, ss_cold, ff_cold): 150 fF stays. Cause: at mid transition T
+  sits about 20 mV under its level at the ends and the tail current falls with it (Vm
+  +20 mV static at ff_cold, 1.3%); and VC rises slower than VS falls by a ratio that
+  moves over corners (tau_vs/tau_vc 0.79 at ff_cold, 0.95 at ss_cold), so no one cap
+  balances every corner. Not fixed; the row stays missed.
+
+The fourth iteration's cell as its header recorded it (drv_levels and loop, schematic,
+the real attenuator and the macro's wire loads on VC, VS and NBIAS, all five corners;
+estimated wire loads on X 5 fF, G 20 fF, T 15 fF, GP and GN 3 fF): beyond the notes
+above, pair 48u -> 64u and tail 720u/0.3u -> 1728u/0.6u (tail margin at ss_hot 6.6 ->
+12.7 mV), OTA 16u/0.25u over 4u/0.5u -> 24u/0.35u over 12u/1u at 200 uA (offset;
+start-up), the replica ratio's share of sigma(VL) about 3 mV at ss_hot. VL 226.1 mV
+ss_hot, 223.5 ss_cold, 248.6 tt, 272.0 ff_hot, 272.8 ff_cold (window 0.12 V to 0.22
+VDD); tail margin 12.7 mV at ss_hot, 23.5 to 66.0 mV elsewhere; steering residue at
+most 0.67%; tau on VC 122.8 ps at ss_cold (126.0 tt, 120.2 ff_cold; 134.2 ss_hot and
+131.7 ff_hot, where no row holds it); VL within 1% of final 5.8 to 8.4 ns after the
+ramp; loop phase margin 50.3 deg (ss_cold) to 62.9 deg (ff_hot), unity gain 90 to
+150 MHz, DC gain 34 to 45 dB (mid-transition state, the worst of rest, mid and on);
+driver supply 3.84 mA at tt (3.13 to 4.64 mA); macro power 15.25 mW at tt (power
+bench). Not met: VC + VS (above); VC against the normalised CTLP 10.8 to 16.2% (the
+pair's S-shaped transfer), 18.7% on the whole macro (keying bench, tt); a single
+125 ps pole on the 0.4 ns Gaussian alone gives 3.6%.
 
 Drawn and extracted (layout/ctl_driver.py; kit DRC and LVS through the driver's own
 configuration, layout/rules.py; figures from drv_levels and loop, extracted unless said):
@@ -464,7 +486,25 @@ configuration, layout/rules.py; figures from drv_levels and loop, extracted unle
   their source strips and gates (84 fF T-VSS, 43 fF T-G, 7 fF VC-T) are the PCells'
   own fingers, which the schematic carried only as junction areas. Effect on the rows:
   small (tau above; VC + VS 2.84 to 4.93% against 3.04 to 5.04% on the schematic, still
-  NOT met; the loop's margin 0.15 to 0.3 deg lower).
+  NOT met; the loop's margin 0.15 to 0.3 deg lower). Extracted against schematic, all
+  five corners (fourth iteration's sizes): tau on VC 129.6 / 125.2 ps tt, 137.4 / 133.2
+  ss_hot, 134.5 / 130.6 ff_hot, 123.9 / 119.5 ff_cold; phase margin 52.8 to 62.8 deg
+  away from ss_cold; start-up 5.8 to 8.8 ns; VL and the tail margin unchanged (DC; no
+  wiring resistance extracted). Ten fixed-seed mismatch samples, extracted: the higher
+  low level at most 230.1 mV at ss_hot, 228.2 at ss_cold (bound 237.6), 253.1 at tt
+  (264), 277.9 at ff_cold (290.4); tail margin at least 8.65 mV at ss_hot.
+- **More gate load on VC would break tau; the lever was RL, with its current
+  (extracted, scratch).** Symptom: with +76 fF on VC (the threshold-referenced gates,
+  then estimated at +20 ps), tau on VC 147.6 ps at ss_cold (limit 130; scratch runs on
+  the fourth iteration's extraction). Attempts: the RL unit 4u -> 4.6u wide (all twenty
+  units, so RLR stays 12 RL and VL holds) 135.2 ps; 4u -> 5u (RL -20%) 129.0 ps, but
+  the tail 4.8 mV into triode at ss_hot; 5u with the tail 24 + 2 -> 36 + 3 units
+  (replica still 1/12) 128.3 ps, tail margin 2.7 mV at ss_hot, driver supply +0.67 mA
+  (about +0.8 mW at tt, against the power row's 16 mW); a wider pair (x 1.25) +6.5 ps;
+  a feed-forward capacitor CTLP -> VC worse. These are the constants RL_W, N_TAIL,
+  N_REP, PAIR_W, FOL_W of layout/ctl_driver.py. Not applied: the threshold-referenced
+  attenuator's load put tau at 222 ps (Fifth iteration, below), out of RL's reach
+  within the power row.
 - **A resized variant shorted X to VDD (drawn, variant).** Symptom: with the RL unit
   4.5 um wide (a test of the script's named sizes), LVS reported VDD and X shorted.
   Cause: the X column under the first load unit landed on a VDD riser crossing the X
@@ -480,17 +520,24 @@ same extracted netlists) with one element changed, not committed.
 
 - **Tail out of saturation at a crossing (extracted).** Symptom: slow MOS with fast
   passives, 1.08 V, 85 C: tail margin -10.8 mV (drv_levels, benches/crossings.toml,
-  ss_bcs); fast and hot at 1.08 V: +0.9 mV. Cause: bcs rppd lowers RL (288 ohm), the loop
-  raises Itail to 3.0 mA to hold VL (218 mV), and the on pair device in triode then
-  drops 71 mV (T 147 mV) over a tail whose Vdsat sits at 158 mV in moderate inversion
-  (PSP's Vdsat there falls little with width). Tried (scratch, ss_bcs 85 C 1.08 V): tail
-  24 -> 36 units alone -3.4 mV; pair 96u (replica scaled) +9.9 mV but tau on VC +10 ps at
-  ss_cold. Fix: pair 64u -> 80u with the replica device 1/12 of it (6.67u), tail 24 + 2
-  -> 36 + 3 units (replica still 1/12, so supply unchanged): least margin over the eight
-  passives crossings 10.8 mV (ss_bcs, 85 C, 1.08 V), 17.0 mV at ff_hot 1.08 V, 103 mV at ss_cold 1.32 V;
-  cost +4 ps of tau on VC at ss_cold (222.3 -> 226.7 ps) and VC + VS 6.68 -> 6.85% at
-  ss_cold, 7.70% at ss_hot. Layout: the script's constants PAIR_W, REP_W, N_TAIL, N_REP
-  only; DRC, LVS, rules.py 0 breaks.
+  ss_bcs); fast and hot at 1.08 V: +0.9 mV. Cause: bcs rppd lowers RL (288 ohm), the
+  loop raises Itail to 3.0 mA to hold VL (218 mV), and the on pair device in triode
+  then drops 71 mV (T 147 mV) over a tail whose Vdsat sits at 158 mV in moderate
+  inversion (PSP's Vdsat there falls little with width). Tried (scratch, ss_bcs 85 C
+  1.08 V): tail 24 -> 36 units alone -3.4 mV; pair 96u (replica scaled) +9.9 mV but
+  tau on VC +10 ps at ss_cold. Fix: pair 64u -> 80u with the replica device 1/12 of it
+  (6.67u), tail 24 + 2 -> 36 + 3 units (replica still 1/12, so supply unchanged):
+  least margin over the eight passives crossings 10.8 mV (ss_bcs, 85 C, 1.08 V), 17.0
+  mV at ff_hot 1.08 V, 103.5 mV at ss_cold 1.32 V; cost +4 ps of tau on VC at ss_cold
+  (222.3 -> 226.7 ps) and VC + VS 6.68 -> 6.85% at ss_cold, 7.70% at ss_hot. Layout:
+  the script's constants PAIR_W, REP_W, N_TAIL, N_REP only; DRC, LVS, rules.py 0
+  breaks. After the fix (drv_levels and loop, five corners): tail margin 31.0 mV
+  ss_hot, 72.5 tt, 74.1 ss_cold, 49.7 ff_hot, 96.0 ff_cold; VL 222.3 (ss_cold) to
+  269.2 mV (ff_cold); loop phase margin 55.8 (ss_cold) to 67.6 deg; start-up at most
+  9.4 ns; supply 3.14 to 4.65 mA (3.84 at tt); ten fixed-seed mismatch samples: the
+  higher low level at most 232.9 mV at ss_cold and ss_hot (bound 237.6), 251.8 at tt
+  (264), 275.6 at ff_cold (290.4), tail margin at least 27.8 mV at ss_hot; keying at
+  ss_cold 3 bursts, VC tracking 15.3% (row 5%; 13.4 to 14.8% before).
 - **Tau on VC 222 ps with the threshold-referenced attenuator (analysis).** Symptom:
   drv_levels tau_vc_ps 222.3 at ss_cold (row 130). VC's 10-50% takes 61 ps (a fast
   pole of about 100 ps), its 50-90% 428 ps: VC reaches 0.80 V (about 67% of the swing)
@@ -514,9 +561,10 @@ same extracted netlists) with one element changed, not committed.
      proportion: 130 ps would need RL about 150 to 190 ohm, Itail about doubled (+2.5
      to 3 mA, +3 to 3.6 mW at tt against the 0.58 mW left under the power row's 16 mW,
      with the driver already over its 3.0 mA budget line). Not adopted.
-  Not fixed: the row stays missed (226.7 ps at ss_cold with the tail fix above). The
-  lever is in the attenuator's gate feed (lower gate resistors, or a faster fade of
-  the network's VC sink), not in the driver within its power.
+  Not fixed: the row stays missed (226.7 ps at ss_cold with the tail fix above; 210.1
+  to 243.6 ps over the five corners). The lever is in the attenuator's gate feed
+  (lower gate resistors, or a faster fade of the network's VC sink), not in the driver
+  within its power.
 - **VC + VS not constant with the threshold-referenced attenuator.** Symptom: 5.3 to
   6.7% of Vm (drv_levels, five corners); the sum dips 87 mV at the Gaussian's peak
   (2.93 ns, ss_cold): VC reaches only 1.014 V there against VDD 1.079 V while VS is at
