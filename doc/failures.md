@@ -150,6 +150,27 @@ configuration signoff/atten.toml, layout/rules.py; figures extracted unless said
   ff_cold. The margin is the circuit's: with no wiring capacitance at all the scratch
   deck reads 11.4 ns; a larger XCC or less loop gain would widen it (not tried here).
 
+  The block in that state, as the cell's header recorded it (drawn 24167 um2, 308 fF
+  of extracted wiring, signoff/atten.toml --only drc,lvs,pex; XCC to VSS as the
+  drawing then had it; before XRNC): extracted / schematic, `signoff sim ...
+  --samples 0`, one corner a run. The macro's columns have every block extracted but
+  the buffer, against all schematic.
+
+  | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+  |---|---|---|---|---|---|
+  | atten_block isolation dB | 40.2 / 40.4 | 40.7 / 41.3 | | | 39.6 / 39.6 |
+  | atten_rel isolation dB | 42.5 / 43.4 | 42.7 / 44.3 | 48.4 / 51.4 | 37.6 / 37.7 | 41.9 / 42.4 |
+  | atten_rel loss dB | 2.21 / 2.25 | 2.47 / 2.52 | 2.05 / 2.10 | 2.68 / 2.72 | 2.22 / 2.26 |
+  | series gate off - Vt mV | -79 / -81 | -109 / -111 | -125 / -127 | -9 / -9 | -13 / -15 |
+  | replica loop settling ns (row 20) | 11.0 / 6.1 | 8.1 / 3.4 | 6.5 / 5.6 | 0 / 0.1 | 19.6 / 9.6 |
+  | tau at the series gates ps | 372 / 341 | 373 / 343 | 345 / 316 | 372 / 345 | 365 / 333 |
+  | macro isolation dB | 39.9 / 40.7 | 42.3 / 43.6 | 48.7 / 51.5 | 38.4 / 38.2 | 36.9 / 37.8 |
+  | macro lin % FS | 5.83 / 5.64 | 5.22 / 5.03 | 5.86 / 5.61 | 5.98 / 6.02 | 4.29 / 4.26 |
+  | macro s11 dB | -16.7 / -17.7 | -24.5 / -18.9 | -19.9 / -16.8 | -16.0 / -15.9 | -14.7 / -14.7 |
+
+  Macro also: amplitude on 122.3 / 125.6 mV at ss_hot; rise at ss_cold 368.8 /
+  338.4 ps; stress (largest |VGS|, |VGD|, |VDS|) at most 1443 / 1515 mV, at ff_hot.
+
 - **The replica loop missed its settling row extracted (atten_bias_loop_settle).**
   Symptom: atten_rel bias_settle_ns 30.47 ns at ff_cold extracted (XCC to VDD, the
   sign-off state; signoff sim ... atten_rel --corner ff_cold), and 20.4 ns at the
@@ -175,8 +196,14 @@ configuration signoff/atten.toml, layout/rules.py; figures extracted unless said
   at the crossing ff_wcs 1.32 V -20 C (benches/crossings.toml); atten_loop pm_deg 67.2
   tt, 79.4 ss_hot, 86.9 ss_cold, 52.8 ff_cold, ff_hot clamped (below). The lower loop
   gain moves the keyer-off series offset 4 to 8 mV lower: series_off_vt_mv -84.1 tt,
-  -114.9 ss_hot, -132.6 ss_cold (row -140 to -60: 7.4 mV left at ss_cold). Not run:
-  the ss_hot mismatch row (samples 10) after the change.
+  -114.9 ss_hot, -132.6 ss_cold (row -140 to -60: 7.4 mV left at ss_cold), -8.9
+  ff_hot, -16.0 ff_cold. Also extracted (`signoff sim signoff/orca_keyer.toml BENCH
+  --corner C --samples 0`, one corner a run; tt, ss_hot, ss_cold, ff_hot, ff_cold):
+  atten_loop crossing 38.1, 21.6, 13.1, none, 55.6 MHz, DC loop gain 18.4, 17.7,
+  13.6, -66.4, 18.5 dB; macro lin 6.00% FS ff_hot, 5.82% ss_hot; amplitude on
+  127.2 mV ff_hot, 122.5 mV ss_hot; isolation 38.4 dB ff_hot, 44.3 dB ss_hot; rise
+  370.7 ps at ss_cold; S11 -24.4 dB at ss_hot. Not run: the ss_hot mismatch row
+  (samples 10) after the change.
 - **No unity-gain crossing at ff_hot (atten_loop, extracted).** Symptom: DC loop gain
   -66.4 dB, peak -54.8 dB. Cause: by design the loop holds Ic at zero there (the
   series threshold lies within 0.1 V of VL, cells/atten.spice header): XNC is off and
@@ -213,16 +240,16 @@ same bench and flags (tt, ss_hot, ss_cold, ff_hot, ff_cold): block lin (transien
   transistors).** Symptom: a diode-connected shunt replica (200/0.3 um, 40 fingers,
   fed twice XPB's current) switched onto G3 by an NMOS on VC (2/0.5 um), XRG3 raised
   to 5 kohm: the replica's level minus the shunt's triode-fit threshold -55 tt, -94
-  ss_hot, -82 ss_cold, -9 ff_hot, +13 ff_cold mV (scratch DC); atten_rel (tt, ss_hot,
-  ss_cold, ff_hot, ff_cold): shunt_on_vt_mv -37.8, -100.3, -114.6, +7.4, +38.4; block
-  lin 11.70, 8.16, 8.93, 14.02, 14.29% FS; tau at G3 (tau_vs_ps) 344 to 512 ps against
-  225 to 236 with 250 ohm.
-  Cause: (1) the row's threshold is a triode fit over the gate's range up to VDD, and
-  a diode at a fixed current density sits 60 to 110 mV higher against it at the fast
-  corners than at the slow ones (scratch DC of one 5/0.3 um finger: at 0.3 uA/um
-  -56, -84, -75, -26, -1 mV), against the +-40 mV that D1 allows the offsets; (2)
-  the switch conducts while VS is already high, so G3 is pulled 170 to 510 mV under
-  VS in the middle of the window at the fast corners. Fix: none.
+  ss_hot, -82 ss_cold, -9 ff_hot, +13 ff_cold mV (scratch DC; 107 mV of spread);
+  atten_rel (tt, ss_hot, ss_cold, ff_hot, ff_cold): shunt_on_vt_mv -37.8, -100.3,
+  -114.6, +7.4, +38.4; block lin 11.70, 8.16, 8.93, 14.02, 14.29% FS; tau at G3
+  (tau_vs_ps) 344 to 512 ps against 225 to 236 with 250 ohm. Cause: (1) the row's
+  threshold is a triode fit over the gate's range up to VDD, and a diode at a fixed
+  current density sits 60 to 110 mV higher against it at the fast corners than at the
+  slow ones (scratch DC of one 5/0.3 um finger: at 0.3 uA/um -56, -84, -75, -26, -1
+  mV), against the +-40 mV that D1 allows the offsets; (2) the switch conducts while
+  VS is already high, so G3 is pulled 170 to 510 mV under VS in the middle of the
+  window at the fast corners. Fix: none.
 - **A loop replica would not track it either (attempt 3, scratch study).** A triode
   threshold extractor (two shunt replicas at equal VDS, widths 1:2, gates D apart, a
   loop setting equal currents, so that V1 - D = Vt for a linear triode conductance)
