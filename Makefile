@@ -2,7 +2,7 @@
 CONFIG := signoff/orca_keyer.toml
 PY     ?= python3
 
-.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings model-tb model-params model-train model-trim-sweep
+.PHONY: all test check signoff keying trim-table pending clean gds pex layout-png crossings crossings-all ci-time model-tb model-params model-train model-trim-sweep
 
 # the drawn core: one KLayout Python script a block places the kit's PCells and
 # wires them; the GDS is built here, never committed
@@ -59,12 +59,29 @@ trim-table: gds pex
 	cp build/signoff/orca_keyer.sim.trim_table/spec/trim_table/tt/trim_table.csv orca/trim_table.csv
 
 # the whole sign-off run (what CI runs after the tests): the macro's configuration
-# (kind models, the drawn blocks extracted) and each drawn block's own (kind analog:
-# DRC, LVS, extraction and its row); every configuration runs, and the first
-# failure is the exit status
+# (kind models, the drawn blocks extracted, the lock's five corners), the rows whose
+# worst case lies at a crossing (signoff/crossings.toml) and each drawn block's own
+# (kind analog: DRC, LVS, extraction and its row); every configuration runs, and a
+# failure in any is the exit status
+SIGNOFF_CONFIGS := $(CONFIG) signoff/crossings.toml $(DRAWN:%=signoff/%.toml)
 signoff: gds pex
-	@status=0; for c in $(CONFIG) $(DRAWN:%=signoff/%.toml); do \
+	@status=0; for c in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$c || status=1; done; exit $$status
+
+# the seconds of every bench, corner, sample and fault of the last sign-off run, from
+# each configuration's build/signoff/*/report.json and run folders, into the tables of
+# doc/ci_time.md; RUN names the run, CORES and WALL are what .ci/run printed for it
+# (make ci-time RUN="..." CORES=8 WALL=1100)
+ci-time:
+	$(PY) doc/ci_time.py --run "$(RUN)" --cores "$(CORES)" --wall "$(WALL)" \
+	  $(SIGNOFF_CONFIGS:signoff/%.toml=build/signoff/%/report.json)
+
+# every bench of the main configuration at the two crossings, outside CI: shows that
+# no row but those of signoff/crossings.toml is worst there (logs in build/crossings_all)
+crossings-all: gds pex
+	signoff sim benches/crossings.toml atten_rel atten_loop drv_levels loop osc trim_sweep keying amp \
+	  power startup rise lin s11 trim drift model stress --corner ss_bcs,ff_wcs --samples 0 \
+	  --out build/crossings_all
 
 # crossings outside CI (slow and cold at both supplies, fast and hot at the low
 # supply, passives against transistors): logs and a summary in build/crossings/

@@ -37,13 +37,16 @@
 * reach the tank through two 0 V sources (VMP, VMN: ammeters, and the AC drive of the
 * gm measurement below), which change nothing else.
 *
-* For each run (code 8 on; codes 15 and 0 on and at rest): reset, 20 ns transient
-* from the .op; settled window 10 to 20 ns (about 37 to 43 carrier cycles).
-* - freq_ghz: 30 cycles between rising zero crossings of V(LP) - V(LN) from 10 ns.
+* For each run (code 8 on; codes 15 and 0 on and at rest): reset, 10.5 ns transient
+* from the .op; settled window 5 to 10.5 ns (about 20 to 23 carrier cycles): the tank's
+* amplitude is within 0.3 mV of its value at 20 ns from 5 ns on (code 0, ss_cold and
+* ff_hot, a 24 ns scratch run of this bench; doc/ci_time.md gives the rows before and
+* after the cut from 20 ns).
+* - freq_ghz: 18 cycles between rising zero crossings of V(LP) - V(LN) from 5 ns.
 * - amp_mv, amp15_mv, amp0_mv: peak per side, half the peak-to-peak of V(LP) and of
 *   V(LN) over the window, the larger; amp15_mv the smaller of code 15's two states,
 *   amp0_mv the larger of code 0's.
-* - itail_ma: mean current of Vtank over the 30 whole cycles (code 8).
+* - itail_ma: mean current of Vtank over the 18 whole cycles (code 8).
 * - startup_ns: from the kick (1.1 ns) to the first time |V(LP) - V(LN)| reaches
 *   90% of its settled peak (code 8).
 * - loopgain, loopgain15, loopgain0: gm1 / (gm1 + 2 Re Ydiff(f0)), Ydiff the
@@ -150,31 +153,31 @@ while k < 5
   alterparam ctl_on = $&con
   reset
   save v(lp) v(ln) v(lpc) v(lnc) v(nbias) v(xo.tail) i(vtank) i(vmp) i(vmn)
-  tran 2p 20n 0 2p
+  tran 2p 10.5n 0 2p
   let vd = v(lp) - v(ln)
   let vdabs = abs(vd)
   let ta = -1
   let tb = -1
   let vdpk = -1
-  meas tran ta when vd=0 rise=1 td=10n > /dev/null
-  meas tran tb when vd=0 rise=31 td=10n > /dev/null
-  meas tran lpmax max v(lp) from=10n to=20n > /dev/null
-  meas tran lpmin min v(lp) from=10n to=20n > /dev/null
-  meas tran lnmax max v(ln) from=10n to=20n > /dev/null
-  meas tran lnmin min v(ln) from=10n to=20n > /dev/null
-  meas tran vdpk max vdabs from=10n to=20n > /dev/null
+  meas tran ta when vd=0 rise=1 td=5n > /dev/null
+  meas tran tb when vd=0 rise=19 td=5n > /dev/null
+  meas tran lpmax max v(lp) from=5n to=10.5n > /dev/null
+  meas tran lpmin min v(lp) from=5n to=10.5n > /dev/null
+  meas tran lnmax max v(ln) from=5n to=10.5n > /dev/null
+  meas tran lnmin min v(ln) from=5n to=10.5n > /dev/null
+  meas tran vdpk max vdabs from=5n to=10.5n > /dev/null
   let vgs12 = abs(v(ln) - v(xo.tail))
   let vgs21 = abs(v(lp) - v(xo.tail))
   let vgd12 = abs(v(ln) - v(lp))
   let vgdt = abs(v(nbias) - v(xo.tail))
   let vgst = abs(v(nbias))
-  meas tran m1 max vgs12 from=10n to=20n > /dev/null
-  meas tran m2 max vgs21 from=10n to=20n > /dev/null
-  meas tran m3 max vgst from=10n to=20n > /dev/null
-  meas tran m4 max vgd12 from=10n to=20n > /dev/null
-  meas tran m5 max vgdt from=10n to=20n > /dev/null
+  meas tran m1 max vgs12 from=5n to=10.5n > /dev/null
+  meas tran m2 max vgs21 from=5n to=10.5n > /dev/null
+  meas tran m3 max vgst from=5n to=10.5n > /dev/null
+  meas tran m4 max vgd12 from=5n to=10.5n > /dev/null
+  meas tran m5 max vgdt from=5n to=10.5n > /dev/null
   if ta > 0 and tb > ta and vdpk > 0
-    let fv[k] = 30/(tb - ta)
+    let fv[k] = 18/(tb - ta)
     let av[k] = max(lpmax - lpmin, lnmax - lnmin)/2
     let vgsw = max(vgsw, max(max(m1, m2), m3))
     let vgdw = max(vgdw, max(m4, m5))

@@ -2,12 +2,14 @@ startup: oscillator start-up after the supply ramp (transistors, schematic)
 * ORCA-KEYER figures, startup.t_ns: VDD and IREF ramp from 0 in 1 ns; start-up kick
 * host_kick, 10 uA x 50 ps into LP at 1.1 ns (about 1 mV differential); control held
 * on; time from the end of the ramp to 90% of the settled envelope at the port
-* (settled: the median of the last 5 ns of a 150 ns run, long enough for the
-* control driver's replica loop and the trim bank's plate bias to settle).
+* (settled: the median of the last 5 ns of a 50 ns run: the control driver's replica
+* loop and the trim bank's plate bias have settled by then; read on the 150 ns
+* records of the sign-off run at commit 4f8b38d, the figure at 50 ns is within 5 ps
+* of the one at 150 ns at all seven corners; doc/ci_time.md).
 .include benches/host.inc
 .include top/offcore.spice
 .include top/orca_keyer.spice
-.param tramp=1n tstop=150n
+.param tramp=1n tstop=50n
 VDD vbrd 0 PWL(0 0 1n {vdd})
 XPKG vbrd vdd host_pkg
 IIREF vbrd iref PWL(0 0 1n 100u)
@@ -23,7 +25,7 @@ XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control
 save v(port)
-tran 2p 150n 0 2p uic
+tran 2p 50n 0 2p uic
 wrdata startup.wrdata v(port)
 .endc
 .end

@@ -8,9 +8,13 @@
 
 Each measurement is one ngspice run of the whole macro (signoff's $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, the macro and off-core netlists, the bench host) with the control
-held on and the trim pins at the code, for 14 ns; the carrier frequency is the
-least-squares sine fit of the port voltage over 8 to 14 ns (at least 20 cycles),
-by orca.trim.freq_from_file. A failed simulation or an unreadable waveform stops the
+held on and the trim pins at the code, for 8.5 ns from the .op; start-up kick: a 3 mA
+differential current pulse into LP out of LN, 50 ps wide at 0.5 ns (150 fC, about
+0.14 V a side on the tank's 1.1 pF: a third of the settled swing, so the carrier is
+within 0.01% of its settled frequency by 3 ns); the carrier frequency is the
+least-squares sine fit of the port voltage over 3 to 8.5 ns (at least 20 cycles),
+by orca.trim.freq_from_file (doc/ci_time.md: the rows before and after the cut from
+a 1 mV kick and 8 to 14 ns). A failed simulation or an unreadable waveform stops the
 bench with a non-zero exit and no figure.
 """
 
@@ -40,7 +44,7 @@ VDD vbrd 0 {{vdd}}
 XPKG vbrd vdd host_pkg
 IIREF vbrd iref 100u
 XT vbrd t0 t1 t2 t3 host_trim b0={b0} b1={b1} b2={b2} b3={b3}
-XK lp host_kick
+IKICK ln lp PULSE(0 3m 0.5n 10p 10p 50p 1)
 VCP cp 0 {{ctl_hi}}
 RCP cp ctlp 50
 VCN cn 0 {{ctl_lo}}
@@ -51,7 +55,7 @@ XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control
 save v(port)
-tran 2p 14n 8n 2p
+tran 2p 8.5n 3n 2p
 wrdata {wave} v(port)
 .endc
 .end

@@ -20,18 +20,21 @@
 *   trimmed part. Start-up time is not a figure here (the osc bench has it).
 * - TRIM0..3 from ideal 0 / {vdd} levels (params b0..b3 = 0 or 1) through 1 kohm
 *   (the host's source resistance); static for each run.
-* Start-up kick: a 10 uA differential current pulse into LP out of LN, 50 ps wide
-*   (5 ps edges) at 1.1 ns, 0.5 fC: about 1 mV differential on the tank. It carries
+* Start-up kick: a 3 mA differential current pulse into LP out of LN, 50 ps wide
+*   (5 ps edges) at 0.5 ns, 150 fC: about 0.27 V differential on the tank, a third of
+*   its settled swing, so that each code's carrier has settled by 3 ns. It carries
 *   the AC drive of the loop-gain check.
 *
-* For each code 0..15 (alterparam b0..b3, reset, 13.5 ns transient from the .op;
-* the carrier is settled from about 5 ns):
-* - f_codeN_ghz: 20 cycles between rising zero crossings of V(LP) - V(LN) from 7 ns.
-* - amplitude: peak per side, half the peak-to-peak of V(LP) and of V(LN) over 7 to
-*   13.5 ns, the larger; amp8_mv at code 8, amp_min_mv and amp_max_mv over all codes
+* For each code 0..15 (alterparam b0..b3, reset, 6.2 ns transient from the .op;
+* settled from 3 ns with the kick above; this window reads the rows as the earlier
+* 13.5 ns one with a 1 mV kick did, doc/ci_time.md):
+* - f_codeN_ghz: 10 cycles between rising zero crossings of V(LP) - V(LN) from 3 ns
+*   (crossings interpolated on the 2 ps grid, far under 0.01% of a period).
+* - amplitude: peak per side, half the peak-to-peak of V(LP) and of V(LN) over 3 to
+*   6.2 ns, the larger; amp8_mv at code 8, amp_min_mv and amp_max_mv over all codes
 *   (they fall on codes 15 and 0, where the osc bench reads its amplitude rows).
 * - stress: |VGS|, |VGD|, |VDS| of every trim_bank MOS (unit switches XSn_k between
-*   PPn_k and PNn_k, gate TRIMn; plate pull-downs XMPn_k, XMNn_k to VSS), 7 to 13.5
+*   PPn_k and PNn_k, gate TRIMn; plate pull-downs XMPn_k, XMNn_k to VSS), 3 to 6.2
 *   ns; the largest over all codes: vgs_max_mv, vgd_max_mv, vds_max_mv (limit 1650
 *   mV). Unit 0 of each bit stands for the bit's units (they share the tank, the gate
 *   and VMn, and have the same devices; mismatch is not simulated here). The odd
@@ -86,7 +89,7 @@ CwRFO RFO 0 10f
 CwVC VC 0 15f
 CwVS VS 0 10f
 CwNB NBIAS 0 20f
-Ikick LN LP dc 0 ac 1 PULSE(0 10u 1.1n 5p 5p 50p 1)
+Ikick LN LP dc 0 ac 1 PULSE(0 3m 0.5n 5p 5p 50p 1)
 
 .control
 set errs = 0
@@ -109,23 +112,23 @@ while code < 16
   alterparam b3 = $&c3
   reset
   save v(lp) v(ln) v(t0) v(t1) v(t2) v(t3) v(xt.pp0_0) v(xt.pn0_0) v(xt.pp1_0) v(xt.pn1_0) v(xt.pp2_0) v(xt.pn2_0) v(xt.pp3_0) v(xt.pn3_0)
-  tran 2p 13.5n 0 2p
+  tran 2p 6.2n 0 2p
   let vd = v(lp) - v(ln)
   let ta = -1
   let tb = -1
-  meas tran ta when vd=0 rise=1 td=7n > /dev/null
-  meas tran tb when vd=0 rise=21 td=7n > /dev/null
+  meas tran ta when vd=0 rise=1 td=3n > /dev/null
+  meas tran tb when vd=0 rise=11 td=3n > /dev/null
   if ta > 0 and tb > ta
-    let fv[code] = 20/(tb - ta)
+    let fv[code] = 10/(tb - ta)
   else
     echo "trim_sweep: ERROR: no carrier at code $&code (zero crossings not found)"
     set errs = 1
     let fv[code] = 0
   end
-  meas tran lpmax max v(lp) from=7n to=13.5n > /dev/null
-  meas tran lpmin min v(lp) from=7n to=13.5n > /dev/null
-  meas tran lnmax max v(ln) from=7n to=13.5n > /dev/null
-  meas tran lnmin min v(ln) from=7n to=13.5n > /dev/null
+  meas tran lpmax max v(lp) from=3n to=6.2n > /dev/null
+  meas tran lpmin min v(lp) from=3n to=6.2n > /dev/null
+  meas tran lnmax max v(ln) from=3n to=6.2n > /dev/null
+  meas tran lnmin min v(ln) from=3n to=6.2n > /dev/null
   let av[code] = max(lpmax - lpmin, lnmax - lnmin)/2
   let bit = 0
   while bit < 4
@@ -135,12 +138,12 @@ while code < 16
     let mb_gs = abs(v(t$&bit))
     let mb_gd = max(abs(v(t$&bit) - v(xt.pp{$&bit}_0)), abs(v(t$&bit) - v(xt.pn{$&bit}_0)))
     let mb_ds = max(abs(v(xt.pp{$&bit}_0)), abs(v(xt.pn{$&bit}_0)))
-    meas tran m1 max sw_gs from=7n to=13.5n > /dev/null
-    meas tran m2 max sw_gd from=7n to=13.5n > /dev/null
-    meas tran m3 max sw_ds from=7n to=13.5n > /dev/null
-    meas tran m4 max mb_gs from=7n to=13.5n > /dev/null
-    meas tran m5 max mb_gd from=7n to=13.5n > /dev/null
-    meas tran m6 max mb_ds from=7n to=13.5n > /dev/null
+    meas tran m1 max sw_gs from=3n to=6.2n > /dev/null
+    meas tran m2 max sw_gd from=3n to=6.2n > /dev/null
+    meas tran m3 max sw_ds from=3n to=6.2n > /dev/null
+    meas tran m4 max mb_gs from=3n to=6.2n > /dev/null
+    meas tran m5 max mb_gd from=3n to=6.2n > /dev/null
+    meas tran m6 max mb_ds from=3n to=6.2n > /dev/null
     let vgsw = max(vgsw, max(m1, m4))
     let vgdw = max(vgdw, max(m2, m5))
     let vdsw = max(vdsw, max(m3, m6))

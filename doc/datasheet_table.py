@@ -1,9 +1,12 @@
 """The datasheet's table of rows, generated from a whole sign-off run.
 
-    python3 doc/datasheet_table.py VALUES_CSV RUN_LABEL [DATASHEET]
+    python3 doc/datasheet_table.py MAIN_VALUES CROSSINGS_VALUES RUN_LABEL [DATASHEET]
 
-VALUES_CSV is the run's spec/values.csv (signoff writes it in
-build/signoff/orca_keyer/spec/ for `signoff run signoff/orca_keyer.toml`); RUN_LABEL
+MAIN_VALUES and CROSSINGS_VALUES are the run's spec/values.csv of the two
+configurations of the macro (signoff writes them in build/signoff/orca_keyer/spec/
+and build/signoff/crossings/spec/): the lock's five corners, and the rows whose worst
+case lies at a crossing of the passives against the transistors; a row of both
+(the same name and bound) gets the crossings' corners beside the five. RUN_LABEL
 names that run (for example "bash .ci/run, 2026-12-24, commit 1234abc"). The table
 replaces the lines between the two marker lines of DATASHEET (doc/datasheet.md):
 every row of the configuration (the locked rows and the project's own), its limit,
@@ -53,6 +56,29 @@ def load_rows(config):
 
     load(config)
     return rows
+
+
+def merge_rows(*lists):
+    """Rows of several configurations by name, in order; a row of two must have the
+    same figure and bound in both."""
+    out, seen = [], {}
+    for rows in lists:
+        for row in rows:
+            old = seen.get(row["name"])
+            if old is None:
+                seen[row["name"]] = row
+                out.append(row)
+            elif any(old.get(k) != row.get(k) for k in ("figure", "min", "max")):
+                raise TableError(f"row {row['name']}: another figure or bound in the second configuration")
+    return out
+
+
+def merge_values(*dicts):
+    out = {}
+    for d in dicts:
+        for k, v in d.items():
+            out.setdefault(k, []).extend(v)
+    return out
 
 
 def parse_where(where):
@@ -164,14 +190,14 @@ def write(datasheet, lines, label):
 
 
 def main(argv):
-    if len(argv) not in (3, 4):
+    if len(argv) not in (4, 5):
         print(__doc__, file=sys.stderr)
         return 2
-    datasheet = argv[3] if len(argv) == 4 else os.path.join(ROOT, "doc", "datasheet.md")
+    datasheet = argv[4] if len(argv) == 5 else os.path.join(ROOT, "doc", "datasheet.md")
     try:
-        rows = load_rows("signoff/orca_keyer.toml")
-        lines = table(rows, read_values(argv[1]))
-        write(datasheet, lines, argv[2])
+        rows = merge_rows(load_rows("signoff/orca_keyer.toml"), load_rows("signoff/crossings.toml"))
+        lines = table(rows, merge_values(read_values(argv[1]), read_values(argv[2])))
+        write(datasheet, lines, argv[3])
     except TableError as e:
         print(f"datasheet_table: {e}", file=sys.stderr)
         return 1

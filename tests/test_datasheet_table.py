@@ -87,3 +87,20 @@ def test_write_replaces_between_markers(tmp_path):
     text = ds.read_text()
     assert "old table" not in text and "| new |" in text and "the run" in text
     assert text.startswith("head\n") and text.endswith(f"{D.END}\ntail\n")
+
+
+def test_two_configurations_merge():
+    main = [{"name": "startup", "figure": "startup.t_ns", "max": 20},
+            {"name": "power_on", "figure": "power.on_mw", "max": 16}]
+    cross = [{"name": "startup", "figure": "startup.t_ns", "max": 20},
+             {"name": "amplitude_on_fast_passives", "figure": "amp.on_mv", "min": 100}]
+    rows = D.merge_rows(main, cross)
+    assert [r["name"] for r in rows] == ["startup", "power_on", "amplitude_on_fast_passives"]
+    vals = D.merge_values({"startup": [("tt", "", None, 3.4, "ns")], "power_on": [("tt", "", None, 15.4, "mW")]},
+                          {"startup": [("ss_bcs", "", None, 4.8, "ns")],
+                           "amplitude_on_fast_passives": [("ss_bcs", "", None, 110.0, "mV")]})
+    st = line_of(D.table(rows, vals), "startup")
+    assert st[3 + D.CORNERS.index("tt")] == "3.4" and st[3 + D.CORNERS.index("ss_bcs")] == "4.8"
+    assert "4.8 (ss_bcs)" in st
+    with pytest.raises(D.TableError, match="bound"):
+        D.merge_rows(main, [{"name": "startup", "figure": "startup.t_ns", "max": 25}])
