@@ -23,6 +23,26 @@ VT3 s3 0 {b3*vdd}
 RT3 s3 t3 1k
 .ends host_trim
 
+* host_ramp: the board's supply ramp from 0, in the benches that start from nothing
+* (benches/stress.sp; the startup bench keeps the 1 ns ramp that defines
+* startup.t_ns). A real host's regulator ramps its output in microseconds (a
+* soft-start of some 10 us to a few ms), and the supply follows it quasi-statically.
+* That can't be simulated at 4 GHz in the sign-off's time (a whole-macro transient
+* costs about 1 s of one core a ns), so the benches ramp in 20 ns: 12 to 18 periods
+* of the package-decoupling resonance (580 to 880 MHz over the corners, damped or
+* not: benches/supply_z.sp), slow enough that the supply follows it nearly
+* quasi-statically too, and harsher than a regulator's. Why the one bounds the
+* other: the package and decoupling are linear; a ramp of length T leaves a ring on
+* an undamped LC of at most 2 VDD/(w0 T): 2.7% for 20 ns, some 0.005% for 10 us (w0
+* at 580 MHz): the bound falls as 1/T. What the runs show (stress bench, ff_hot,
+* extracted core, 1.32 V): VDD peaked at 1.505, 1.344 and 1.340 V for ramps of 1, 20
+* and 60 ns with the damped decoupling (1.763 V for 1 ns and 1.336 V for 20 ns
+* undamped); the largest VGD fell with it (1.480, 1.340, 1.340 V), the largest VDS,
+* set in the keying train, stayed (1.430, 1.430, 1.424 V). A microsecond ramp was not
+* simulated. The macro's slow nodes (bias loops, the trim bank's plate bias) lag a
+* faster ramp more; that this never reverses is argued, not shown.
+.param host_ramp = 20n
+
 * host_pkg: the package between the board's supply (node brd, the host's ideal
 * {vdd} source with its board decoupling) and the macro's VDD pad: bond wire and
 * lead, 1.5 nH and 0.2 ohm in series (about 1 mm of bond wire and a QFN lead).
@@ -37,9 +57,9 @@ RPKG brd pk 0.2
 LPKG pk vdd 1.5n
 .ends host_pkg
 
-* start-up kick: 20 uA for 50 ps (10 ps edges) into LP at 1.1 ns: 1.2 fC into the
-* tank's 1.1 pF per side, about 1 mV on LP, stated as the 1 mV kick of every
-* whole-macro bench; ngspice devices are silent, so the tank needs it
-.subckt host_kick lp
-IKICK 0 lp PULSE(0 20u 1.1n 10p 10p 50p 1)
+* start-up kick: 20 uA for 50 ps (10 ps edges) into LP at tk (1.1 ns unless a deck
+* moves it): 1.2 fC into the tank's 1.1 pF per side, about 1 mV on LP, stated as the
+* 1 mV kick of every whole-macro bench; ngspice devices are silent, so the tank needs it
+.subckt host_kick lp tk=1.1n
+IKICK 0 lp PULSE(0 20u {tk} 10p 10p 50p 1)
 .ends host_kick

@@ -125,12 +125,20 @@ XO lp ln iref nbias 0 osc_core
 XB lp rfin nbias vdd 0 buffer
 XD ctlp ctln vc vs nbias vdd 0 drvx drvx ctl_driver
 XA rfin rfo vc vs vrf vdd 0 attlc attlc atten
-XCDEC1 vdd 0 cap_cmim w=70u l=70u
-XCDEC2 vdd 0 cap_cmim w=70u l=70u
-XCDEC3 vdd 0 cap_cmim w=70u l=70u
-XCDEC4 vdd 0 cap_cmim w=70u l=70u
-XCDEC5 vdd 0 cap_cmim w=70u l=70u
-XCDEC6 vdd 0 cap_cmim w=70u l=70u
+* the macro's decoupling (top/orca_keyer.spice): C1 straight, six arms damped
+XCDEC1 vdd 0 cap_cmim w=50u l=50u
+XCDEC2 vdd dec2 cap_cmim w=70u l=70u
+XRDEC2 dec2 0 0 rppd w=6u l=0.65u b=0
+XCDEC3 vdd dec3 cap_cmim w=70u l=70u
+XRDEC3 dec3 0 0 rppd w=6u l=0.65u b=0
+XCDEC4 vdd dec4 cap_cmim w=70u l=70u
+XRDEC4 dec4 0 0 rppd w=6u l=0.65u b=0
+XCDEC5 vdd dec5 cap_cmim w=70u l=70u
+XRDEC5 dec5 0 0 rppd w=6u l=0.65u b=0
+XCDEC6 vdd dec6 cap_cmim w=70u l=70u
+XRDEC6 dec6 0 0 rppd w=6u l=0.65u b=0
+XCDEC7 vdd dec7 cap_cmim w=50u l=50u
+XRDEC7 dec7 0 0 rppd w=3u l=0.65u b=0
 CwRFIN rfin 0 8f
 CwRFO rfo 0 10f
 CwVC vc 0 15f

@@ -1,6 +1,10 @@
 """Device stress over a whole-macro transient: the largest |VGS|, |VGD| and |VDS| of
-every MOS in the macro, from the stress bench's raw file (all node voltages). The
-figures are the worst over the macro; the log lists the worst device of each block.
+every MOS in the macro, from the stress bench's raw file (all node voltages), over
+the whole record: the supply ramp from 0, the oscillator's start-up and the keying
+train (benches/stress.sp). The figures are the worst over the macro and the record;
+the log says where each falls (device and time), the worst of each block, the worst
+before the train (ramp and start-up, up to 1 ns before the first pulse's centre) and
+over the train, and the peak of the macro's VDD with its time.
 
 The device list comes from the run's netlists: the cells (cells.spice in the run
 folder) and the macro (top/orca_keyer.spice) are parsed, each MOS's terminals are
@@ -110,6 +114,16 @@ def devices(subs, top, prefix, portmap, out):
     return out
 
 
+def deck_param(name):
+    """A .param of the run's deck, in seconds (engineering suffix n or p)."""
+    text = open(os.path.join(RUN, "run.sp")).read()
+    m = re.search(r"^\.param\s+(?:.*\s)?" + name + r"\s*=\s*([0-9.eE+-]+)([np]?)\s", text,
+                  flags=re.M | re.I)
+    if not m:
+        raise StressError(f"run.sp has no plain .param {name}")
+    return float(m.group(1)) * {"": 1.0, "n": 1e-9, "p": 1e-12}[m.group(2).lower()]
+
+
 def main():
     try:
         text = open(os.path.join(RUN, "cells.spice")).read()
@@ -122,11 +136,18 @@ def main():
                        "lp", "ln", "rfo", "vrf"]
         pm = dict(zip(top_ports, bench_nodes))
         devs = devices(subs, "orca_keyer", "xdut", pm, [])
+        if not devs:
+            raise StressError("no MOS device found in the macro")
         raw = read_raw(os.path.join(RUN, "stress.raw"))
         t = raw.get("time")
-        if t is None:
-            raise StressError("raw file has no time")
-        settle = t >= t[-1] * 0.1
+        if t is None or t.size < 100:
+            raise StressError("raw file has no time, or too few points")
+        t = np.abs(t)
+        # the train's first pulse centre: ramp and start-up before it, less 1 ns
+        t_train = deck_param("host_ramp") + 6.8e-9 - 1e-9
+        if not t[0] < t_train < t[-1]:
+            raise StressError(f"the train's start {t_train * 1e9:.2f} ns is outside the record")
+        phases = {"ramp and start-up": t < t_train, "keying train": t >= t_train}
 
         def v(n):
             if n == "0":
@@ -136,26 +157,44 @@ def main():
                     return raw[key]
             raise StressError(f"node {n} is not in the raw file")
 
-        worst = {"vgs": (0.0, ""), "vgd": (0.0, ""), "vds": (0.0, "")}
+        keys = ("vgs", "vgd", "vds")
+        worst = {k: (0.0, "", 0.0) for k in keys}
+        worst_phase = {(p, k): (0.0, "", 0.0) for p in phases for k in keys}
         per_block = {}
         for name, d, g, s in devs:
             vd, vg, vs = v(d), v(g), v(s)
             block = name.split(".")[1]
             for key, x in (("vgs", vg - vs), ("vgd", vg - vd), ("vds", vd - vs)):
-                m = float(np.max(np.abs(x[settle])))
+                a = np.abs(x)
+                i = int(np.argmax(a))
+                m = float(a[i])
                 if m > worst[key][0]:
-                    worst[key] = (m, name)
-                if m > per_block.get((block, key), (0.0, ""))[0]:
-                    per_block[(block, key)] = (m, name)
-    except (StressError, OSError, ValueError) as exc:
+                    worst[key] = (m, name, float(t[i]))
+                if m > per_block.get((block, key), (0.0, "", 0.0))[0]:
+                    per_block[(block, key)] = (m, name, float(t[i]))
+                for p, sel in phases.items():
+                    j = int(np.argmax(np.where(sel, a, -1.0)))
+                    if a[j] > worst_phase[(p, key)][0]:
+                        worst_phase[(p, key)] = (float(a[j]), name, float(t[j]))
+        vdd = v("vdd")
+        k = int(np.argmax(vdd))
+        vdd_pk, t_pk = float(vdd[k]), float(t[k])
+        vdd_end = float(np.median(vdd[t >= t[-1] - 2e-9]))
+    except (StressError, OSError, ValueError, KeyError) as exc:
         print(f"error: stress: {exc}", file=sys.stderr)
         return 1
-    print(f"# {len(devs)} MOS devices read")
-    for key, (m, name) in worst.items():
-        print(f"# largest |{key.upper()}| {m:.3f} V on {name}")
-    for (block, key), (m, name) in sorted(per_block.items()):
-        print(f"# {block}: largest |{key.upper()}| {m:.3f} V on {name}")
-    for key, (m, _) in worst.items():
+    print(f"# {len(devs)} MOS devices read, {t.size} points over 0 to {t[-1] * 1e9:.2f} ns "
+          f"(the whole record)")
+    print(f"# VDD (macro's node): peak {vdd_pk:.3f} V at {t_pk * 1e9:.3f} ns, "
+          f"{vdd_end:.3f} V over the last 2 ns")
+    for key, (m, name, tt) in worst.items():
+        print(f"# largest |{key.upper()}| {m:.3f} V on {name} at {tt * 1e9:.3f} ns")
+    for (p, key), (m, name, tt) in worst_phase.items():
+        print(f"# {p}: largest |{key.upper()}| {m:.3f} V on {name} at {tt * 1e9:.3f} ns")
+    for (block, key), (m, name, tt) in sorted(per_block.items()):
+        print(f"# {block}: largest |{key.upper()}| {m:.3f} V on {name} at {tt * 1e9:.3f} ns")
+    print(f"vdd_peak_mv = {vdd_pk * 1e3:.1f}")
+    for key, (m, _, _) in worst.items():
         print(f"{key}_max_mv = {m * 1e3:.1f}")
     return 0
 

@@ -28,18 +28,35 @@ Xatt  RFIN RFO VC VS VRF VDD VSS ATTLC ATTLC atten
 XCD1 LN LNDUM cap_cmim w=9u l=9u
 XCD2 LNDUM VSS cap_cmim w=13u l=13u
 XRDUM LNDUM VSS VSS rppd w=0.5u l=40u b=0  $ about 21 kohm: the dummy's DC path, as the buffer's gate feed
-* -- supply decoupling (ORCA-KEYER design review, D10): the host's supply reaches VDD
-*    through the package (1.5 nH, 0.2 ohm: benches/host.inc, host_pkg). Six MIMs of
-*    70 x 70 um (7.35 pF each by the kit's 1.5 fF/um2, 44 pF in all, 0.03 mm2):
-*    2 ohm at 4 GHz against the bond wire's 38 ohm, so the buffer's carrier current
-*    closes on chip; the pad-to-decap resonance sits near 620 MHz (sqrt(1.5n/44p)
-*    = 5.8 ohm).
-XCDEC1 VDD VSS cap_cmim w=70u l=70u
-XCDEC2 VDD VSS cap_cmim w=70u l=70u
-XCDEC3 VDD VSS cap_cmim w=70u l=70u
-XCDEC4 VDD VSS cap_cmim w=70u l=70u
-XCDEC5 VDD VSS cap_cmim w=70u l=70u
-XCDEC6 VDD VSS cap_cmim w=70u l=70u
+* -- supply decoupling, damped (ORCA-KEYER design review, D10 and S4): the host's
+*    supply reaches VDD through the package (Lp 1.5 nH, Rp 0.2 ohm: benches/host.inc,
+*    host_pkg). Undamped, a decoupling Ct straight on VDD rings with Lp at f0 =
+*    1/(2 pi sqrt(Lp Ct)) with Z0 = sqrt(Lp/Ct), Q = Z0/Rp, peak |Z| about Z0^2/Rp:
+*    for 44 pF, 620 MHz, Z0 5.8 ohm, Q 29, 170 ohm (the macro's own load held it at
+*    33 to 37 ohm, 580 to 640 MHz: benches/supply_z.sp). Damped (parallel Rd-Cd damping
+*    of an LC filter): C1 straight on VDD, Cd = n C1 through Rd; with R0 = sqrt(Lp/C1)
+*    the peak of |Z| is least, R0 sqrt(2(2+n))/n, for Rd = R0 sqrt((2+n)(4+3n)/
+*    (2 n^2 (4+n))). C1 = 3.75 pF, Cd = 40.6 pF (n = 10.8): R0 20 ohm, Rd 7.3 ohm
+*    (about 1.25 Z0), peak 9.4 ohm; with Rp, 9.1 ohm at tt and 9.9 ohm with fast
+*    passives (network alone), 7.6 to 8.4 ohm with the macro's own load (row
+*    supply_z_peak, 10 ohm). Ct 44.3 pF in 29500 um2 of MIM, the undamped six MIMs'
+*    area (+0.3%); eight MIMs, 58.9 pF (+33% area), would gain only 0.6 ohm. The
+*    carrier's 4 GHz current closes on chip: |Z| at 4 GHz 6.2 ohm from the network
+*    alone (C1's 10.6 ohm against Rd), 4.5 to 4.7 ohm with the macro's tank and
+*    blocks, against the bond wire's 38 ohm.
+XCDEC1 VDD VSS cap_cmim w=50u l=50u  $ C1, 3.75 pF: small, since every pF here undoes the damping; the carrier's current closes here and in the arms
+XCDEC2 VDD DEC2 cap_cmim w=70u l=70u  $ Cd arm, 7.36 pF: five 70 x 70 and one 50 x 50 arm, each with its own rppd drawn beside it (one rppd of 7 ohm would be 40 um wide)
+XRDEC2 DEC2 VSS VSS rppd w=6u l=0.65u b=0  $ Rd x 40.6/7.36: 39.8 ohm (28.2 of body, 0.11 square, 11.7 of heads), 37 to 43 ohm over the corners; the six arms in parallel make Rd, 7.2 ohm
+XCDEC3 VDD DEC3 cap_cmim w=70u l=70u  $ Cd arm, as XCDEC2
+XRDEC3 DEC3 VSS VSS rppd w=6u l=0.65u b=0  $ as XRDEC2
+XCDEC4 VDD DEC4 cap_cmim w=70u l=70u  $ Cd arm, as XCDEC2
+XRDEC4 DEC4 VSS VSS rppd w=6u l=0.65u b=0  $ as XRDEC2
+XCDEC5 VDD DEC5 cap_cmim w=70u l=70u  $ Cd arm, as XCDEC2
+XRDEC5 DEC5 VSS VSS rppd w=6u l=0.65u b=0  $ as XRDEC2
+XCDEC6 VDD DEC6 cap_cmim w=70u l=70u  $ Cd arm, as XCDEC2
+XRDEC6 DEC6 VSS VSS rppd w=6u l=0.65u b=0  $ as XRDEC2
+XCDEC7 VDD DEC7 cap_cmim w=50u l=50u  $ Cd arm, 3.75 pF
+XRDEC7 DEC7 VSS VSS rppd w=3u l=0.65u b=0  $ Rd x 40.6/3.75: 79.7 ohm (56.3 of body, 23.3 of heads), 74 to 85 ohm: the same RC as the 70 x 70 arms
 * -- estimated wire loads between blocks
 CwLP    LP    VSS 8.5f $ tank node LP: core and bank to buffer and pad, about 85 um (the 15 um run between osc_core and trim_bank is in trim_bank's estimate)
 CwLN    LN    VSS 8.5f $ tank node LN: core and bank to dummy and pad, about 85 um (the run between osc_core and trim_bank is in trim_bank's estimate)
