@@ -8,15 +8,16 @@ less the second and the second-to-last points (u = 0.127 and 0.873), which put V
 17.7 to 18.9% and 81.8 to 83.3% of Vm at all seven corners of the sign-off run at
 commit 4f8b38d: outside the window, where the figure does not read them. The ends
 (u = 0 and 1) stay: they show that the levels reach both ends of the window, and the
-last is the full scale. Each level is held 6.7 ns: 1.5 ns to settle, then the fit
-over 5.2 ns (at least 20 cycles of the carrier).
+last is the full scale. Each level is held 7 ns: 1.5 ns to settle, then the fit
+over 5.5 ns (21.6 cycles of a 3.93 GHz carrier: the fit's first guess is the
+strongest bin of the record, 182 MHz coarse, and it wants 20 cycles of that guess).
 Run: python3 benches/gen_lin_levels.py > benches/lin_levels.inc
 """
 
 GRID = 13
 DROP = (1, GRID - 2)
 T_FIRST = 1.5   # ns: the carrier is settled by then (the lin bench's 150 fC kick at 0.5 ns)
-T_HOLD = 6.7    # ns
+T_HOLD = 7.0    # ns
 T_SETTLE = 1.5  # ns
 EDGE = 0.1      # ns
 

@@ -2,7 +2,7 @@ lin: static envelope against Vctrl, 11 control levels (transistors)
 * ORCA-KEYER figures, lin.dev_pct: control held at 11 static levels (a staircase from
 * off to fully on, benches/lin_levels.inc and its generator, each pin from 50 ohm); at
 * each level the carrier amplitude A at the port by a least-squares fit over the last
-* 5.2 ns of the level (at least 20 cycles), and the mean V(VC), V(VS) to VSS;
+* 5.5 ns of the level (at least 20 cycles), and the mean V(VC), V(VS) to VSS;
 * Vm = V(VC) + V(VS), Vctrl = V(VC), FS = A fully on; least-squares line over Vctrl in
 * [0.2 Vm, 0.8 Vm]; max |A - line| / FS x 100. Start-up kick: a 3 mA differential
 * current pulse into LP out of LN, 50 ps wide at 0.5 ns (150 fC, about 0.14 V a side

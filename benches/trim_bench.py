@@ -8,12 +8,13 @@
 
 Each measurement is one ngspice run of the whole macro (signoff's $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, the macro and off-core netlists, the bench host) with the control
-held on and the trim pins at the code, for 8.5 ns from the .op; start-up kick: a 3 mA
+held on and the trim pins at the code, for 9 ns from the .op; start-up kick: a 3 mA
 differential current pulse into LP out of LN, 50 ps wide at 0.5 ns (150 fC, about
 0.14 V a side on the tank's 1.1 pF: a third of the settled swing, so the carrier is
 within 0.01% of its settled frequency by 3 ns); the carrier frequency is the
-least-squares sine fit of the port voltage over 3 to 8.5 ns (at least 20 cycles),
-by orca.trim.freq_from_file (doc/ci_time.md: the rows before and after the cut from
+least-squares sine fit of the port voltage over 3 to 9 ns (22 cycles at the lowest
+code's 3.72 GHz: the fit's first guess, the strongest bin of a 6 ns record, is 167 MHz
+coarse, and it wants 20 cycles of that guess), by orca.trim.freq_from_file (doc/ci_time.md: the rows before and after the cut from
 a 1 mV kick and 8 to 14 ns). A failed simulation or an unreadable waveform stops the
 bench with a non-zero exit and no figure.
 """
@@ -55,7 +56,7 @@ XMATCH rfo vrf port lmatch
 RPORT port 0 50
 .control
 save v(port)
-tran 2p 8.5n 3n 2p
+tran 2p 9n 3n 2p
 wrdata {wave} v(port)
 .endc
 .end

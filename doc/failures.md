@@ -805,6 +805,52 @@ same extracted netlists) with one element changed, not committed.
   Fix: Hann window over the record, tones kept three bins clear of the carrier, probe
   tones raised from 2 to 5 mV.
 
+- **The supply rang past the stress limit on a fast ramp (ORCA-KEYER design review,
+  S4).** Symptom: with VDD ramped from 0 in 1 ns under uic, the macro's VDD peaked at
+  1.763 V at ff_hot (stress bench, extracted core, 1.32 V) and all three stress rows
+  missed (VGS 1.659, VGD 1.716, VDS 1.666 V against 1.65); the supply's impedance seen
+  by the macro peaked at 33 to 37 ohm near 580 to 640 MHz (benches/supply_z.sp, every
+  corner). Cause: 44 pF of lossless MIM straight on VDD against the package's 1.5 nH
+  and 0.2 ohm, Q about 29 (620 MHz; the review's 196 MHz is off by the square root of
+  10: 1/(2 pi sqrt(1.5 nH x 44 pF)) = 620 MHz), and a stress bench that read only the
+  settled keying train. Fix: the decoupling split into 3.75 pF straight on VDD and
+  40.6 pF through 7.2 ohm of rppd (six arms, parallel Rd-Cd damping; the same MIM
+  area): peak 7.6 to 8.4 ohm (row supply_z_peak, 10 ohm); the stress bench reads one
+  record from 0 V through the host's stated 20 ns ramp, start-up and a keying train:
+  at most 1346 / 1340 / 1430 mV (ff_hot); with the damping, the 1 ns ramp peaks at
+  1.505 V. |Z| at 4 GHz rose from 0.8 to 1.0 ohm to 4.5 to 4.7 ohm (C1 is small on
+  purpose): the carrier's ripple on VDD grew from 12 to 40 mV peak to peak at ss_cold,
+  and VC's tracking of the control pulse (already open) read 13.1 to 15.4% of the swing
+  against 12.7 to 15.1% (amp, startup and keying benches at the seven corners, scratch
+  runs of the supply branch). A decoupling of 58.9 pF with 7.36 pF straight on VDD gave
+  15.28% at ss_cold: no gain.
+- **Start-up slower at the slow corners with the damped supply.** Symptom: startup.t_ns
+  3.62 to 5.23 ns at ss_cold, 3.33 to 5.03 ns at ss_bcs (limit 20). Cause: undamped, VDD
+  rang between 0.70 and 1.55 V after the 1 ns ramp and pushed the carrier to 168 mV
+  against its settled 145 mV, so its 90% point came early; damped, VDD peaks at 1.22 V
+  and settles in about 2 ns, and the carrier rises without overshoot (a 15 ns scratch
+  run at ss_cold saving VDD). Nothing to fix: the new time is the honest one.
+
+## Sign-off time and the benches (ORCA-KEYER design review, S7)
+
+- **Sign-off took 45 minutes on 8 cores.** Symptom: `.ci/run` 2429 to 2691 s on 8
+  cores, about 130 minutes of simulation on 2 (the last release's CI runs). Cause:
+  seven full corners for every row that lists none (the lock's five and the two
+  crossings kept as corners), long settled windows (trim_sweep 13.5 ns a code, osc
+  20 ns a run, startup 150 ns, lin 96 ns), and ngspice's default Sparse 1.3 solver.
+  Fix: the main configuration at the five corners, the rows worst at a crossing in
+  signoff/crossings.toml; the windows cut where the figure holds; KLU. Before and
+  after, and the seconds: doc/ci_time.md.
+- **The attenuator's loop bench read its phase margin by the solver.** Symptom: at tt,
+  atten_loop read 61.0 deg (keyer off) and 71.3 deg (on) under Sparse 1.3, 68.9 and
+  68.3 deg under KLU, with the same circuit and operating point (DC loop gain 18.408 dB
+  both). Cause: the loop break's 1 kH and 1 F: Sparse's reading moved with their size
+  (68.86 / 68.34 deg with 100 H and 1 mF, 68.87 / 68.34 with 1 MH and 1 kF), KLU's did
+  not (scratch runs of the bench's deck at tt). The driver's loop bench, with the same
+  1 kH and 1 F, read the same under both. Fix: the break 1 MH and 1 kF. The phase
+  margins that the last release quoted from Sparse (52.5 deg worst, ff_wcs) are
+  replaced by the CI run's under KLU.
+
 ## Measurement (orca/measure.py)
 
 - **Envelope edge read 50 to 90 ps long.** Symptom: a known 150 ps edge read as 200
