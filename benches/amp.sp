@@ -2,8 +2,12 @@ amp: on-state amplitude and off-state isolation at the port (transistors, schema
 * ORCA-KEYER figures, amp.on_mv and amp.iso_db. Whole macro into the L-match and a
 * 50 ohm port, trim code 8. Control held on (CTLP high) to 14 ns, then off with 100 ps
 * edges; A_on by a least-squares sine fit over 7 to 13 ns (at least 20 cycles),
-* A_off over 17 to 23 ns at the on state's frequency. Start-up kick: host_kick
-* (10 uA x 50 ps into LP at 1.1 ns, about 1 mV).
+* A_off over 17 to 23 ns, each state at its own frequency (orca.measure.on_off: the
+* fit starts from the strongest line within 4.00 GHz +-10%; the carrier moves 0.5 to
+* 0.9% between the states, and a fit at the on state's frequency read the off state
+* up to 0.6 dB low: ORCA-KEYER design review, S5); pull_pct is that move, printed
+* (row pulling). Start-up kick: host_kick
+* (20 uA for 50 ps into LP at 1.1 ns, about 1 mV: benches/host.inc).
 .include benches/host.inc
 .include top/offcore.spice
 .include top/orca_keyer.spice

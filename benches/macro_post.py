@@ -94,18 +94,21 @@ def keying():
 
 
 def amp():
+    # each state fitted at its own frequency by the in-band fit (ORCA-KEYER design
+    # review, S5): the off carrier is pulled 0.5 to 0.9% away from the on one
     t, (port,) = M.read_wrdata(path("amp.wrdata"), 1)
     t_on0, t_on1, t_off0, t_off1 = deck_params("ton0", "ton1", "toff0", "toff1")
-    on = settled_fit(t, port, t_on0, t_on1)
-    off_t, off_v = M.window(t, port, t_off0, t_off1)
-    # the off carrier is fitted at the on state's frequency (it is the same carrier)
-    a_off = M.amplitude_at(off_t, off_v, on["freq"])
-    emit("on_mv", on["amp"] * 1e3, "{:.2f}")
-    emit("freq_ghz", on["freq"] / 1e9, "{:.5f}")
-    emit("iso_db", 20 * math.log10(on["amp"] / a_off), "{:.2f}")
-    # pulling: the off state's own carrier frequency against the on state's
-    off = M.fit_sine(off_t, off_v)
-    emit("pull_pct", abs(off["freq"] - on["freq"]) / on["freq"] * 100, "{:.4f}")
+    r = M.on_off(t, port, (t_on0, t_on1), (t_off0, t_off1))
+    a_at_on = M.amplitude_at(*M.window(t, port, t_off0, t_off1), r["on_freq"])
+    print(f"# on: {r['on_freq'] / 1e9:.5f} GHz, {r['on_amp'] * 1e3:.2f} mV; "
+          f"off: {r['off_freq'] / 1e9:.5f} GHz, {r['off_amp'] * 1e3:.4f} mV")
+    print(f"# off amplitude at the on state's frequency (not the figure): "
+          f"{a_at_on * 1e3:.4f} mV, {20 * math.log10(r['on_amp'] / a_at_on):.2f} dB under on")
+    emit("on_mv", r["on_amp"] * 1e3, "{:.2f}")
+    emit("freq_ghz", r["on_freq"] / 1e9, "{:.5f}")
+    emit("off_freq_ghz", r["off_freq"] / 1e9, "{:.5f}")
+    emit("iso_db", r["iso_db"], "{:.2f}")
+    emit("pull_pct", r["pull_pct"], "{:.4f}")
 
 
 def power():

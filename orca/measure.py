@@ -11,6 +11,8 @@ Definitions follow ORCA-KEYER figures (what each bench prints, and how):
 * rise: 10 to 90% of the on level of the envelope, the carrier's own: read through a
   detector whose kernel is taken out by its reading of an erf edge on the record's
   own carrier (rise_figure)
+* on and off states: each state's carrier fitted at its own frequency, the fit
+  starting from the strongest line within 4.00 GHz +-10% (on_off)
 * linearity: deviation from the least-squares line over Vctrl in [0.2 Vm, 0.8 Vm]
 * S11: Gamma = b / a at each probe tone, from port voltage and current
 * power: mean supply current over whole carrier periods, times VDD
@@ -404,28 +406,47 @@ def strongest_line(t, v, f_lo, f_hi):
     return float(freqs[k])
 
 
+def carrier_fit(t, v, f_nominal=F_NOMINAL, f_tol=0.10, min_cycles=20):
+    """The carrier's own least-squares sine fit (fit_sine) over (t, v), started from
+    the strongest spectral line inside f_nominal +- f_tol, so baseband content (a
+    control edge's feedthrough, however strong) can't take the fit (ORCA-KEYER design
+    review, D9). The mean is taken out before the fit. Raises MeasureError when the
+    band holds no line, the record is too short, or the fitted frequency leaves the
+    band. Returns fit_sine's dict."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    f_lo, f_hi = f_nominal * (1 - f_tol), f_nominal * (1 + f_tol)
+    f_line = strongest_line(t, v, f_lo, f_hi)
+    if f_line is None:
+        raise MeasureError(
+            f"no spectral line inside {f_lo / 1e9:.3f} to {f_hi / 1e9:.3f} GHz")
+    fit = fit_sine(t, v - np.mean(v), f_guess=f_line, min_cycles=min_cycles)
+    if abs(fit["freq"] - f_nominal) > f_tol * f_nominal:
+        raise MeasureError(
+            f"fitted carrier {fit['freq'] / 1e9:.4f} GHz lies outside "
+            f"{f_lo / 1e9:.3f} to {f_hi / 1e9:.3f} GHz")
+    return fit
+
+
 def find_bursts(t, v, f_nominal=F_NOMINAL, min_peak=0.050, f_tol=0.10):
     """Bursts of carrier in the port voltage (t, v).
 
-    The carrier frequency for demodulation is fitted on the whole record, starting
-    from the strongest spectral line inside f_nominal +- f_tol (so baseband
-    feedthrough, however strong, can't take the fit; ORCA-KEYER design review, D9);
-    each excursion of the envelope above max(half the largest, min_peak) is a
-    candidate; its own carrier is fitted over the excursion and must lie within
+    The carrier frequency for demodulation is fitted on the whole record by
+    carrier_fit (starting from the strongest spectral line inside f_nominal +- f_tol,
+    so baseband feedthrough, however strong, can't take the fit; ORCA-KEYER design
+    review, D9); each excursion of the envelope above max(half the largest, min_peak)
+    is a candidate; its own carrier is fitted over the excursion and must lie within
     f_tol of f_nominal. Returns a list of dict(t_start, t_end, t_centre, peak, freq).
     """
     t = np.asarray(t, float)
     v = np.asarray(v, float)
-    f_line = strongest_line(t, v, f_nominal * (1 - f_tol), f_nominal * (1 + f_tol))
-    if f_line is None:
-        return []  # no spectral line in the carrier's band: no burst
+    if t.size < 16:
+        raise MeasureError("too few samples for a spectrum")
     try:
-        fit = fit_sine(t, v - np.mean(v), f_guess=f_line, min_cycles=4)
+        fc = carrier_fit(t, v, f_nominal, f_tol, min_cycles=4)["freq"]
     except MeasureError:
-        return []  # nothing that oscillates: no burst
-    fc = fit["freq"]
-    if abs(fc - f_nominal) > f_tol * f_nominal:
-        # the strongest tone is not a carrier near 4 GHz: no bursts
+        # no line in the carrier's band, nothing that oscillates, or the strongest
+        # tone is not a carrier near 4 GHz: no bursts
         return []
     tu, env = envelope(t, v, fc)
     peak = float(np.max(env))
@@ -476,6 +497,26 @@ def burst_count(bursts, pulse_centres, max_offset=0.5e-9):
     if np.any(np.abs(resid) > max_offset):
         return 0
     return len(bursts)
+
+
+# ----------------------------------------------------------------------------
+# On and off states (amplitude, isolation, pulling)
+# ----------------------------------------------------------------------------
+
+def on_off(t, v, on_window, off_window, f_nominal=F_NOMINAL, f_tol=0.10):
+    """The carrier held on, then off: each state fitted at its own frequency by
+    carrier_fit over its window (t0, t1) (the off carrier is pulled away from the
+    on one, 0.5 to 0.9% in the macro: a fit at the on state's frequency would read
+    the off amplitude low by the sinc of the phase it walks over the window;
+    ORCA-KEYER design review, S5). Returns dict(on_amp, on_freq, off_amp, off_freq,
+    iso_db = 20 log10(on_amp / off_amp), pull_pct = |off_freq - on_freq| / on_freq
+    x 100)."""
+    on = carrier_fit(*window(t, v, *on_window), f_nominal, f_tol)
+    off = carrier_fit(*window(t, v, *off_window), f_nominal, f_tol)
+    return {"on_amp": on["amp"], "on_freq": on["freq"],
+            "off_amp": off["amp"], "off_freq": off["freq"],
+            "iso_db": 20 * math.log10(on["amp"] / off["amp"]),
+            "pull_pct": abs(off["freq"] - on["freq"]) / on["freq"] * 100}
 
 
 # ----------------------------------------------------------------------------

@@ -306,6 +306,61 @@ def test_s11_with_carrier_running():
         assert abs(abs(g) - gk) < 0.01
 
 
+# ---------------------------------------------------------------- on and off states (S5)
+#
+# ORCA-KEYER design review, S5: the off state is fitted at its own frequency. The amp
+# bench's record: control on to 14 ns, the on state read over 7 to 13 ns, the off
+# state over 17 to 23 ns; the carrier moves by 0.5 to 0.9% between them in the macro.
+
+def _on_off_record(a_on, a_off, f_on, pull, t_edge=14e-9, dt=1e-12, phase=0.6, hump=0.0):
+    """On carrier to t_edge, then the off carrier at f_on (1 + pull), each with its own
+    phase; with hump, a baseband tail of the control edge (hump volts, 1 ns decay)."""
+    t = np.arange(0, 23e-9 + dt / 2, dt)
+    on = t < t_edge
+    v = np.where(on, a_on * np.sin(2 * np.pi * f_on * t + phase),
+                 a_off * np.sin(2 * np.pi * f_on * (1 + pull) * t + phase + 1.3))
+    v = v + hump * np.where(on, 0.0, np.exp(-(t - t_edge) / 1e-9))
+    return t, v
+
+
+@pytest.mark.parametrize("pull", [+0.01, -0.01])
+def test_off_state_at_its_own_frequency(pull):
+    """A carrier that moves by 1% between the two segments reads the same amplitude in
+    both within 0.1 dB (moved up and down); its pulling reads 1%."""
+    t, v = _on_off_record(0.15, 0.15, 3.9405e9, pull)
+    r = M.on_off(t, v, (7e-9, 13e-9), (17e-9, 23e-9))
+    assert abs(20 * math.log10(r["on_amp"] / 0.15)) < 0.1
+    assert abs(20 * math.log10(r["off_amp"] / 0.15)) < 0.1
+    assert abs(r["iso_db"]) < 0.1
+    assert abs(r["pull_pct"] - 1.0) < 0.01
+    # the former reading, at the on state's frequency, misses by more than 0.5 dB
+    a_at_on = M.amplitude_at(*M.window(t, v, 17e-9, 23e-9), r["on_freq"])
+    assert 20 * math.log10(0.15 / a_at_on) > 0.5
+
+
+def test_isolation_known_and_not_swapped():
+    """40 dB under the on state, the off carrier pulled 0.87% (ff_cold) with the
+    control edge's baseband tail 20 times the off carrier: 40 dB within 0.1 dB; a
+    record with the states the other way round reads -40 dB, not +40."""
+    t, v = _on_off_record(0.15, 0.0015, 3.9405e9, 0.0087, hump=0.03)
+    r = M.on_off(t, v, (7e-9, 13e-9), (17e-9, 23e-9))
+    assert abs(r["iso_db"] - 40.0) < 0.1
+    assert abs(r["pull_pct"] - 0.87) < 0.05  # the tail moves the off fit by 1 MHz
+    t, v = _on_off_record(0.0015, 0.15, 3.9405e9, 0.0087)
+    r = M.on_off(t, v, (7e-9, 13e-9), (17e-9, 23e-9))
+    assert abs(r["iso_db"] + 40.0) < 0.1
+
+
+def test_on_off_bad_input_fails():
+    t, v = _on_off_record(0.15, 0.0015, 3.9405e9, 0.0087)
+    with pytest.raises(M.MeasureError):  # the off window beyond the record
+        M.on_off(t, v, (7e-9, 13e-9), (17e-9, 25e-9))
+    with pytest.raises(M.MeasureError):  # no carrier at all in the off state
+        M.on_off(t, np.where(t < 14e-9, v, 0.0), (7e-9, 13e-9), (17e-9, 23e-9))
+    with pytest.raises(M.MeasureError):  # a carrier outside 4.00 GHz +-10%
+        M.on_off(t, 0.1 * np.sin(2 * np.pi * 3.0e9 * t), (7e-9, 13e-9), (17e-9, 23e-9))
+
+
 # ---------------------------------------------------------------- power
 
 def test_power_whole_periods():
