@@ -167,18 +167,35 @@ def lin():
 
 
 def s11():
-    t, (vp, ip) = M.read_wrdata(path("s11.wrdata"), 2)
-    t0, t1, f_lo, f_step, ntone = deck_params("trec0", "trec1", "flo", "fstep", "ntone")
-    tw, vw = M.window(t, vp, t0, t1)
-    _, iw = M.window(t, ip, t0, t1)
-    fc = M.fit_sine(tw, vw)["freq"]
-    tones = [f_lo + k * f_step for k in range(int(round(ntone)))]
-    out = M.s11_tones(tw, vw, iw, tones, fc=fc)
-    for f, g in out:
-        print(f"# tone {f / 1e9:.3f} GHz: |Gamma| {20 * math.log10(abs(g)):.2f} dB")
-    print(f"# carrier {fc / 1e9:.4f} GHz; tones within {3 / (t1 - t0) / 1e6:.0f} MHz of it not measured")
-    emit("max_db", max(20 * math.log10(abs(g)) for _, g in out), "{:.2f}")
-    emit("tones", len(out), "{:d}")
+    # two runs, the carrier moved by the trim code (ORCA-KEYER design review, S2): run a
+    # at code 15 (carrier below the band), run b at code 0 (above it); each run's tones
+    # are read clear of its carrier and of their images, and every band tone must be
+    # read in one run at least
+    t_set, t_rec, f_lo, f_step, ntone = deck_params("tset", "trec", "flo", "fstep", "ntone")
+    band = [f_lo + k * f_step for k in range(int(round(ntone)))]
+    runs = []
+    for name, code in (("a", 15), ("b", 0)):
+        t, (vp, ip) = M.read_wrdata(path(f"s11_{name}.wrdata"), 2)
+        f0, f1 = deck_params(f"f{name}_lo", f"f{name}_hi")
+        tones = [f for f in band if f0 - 1e3 <= f <= f1 + 1e3]
+        tw, vw = M.window(t, vp, t_set, t_set + t_rec)
+        _, iw = M.window(t, ip, t_set, t_set + t_rec)
+        car = M.carrier_fit(tw, vw)
+        rep = {}
+        out = M.s11_tones(tw, vw, iw, tones, fc=car["freq"], report=rep)
+        read = [f for f, _ in out]
+        print(f"# run {name} (trim code {code}): carrier {rep['fc'] / 1e9:.4f} GHz, "
+              f"{car['amp'] * 1e3:.1f} mV; tones {tones[0] / 1e9:.2f} to {tones[-1] / 1e9:.2f} GHz; "
+              f"not read (within {2 / t_rec / 1e6:.0f} MHz of the carrier or an image): " +
+              (", ".join(f"{f / 1e9:.2f}" for f in tones if f not in read) or "none"))
+        runs.append((name, out))
+    worst = M.s11_band(runs, band)
+    for f, db, label, every in worst:
+        print(f"# tone {f / 1e9:.3f} GHz: |Gamma| {db:.2f} dB (run {label}; " +
+              ", ".join(f"{r} {d:.2f}" for r, d in every) + ")")
+    emit("max_db", max(db for _, db, _, _ in worst), "{:.2f}")
+    emit("tones", len(worst), "{:d}")
+    emit("reads", sum(len(out) for _, out in runs), "{:d}")
 
 
 BENCHES = {"keying": keying, "amp": amp, "power": power, "startup": startup,

@@ -551,57 +551,169 @@ def linearity(vctrl, amp, vm, full_scale):
 
 
 # ----------------------------------------------------------------------------
-# S11 from probe tones
+# S11 from probe tones, with the carrier running
 # ----------------------------------------------------------------------------
+#
+# With the carrier running, the port is a pumped (time-periodic) one: a probe tone
+# at f is reflected at f (Gamma) and also converted to its image about the carrier,
+# 2 fc - f (in the macro 30 to 40 dB under the tone's own reflection 100 MHz or more
+# from the carrier, 10 to 20 dB under it within 50 MHz; ORCA-KEYER design review,
+# S2). Gamma at f is b(f) / a(f) with no incident wave at f's image, read where no
+# other tone's image lies: tones all on one side of the carrier in a run put every
+# image on the other side.
 
-def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None):
+S11_HARMONICS = 3   # carrier harmonics fitted beside the tones
+S11_DRIFT = 2       # the carrier's fundamental times t and t^2 fitted too: what is
+                    # left of its frequency error, amplitude and phase settling
+S11_WEIGHT = (0.5, -0.5)  # the fit's weight over the record, a cosine sum (Hann)
+S11_FC_STEPS = 4    # corrections of the carrier frequency from its drift terms
+
+
+def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None, report=None):
     """Gamma = b / a at each probe tone, from the port voltage v and the current i
-    flowing from the port into the device, over a record that holds an integer
-    number of cycles of every tone.
+    flowing from the port into the device.
 
     a = (V + Z0 I) / 2 sqrt(Z0), b = (V - Z0 I) / 2 sqrt(Z0), with V and I the
-    Hann-windowed DFT of the record at the tone (tones on whole cycles of the record
-    and two or more bins apart do not leak into each other through the Hann window).
-    The carrier (if fc is given) is fitted and subtracted from both records first;
-    what is left of it leaks through the window's skirts, so tones within `guard` of
-    fc (default 3 / record length: three bins) are not measured. Returns a list of
-    (f, gamma complex).
+    complex amplitudes at the tone from one Hann-weighted least-squares fit of the
+    record (resampled on its own mean step) to a constant, every probe tone, and,
+    if fc is given, the carrier and its harmonics (S11_HARMONICS), the carrier's
+    fundamental times t and t^2 over the record (S11_DRIFT: a small error of fc and
+    the carrier's slow settling, whose lines lie within a bin or two of fc), and each
+    tone's image about the carrier (2 fc - f). Tones need not sit on whole cycles of
+    the record; the Hann weight keeps what the fit leaves out (products far from the
+    band) from leaking into the tones.
+
+    `tones` are all the tones present in the record. A tone is measured when it lies
+    at least `guard` (default 2 / record length: the Hann weight's main lobe) from the
+    carrier and from every tone's image; the others are left out (a carrier or an
+    image the fit can't part from the tone). Returns a list of (f, gamma complex)
+    for the tones measured, in the order given; MeasureError when none is.
+
+    The carrier's frequency is corrected from the fit itself (the quadrature part of
+    its t term, repeated to under 1 kHz): a lone sine fit is pulled by a strong tone
+    beside it (0.1 MHz by one 100 MHz away with its image). If `report` is a dict,
+    report["fc"] gets the corrected frequency.
     """
     t = np.asarray(t, float)
-    span = t[-1] - t[0]
+    v = np.asarray(v, float)
+    i = np.asarray(i, float)
+    if not (t.size == v.size == i.size):
+        raise MeasureError("S11 needs voltage and current on the same time points")
     n = t.size
     if n < 64:
         raise MeasureError("record too short for S11")
+    span = t[-1] - t[0]
+    tones = [float(f) for f in tones]
+    if not tones:
+        raise MeasureError("no probe tones given")
+    if guard is None:
+        guard = 2.0 / span
+    if len(set(round(f) for f in tones)) != len(tones):
+        raise MeasureError("a probe tone is given twice")
+    nyq = 0.5 * (n - 1) / span
     dt = span / (n - 1)
     tu = t[0] + dt * np.arange(n)
-    vu = np.interp(tu, t, np.asarray(v, float))
-    iu = np.interp(tu, t, np.asarray(i, float))
-    tw = span
-    if guard is None:
-        guard = 3.0 / tw
+    vu = np.interp(tu, t, v)
+    iu = np.interp(tu, t, i)
+    freqs = list(tones)
     if fc is not None:
-        for arr in (vu, iu):
-            res, (ca, cb, cc) = _linear_fit(tu, arr, fc)
+        if not (fc > 0):
+            raise MeasureError("S11 needs a positive carrier frequency")
+        freqs += [k * fc for k in range(1, S11_HARMONICS + 1)]
+        freqs += [2 * fc - f for f in tones]
+    if max(freqs) >= nyq or min(freqs) <= 0:
+        raise MeasureError(f"record step {dt * 1e12:.2f} ps is too coarse for {max(freqs) / 1e9:.2f} GHz")
+    x = tu - 0.5 * (tu[0] + tu[-1])
+    ph = 2 * math.pi * np.arange(n) / (n - 1)
+    wgt = np.sqrt(np.maximum(sum(c * np.cos(k * ph) for k, c in enumerate(S11_WEIGHT)), 0.0))
+
+    def columns(fc, drift=S11_DRIFT):
+        cols = [np.ones_like(tu)]
+        freqs = list(tones)
+        if fc is not None:
+            freqs += [k * fc for k in range(1, S11_HARMONICS + 1)]
+            freqs += [2 * fc - f for f in tones]
+        for f in freqs:
+            w = 2 * math.pi * f
+            cols += [np.cos(w * x), np.sin(w * x)]
+        if fc is not None:
             w = 2 * math.pi * fc
-            arr -= ca * np.cos(w * tu) + cb * np.sin(w * tu)
-    hann = 0.5 - 0.5 * np.cos(2 * math.pi * np.arange(n - 1) / (n - 1))
+            for p in range(1, drift + 1):
+                cols += [(x / span) ** p * np.cos(w * x), (x / span) ** p * np.sin(w * x)]
+        return np.column_stack(cols) * wgt[:, None]
+
+    y = np.column_stack([vu * wgt, iu * wgt])
+    for _ in range(S11_FC_STEPS + 1):
+        coef, _, _, _ = np.linalg.lstsq(columns(fc), y, rcond=None)
+        if fc is None or not np.all(np.isfinite(coef)):
+            break
+        # the carrier's frequency error from its drift terms: a small error d puts
+        # j 2 pi d span P0 on the phasor of (x / span) cos, sin (P1); the fit is
+        # repeated at the corrected frequency until it moves by under 1 kHz
+        kc = 1 + 2 * len(tones)
+        kd = 1 + 2 * (2 * len(tones) + S11_HARMONICS)
+        p0 = complex(coef[kc, 0], -coef[kc + 1, 0])
+        p1 = complex(coef[kd, 0], -coef[kd + 1, 0])
+        if not abs(p0) > 0:
+            raise MeasureError("no carrier in the S11 record")
+        d = (p1 / p0).imag / (2 * math.pi * span)
+        if abs(d) > 0.5 / span:
+            raise MeasureError(f"carrier {fc / 1e9:.4f} GHz is more than half a bin off the record's")
+        if abs(d) < 1e3:
+            break
+        fc += d
+    if not np.all(np.isfinite(coef)):
+        raise MeasureError("S11 fit did not converge")
+    if report is not None:
+        report["fc"] = fc
+    images = [2 * fc - f for f in tones] if fc is not None else []
+    near = guard * (1 - 1e-6)  # a tone exactly `guard` away is read
     out = []
-    for f in tones:
-        cycles = f * tw
-        if abs(cycles - round(cycles)) > 0.02:
-            raise MeasureError(f"record of {tw * 1e9:.3f} ns is not a whole number of cycles of {f / 1e9:.4f} GHz")
-        if fc is not None and abs(f - fc) < guard:
+    for k, f in enumerate(tones):
+        if fc is not None and abs(f - fc) < near:
             continue
-        e = np.exp(-2j * math.pi * f * (tu - tu[0]))[:-1] * hann
-        V = np.sum(vu[:-1] * e)
-        I = np.sum(iu[:-1] * e)
+        if any(abs(f - g) < near for g in images):
+            continue
+        cv, sv = coef[1 + 2 * k], coef[2 + 2 * k]
+        V = complex(cv[0], -sv[0])
+        I = complex(cv[1], -sv[1])
         a = V + z0 * I
         b = V - z0 * I
-        if abs(a) == 0:
+        if not abs(a) > 0:
             raise MeasureError(f"no incident wave at {f / 1e9:.4f} GHz")
         out.append((f, b / a))
     if not out:
-        raise MeasureError("no probe tone clear of the carrier")
+        raise MeasureError("no probe tone clear of the carrier and the images")
+    return out
+
+
+def s11_band(runs, band, tol=1e3):
+    """The band's S11 from several runs: `runs` is a list of (label, [(f, gamma)])
+    (each run's measured tones, s11_tones), `band` the tones the figure covers.
+    Every band tone must be measured in at least one run, or MeasureError names the
+    ones left out; tones measured in no band position are refused too. Returns a
+    list of (f, worst |gamma| in dB, label of the run that gave it, [(label, dB)
+    of every run that measured it]) in band order; the figure is the largest dB."""
+    if not runs:
+        raise MeasureError("no S11 runs")
+    band = [float(f) for f in band]
+    per = {k: [] for k in range(len(band))}
+    for label, meas in runs:
+        for f, g in meas:
+            ks = [k for k, fb in enumerate(band) if abs(f - fb) <= tol]
+            if not ks:
+                raise MeasureError(f"run {label}: tone {f / 1e9:.4f} GHz is not a band tone")
+            if not (abs(g) > 0 and math.isfinite(abs(g))):
+                raise MeasureError(f"run {label}: no reflection read at {f / 1e9:.4f} GHz")
+            per[ks[0]].append((label, 20 * math.log10(abs(g))))
+    missing = [band[k] for k in per if not per[k]]
+    if missing:
+        raise MeasureError("band tones measured in no run: " +
+                           ", ".join(f"{f / 1e9:.3f}" for f in missing) + " GHz")
+    out = []
+    for k, f in enumerate(band):
+        label, db = max(per[k], key=lambda x: x[1])
+        out.append((f, db, label, per[k]))
     return out
 
 

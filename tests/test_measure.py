@@ -260,22 +260,36 @@ def test_linearity_window_not_reached_fails():
 
 
 # ---------------------------------------------------------------- S11
+#
+# The port as the bench sees it: incident tones a (10 mV each at the source, so 5 mV
+# incident), reflected b = gamma a at the tone, and, with the carrier running, the
+# pumped port's image b = conv conj(a) at 2 fc - f and the carrier emitted by the
+# device with its 2nd and 3rd harmonics (the bench's at ff_cold: 151, 13, 8 mV). The
+# bench's images: 30 to 40 dB under the tone's incident wave 100 MHz or more from the
+# carrier, 10 to 20 dB within 50 MHz (a 40 ns fit of the code-8 record at ff_cold).
 
-def _port_record(gamma, tones, fc=None, a_c=0.0, z0=50.0, tw=40e-9, dt=0.5e-12):
-    """Port voltage and current into a load of reflection gamma (per tone), with an
-    optional carrier emitted by the device."""
-    t = np.arange(0, tw + dt / 2, dt)
-    v = np.zeros_like(t); i = np.zeros_like(t)
-    for f, g in zip(tones, gamma):
+def _port_record(gamma, tones, fc=None, a_c=0.0, z0=50.0, tw=40e-9, dt=0.5e-12,
+                 conv=0.0, settle=None, t0=0.0):
+    """Port voltage and current (into the device) over t0 to t0 + tw: per tone an
+    incident wave of 5 mV at the port and its reflection gamma; with fc, a carrier
+    of a_c emitted by the device (2nd and 3rd harmonics at 9% and 5%), each tone's
+    image at 2 fc - f of conv times its incident wave, and, with settle = (depth, tau),
+    a carrier amplitude still settling as a_c (1 - depth exp(-t / tau))."""
+    t = np.arange(t0, t0 + tw + dt / 2, dt)
+    vi = np.zeros_like(t); vr = np.zeros_like(t)
+    for k, (f, g) in enumerate(zip(tones, gamma)):
         a = 0.005
-        ph = 2 * np.pi * f * t
-        vin = a * np.cos(ph); vre = a * abs(g) * np.cos(ph + np.angle(g))
-        v += vin + vre
-        i += (vin - vre) / z0
+        ph = 2 * np.pi * f * t + 0.7 * k
+        vi += a * np.cos(ph)
+        vr += a * abs(g) * np.cos(ph + np.angle(g))
+        if fc:
+            # image: the pumped port mixes the tone with twice the carrier
+            vr += a * conv * np.cos(2 * np.pi * (2 * fc - f) * t - 0.7 * k + 0.4)
     if fc:
-        v += a_c * np.sin(2 * np.pi * fc * t)
-        i -= a_c * np.sin(2 * np.pi * fc * t) / z0
-    return t, v, i
+        env = a_c * (1 - settle[0] * np.exp(-t / settle[1])) if settle else a_c
+        w = 2 * np.pi * fc * t
+        vr += env * (np.sin(w) + 0.09 * np.sin(2 * w + 0.3) + 0.05 * np.sin(3 * w + 1.1))
+    return t, vi + vr, (vi - vr) / z0
 
 
 def test_s11_known_reflections_and_worst_both_orders():
@@ -289,6 +303,13 @@ def test_s11_known_reflections_and_worst_both_orders():
         assert abs(worst - 20 * math.log10(0.5)) < 0.01
 
 
+def test_s11_factor_of_two_caught():
+    tones = [3.9e9, 4.1e9]
+    t, v, i = _port_record([0.1, 0.2], tones)
+    out = M.s11_tones(t, v, i, tones)
+    assert abs(abs(out[0][1]) - 0.1) < 1e-3 and abs(abs(out[1][1]) - 0.2) < 1e-3
+
+
 def test_s11_sign_of_current_matters():
     tones = [3.75e9, 4.25e9]
     t, v, i = _port_record([0.1, 0.1], tones)
@@ -296,14 +317,187 @@ def test_s11_sign_of_current_matters():
     assert all(abs(g) > 5 for _, g in out)  # swapped current reads as 1/gamma
 
 
+def test_s11_garbled_input_fails():
+    tones = [3.75e9, 4.25e9]
+    t, v, i = _port_record([0.1, 0.1], tones)
+    v[100] = np.nan
+    with pytest.raises(M.MeasureError):
+        M.s11_tones(t, v, i, tones)
+    with pytest.raises(M.MeasureError):
+        M.s11_tones(t, v[:-10], i, tones)  # voltage and current of unequal length
+    with pytest.raises(M.MeasureError):
+        M.s11_tones(t[:40], v[:40], i[:40], tones)  # too short
+    with pytest.raises(M.MeasureError):
+        M.s11_tones(t, v, i, [])
+
+
+# the bench's two parts at ff_cold (doc/model_trim_sweep.md): 20 ns records
+RUN_A = dict(fc=3.7387e9, tones=[3.95e9 + k * 50e6 for k in range(7)])   # code 15
+RUN_B = dict(fc=4.2265e9, tones=[3.75e9 + k * 50e6 for k in range(7)])   # code 0
+BAND = [3.75e9 + k * 50e6 for k in range(11)]
+
+
+def _run(run, gam_of, conv=0.03, settle=(0.5, 0.5e-9)):
+    """One part's readings through the bench's path: the carrier fitted in band
+    (M.carrier_fit), then M.s11_tones at that frequency."""
+    gam = [gam_of(f) for f in run["tones"]]
+    t, v, i = _port_record(gam, run["tones"], fc=run["fc"], a_c=0.15, tw=20e-9, dt=2e-12,
+                           conv=conv, settle=settle, t0=4e-9)
+    return M.s11_tones(t, v, i, run["tones"], fc=M.carrier_fit(t, v)["freq"])
+
+
+def _gam(f):
+    """A known reflection per band tone: -20 dB with a -12 dB peak at 4.00 GHz, its
+    phase turning over the band."""
+    db = -20 + 8 * math.exp(-((f - 4.0e9) / 40e6) ** 2)
+    return 10 ** (db / 20) * np.exp(1j * (f - 3.75e9) / 1e8)
+
+
 def test_s11_with_carrier_running():
-    tones = [3.75e9, 3.85e9, 4.15e9, 4.25e9]
-    gam = [0.2, 0.25, 0.3, 0.35]
-    t, v, i = _port_record(gam, tones, fc=3.987e9, a_c=0.12)
-    out = M.s11_tones(t, v, i, tones, fc=3.987e9)
-    assert len(out) == 4
+    """Run a's tones above a settling carrier with its harmonics and the tones'
+    images 30 dB under them: each reflection within 0.1 dB and 1 degree."""
+    out = _run(RUN_A, _gam)
+    assert [f for f, _ in out] == RUN_A["tones"]
+    for f, g in out:
+        assert abs(20 * math.log10(abs(g) / abs(_gam(f)))) < 0.1
+        assert abs(np.angle(g / _gam(f))) < math.radians(1)
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+def test_s11_tone_near_the_carrier(side):
+    """A tone 100 MHz from the carrier (the nearest the bench reads, two bins of its
+    20 ns record), its image 10 dB under its incident wave (as near the carrier in
+    the macro), the carrier still settling: its known reflection within 0.1 dB, on
+    either side of the carrier. Tones 50 MHz from the carrier are not read."""
+    fc = 4.00e9 - side * 100e6
+    tones = [4.00e9, 4.00e9 + side * 50e6]  # 100 MHz and 150 MHz from the carrier
+    gam = [0.3 * np.exp(0.5j), 0.1]
+    t, v, i = _port_record(gam, tones, fc=fc, a_c=0.15, tw=20e-9, dt=2e-12,
+                           conv=0.3, settle=(0.5, 0.5e-9), t0=4e-9)
+    out = M.s11_tones(t, v, i, tones, fc=M.carrier_fit(t, v)["freq"])
+    assert [f for f, _ in out] == tones
     for (f, g), gk in zip(out, gam):
-        assert abs(abs(g) - gk) < 0.01
+        assert abs(20 * math.log10(abs(g) / abs(gk))) < 0.1
+    # 50 MHz from the carrier: not read
+    tones = [fc + side * 50e6, fc + side * 150e6]
+    t, v, i = _port_record([0.3, 0.1], tones, fc=fc, a_c=0.15, tw=20e-9, dt=2e-12,
+                           conv=0.3, t0=4e-9)
+    assert [f for f, _ in M.s11_tones(t, v, i, tones, fc=fc)] == [tones[1]]
+
+
+def test_s11_image_on_a_tone_is_not_read():
+    """Tones on both sides of the carrier: a tone whose neighbour's image falls on
+    it (2 fc - f within two bins) is not read; the one clear of every image is."""
+    fc = 3.9405e9
+    tones = [3.85e9, 4.05e9, 4.25e9]    # images at 4.031, 3.831, 3.631 GHz
+    t, v, i = _port_record([0.2, 0.2, 0.1], tones, fc=fc, a_c=0.15, tw=20e-9,
+                           dt=2e-12, conv=0.1, t0=4e-9)
+    out = M.s11_tones(t, v, i, tones, fc=fc)
+    assert [f for f, _ in out] == [4.25e9]
+    assert abs(abs(out[0][1]) - 0.1) < 0.002
+
+
+def test_s11_band_two_runs_read_every_tone():
+    """The bench's two parts: 3.75 to 3.90 GHz read in part b only, 4.10 to 4.25 GHz
+    in part a only, 3.95 to 4.05 GHz in both; the worst tone (4.00 GHz, -12 dB, the
+    carrier's frequency once trimmed) is the figure."""
+    runs = [("a", _run(RUN_A, _gam)), ("b", _run(RUN_B, _gam))]
+    band = M.s11_band(runs, BAND)
+    assert [f for f, _, _, _ in band] == BAND
+    for f, db, label, every in band:
+        assert abs(db - 20 * math.log10(abs(_gam(f)))) < 0.1
+        parts = [r for r, _ in every]
+        assert parts == (["b"] if f < 3.95e9 else ["a"] if f > 4.05e9 else ["a", "b"])
+    worst = max(band, key=lambda x: x[1])
+    assert worst[0] == 4.00e9 and abs(worst[1] + 12) < 0.1
+
+
+def test_s11_band_worst_of_two_runs_both_orders():
+    """A tone read in both runs keeps the worse reading, whichever run gives it."""
+    for bad in ("a", "b"):
+        runs = []
+        for name, run in (("a", RUN_A), ("b", RUN_B)):
+            scale = 2.0 if name == bad else 1.0
+            runs.append((name, _run(run, lambda f: _gam(f) * (scale if f == 4.05e9 else 1))))
+        band = {f: (db, label) for f, db, label, _ in M.s11_band(runs, BAND)}
+        db, label = band[4.05e9]
+        assert label == bad
+        assert abs(db - 20 * math.log10(2 * abs(_gam(4.05e9)))) < 0.1
+
+
+def test_s11_band_tone_left_unread_fails():
+    """Carriers that do not move far enough (3.92 and 4.08 GHz): 4.00 GHz lies within
+    100 MHz of both and is read in neither part, and the band fails naming it."""
+    runs = [("a", _run(dict(RUN_A, fc=3.92e9), _gam)),
+            ("b", _run(dict(RUN_B, fc=4.08e9), _gam))]
+    with pytest.raises(M.MeasureError, match="4.000"):
+        M.s11_band(runs, BAND)
+    with pytest.raises(M.MeasureError):
+        M.s11_band([], BAND)
+    with pytest.raises(M.MeasureError):  # a reading off the band's tones
+        M.s11_band([("a", [(3.77e9, 0.1)])], BAND)
+
+
+def _write_wrdata(path, t, cols):
+    with open(path, "w") as fh:
+        for k in range(t.size):
+            fh.write(" ".join(f"{t[k]:.6e} {c[k]:.9e}" for c in cols) + "\n")
+
+
+S11_DECK_PARAMS = (".param tset=5n trec=20n flo=3.75g fstep=50meg ntone=11 ta=10m\n"
+                   ".param fa_lo=3.95g fa_hi=4.25g fb_lo=3.75g fb_hi=4.05g\n")
+
+
+def _s11_files(folder, gam_of=_gam):
+    """The bench's s11_a.wrdata (code 15) and s11_b.wrdata (code 0), 0 to 26 ns each."""
+    for name, run in (("a", RUN_A), ("b", RUN_B)):
+        t, v, i = _port_record([gam_of(f) for f in run["tones"]], run["tones"], fc=run["fc"],
+                               a_c=0.15, tw=26e-9, dt=2e-12, conv=0.03)
+        _write_wrdata(folder / f"s11_{name}.wrdata", t, [v, i])
+
+
+def _s11_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", "macro_post.py"), "s11"],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_s11_bench_post_known_band(tmp_path):
+    """The bench's own post (benches/macro_post.py s11) on both runs' records."""
+    (tmp_path / "run.sp").write_text(S11_DECK_PARAMS)
+    _s11_files(tmp_path)
+    proc = _s11_post(tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    fig = dict(line.split(" = ") for line in proc.stdout.splitlines() if not line.startswith("#"))
+    assert abs(float(fig["max_db"]) + 12) < 0.1
+    assert fig["tones"] == "11" and fig["reads"] == "14"
+    assert "# tone 4.000 GHz" in proc.stdout
+
+
+def _post_fails(folder):
+    proc = _s11_post(folder)
+    return proc.returncode != 0 and "max_db" not in proc.stdout and "error" in proc.stderr
+
+
+def test_s11_bench_post_missing_or_garbled_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(S11_DECK_PARAMS)
+    _s11_files(tmp_path)
+    (tmp_path / "s11_b.wrdata").unlink()  # run b's record missing
+    assert _post_fails(tmp_path)
+    _s11_files(tmp_path)
+    lines = (tmp_path / "s11_a.wrdata").read_text().splitlines()
+    lines[5000] = "1.0e-08 garbled"
+    (tmp_path / "s11_a.wrdata").write_text("\n".join(lines) + "\n")
+    assert _post_fails(tmp_path)
+    # a record that ends before its window does
+    _s11_files(tmp_path)
+    lines = (tmp_path / "s11_b.wrdata").read_text().splitlines()
+    (tmp_path / "s11_b.wrdata").write_text("\n".join(lines[:10000]) + "\n")
+    assert _post_fails(tmp_path)
+    # run.sp without run b's tone range
+    _s11_files(tmp_path)
+    (tmp_path / "run.sp").write_text(S11_DECK_PARAMS.replace("fb_lo=3.75g ", ""))
+    assert _post_fails(tmp_path)
 
 
 # ---------------------------------------------------------------- on and off states (S5)
