@@ -16,7 +16,8 @@ s11: output S11 with the carrier running, control on (transistors, schematic)
 * transient itself, and 10 mV halves it against 5 mV with the same readings (within
 * 0.1 dB at ss_bcs, scratch runs). From the port voltage and the current into the
 * match, Gamma = b / a at each tone by one Hann-weighted least-squares fit over a
-* 20 ns record (tset to tset + trec, from 5 ns: the readings hold from there) of the
+* 20 ns record (tset to tset + trec; records starting anywhere from 5 to 14 ns read
+* within 0.08 dB of each other at ff_cold, 0.32 dB at ss_bcs's -23 dB, scratch runs) of the
 * tones, their images, the carrier (with slow drift) and its 2nd and 3rd harmonics
 * (orca.measure.s11_tones); a tone within 2 / 20 ns (100 MHz) of its run's carrier or
 * of an image is not read in that run. Every band tone must be read in one run at
@@ -26,6 +27,14 @@ s11: output S11 with the carrier running, control on (transistors, schematic)
 * aid, not the figure (ORCA-KEYER design review, R4).
 * Start-up kick, each run: 2 mA for 50 ps (10 ps edges) into LP at 0.1 ns, 0.12 pC
 * into the tank's 1.1 pF per side, about 0.1 V on LP; the carrier is full within 2 ns.
+* The two runs read the tones they share (3.95 to 4.05 GHz) 0.35 to 1.8 dB apart, code
+* 15 the higher but at ss_hot's 4.00 and 4.05 GHz (extracted core, schematic buffer,
+* all seven corners): the pumped port's reflection depends on where its carrier
+* stands; the figure keeps the worse. Scratch runs at code 8 with one-sided tones (tt,
+* ff_cold) read 3.75, 3.80 and 4.10 to 4.25 GHz from 0.05 dB over to 0.56 dB under
+* this bench's readings of the same tones.
+* Cost: 2 x 25 ns, ngspice alone 113 s at ff_cold and 100 s at tt against 98 and 94 s
+* for the former single 46 ns run (one core, the same machine and hour).
 .include benches/host.inc
 .include top/offcore.spice
 .include top/orca_keyer.spice
