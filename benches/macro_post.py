@@ -94,18 +94,21 @@ def keying():
 
 
 def amp():
+    # each state fitted at its own frequency by the in-band fit (ORCA-KEYER design
+    # review, S5): the off carrier is pulled 0.5 to 0.9% away from the on one
     t, (port,) = M.read_wrdata(path("amp.wrdata"), 1)
     t_on0, t_on1, t_off0, t_off1 = deck_params("ton0", "ton1", "toff0", "toff1")
-    on = settled_fit(t, port, t_on0, t_on1)
-    off_t, off_v = M.window(t, port, t_off0, t_off1)
-    # the off carrier is fitted at the on state's frequency (it is the same carrier)
-    a_off = M.amplitude_at(off_t, off_v, on["freq"])
-    emit("on_mv", on["amp"] * 1e3, "{:.2f}")
-    emit("freq_ghz", on["freq"] / 1e9, "{:.5f}")
-    emit("iso_db", 20 * math.log10(on["amp"] / a_off), "{:.2f}")
-    # pulling: the off state's own carrier frequency against the on state's
-    off = M.fit_sine(off_t, off_v)
-    emit("pull_pct", abs(off["freq"] - on["freq"]) / on["freq"] * 100, "{:.4f}")
+    r = M.on_off(t, port, (t_on0, t_on1), (t_off0, t_off1))
+    a_at_on = M.amplitude_at(*M.window(t, port, t_off0, t_off1), r["on_freq"])
+    print(f"# on: {r['on_freq'] / 1e9:.5f} GHz, {r['on_amp'] * 1e3:.2f} mV; "
+          f"off: {r['off_freq'] / 1e9:.5f} GHz, {r['off_amp'] * 1e3:.4f} mV")
+    print(f"# off amplitude at the on state's frequency (not the figure): "
+          f"{a_at_on * 1e3:.4f} mV, {20 * math.log10(r['on_amp'] / a_at_on):.2f} dB under on")
+    emit("on_mv", r["on_amp"] * 1e3, "{:.2f}")
+    emit("freq_ghz", r["on_freq"] / 1e9, "{:.5f}")
+    emit("off_freq_ghz", r["off_freq"] / 1e9, "{:.5f}")
+    emit("iso_db", r["iso_db"], "{:.2f}")
+    emit("pull_pct", r["pull_pct"], "{:.4f}")
 
 
 def power():
@@ -164,18 +167,35 @@ def lin():
 
 
 def s11():
-    t, (vp, ip) = M.read_wrdata(path("s11.wrdata"), 2)
-    t0, t1, f_lo, f_step, ntone = deck_params("trec0", "trec1", "flo", "fstep", "ntone")
-    tw, vw = M.window(t, vp, t0, t1)
-    _, iw = M.window(t, ip, t0, t1)
-    fc = M.fit_sine(tw, vw)["freq"]
-    tones = [f_lo + k * f_step for k in range(int(round(ntone)))]
-    out = M.s11_tones(tw, vw, iw, tones, fc=fc)
-    for f, g in out:
-        print(f"# tone {f / 1e9:.3f} GHz: |Gamma| {20 * math.log10(abs(g)):.2f} dB")
-    print(f"# carrier {fc / 1e9:.4f} GHz; tones within {3 / (t1 - t0) / 1e6:.0f} MHz of it not measured")
-    emit("max_db", max(20 * math.log10(abs(g)) for _, g in out), "{:.2f}")
-    emit("tones", len(out), "{:d}")
+    # two runs, the carrier moved by the trim code (ORCA-KEYER design review, S2): run a
+    # at code 15 (carrier below the band), run b at code 0 (above it); each run's tones
+    # are read clear of its carrier and of their images, and every band tone must be
+    # read in one run at least
+    t_set, t_rec, f_lo, f_step, ntone = deck_params("tset", "trec", "flo", "fstep", "ntone")
+    band = [f_lo + k * f_step for k in range(int(round(ntone)))]
+    runs = []
+    for name, code in (("a", 15), ("b", 0)):
+        t, (vp, ip) = M.read_wrdata(path(f"s11_{name}.wrdata"), 2)
+        f0, f1 = deck_params(f"f{name}_lo", f"f{name}_hi")
+        tones = [f for f in band if f0 - 1e3 <= f <= f1 + 1e3]
+        tw, vw = M.window(t, vp, t_set, t_set + t_rec)
+        _, iw = M.window(t, ip, t_set, t_set + t_rec)
+        car = M.carrier_fit(tw, vw)
+        rep = {}
+        out = M.s11_tones(tw, vw, iw, tones, fc=car["freq"], report=rep)
+        read = [f for f, _ in out]
+        print(f"# run {name} (trim code {code}): carrier {rep['fc'] / 1e9:.4f} GHz, "
+              f"{car['amp'] * 1e3:.1f} mV; tones {tones[0] / 1e9:.2f} to {tones[-1] / 1e9:.2f} GHz; "
+              f"not read (within {2 / t_rec / 1e6:.0f} MHz of the carrier or an image): " +
+              (", ".join(f"{f / 1e9:.2f}" for f in tones if f not in read) or "none"))
+        runs.append((name, out))
+    worst = M.s11_band(runs, band)
+    for f, db, label, every in worst:
+        print(f"# tone {f / 1e9:.3f} GHz: |Gamma| {db:.2f} dB (run {label}; " +
+              ", ".join(f"{r} {d:.2f}" for r, d in every) + ")")
+    emit("max_db", max(db for _, db, _, _ in worst), "{:.2f}")
+    emit("tones", len(worst), "{:d}")
+    emit("reads", sum(len(out) for _, out in runs), "{:d}")
 
 
 BENCHES = {"keying": keying, "amp": amp, "power": power, "startup": startup,
