@@ -863,6 +863,44 @@ same extracted netlists) with one element changed, not committed.
   1.9 rad) still reads 6.1 ps long against the 5 ps bound: listed in
   tests/known_misses.txt. The rise row is judged on the raw (longer) reading.
 
+### S11 at every band tone and the off state at its own frequency (ORCA-KEYER design review, S2 and S5)
+
+From the s11 and amp benches at the seven corners (extracted core, schematic buffer,
+`signoff sim ... --samples 0`, scratch runs of the branch that built them) and from
+synthetic records in tests/test_measure.py.
+
+- **Three band tones never read.** Symptom: 8 of 11 tones read at every corner; the
+  three within 75 MHz of the code-8 carrier (3.90 to 4.00 GHz at most corners) were
+  dropped silently. Cause: at its own frequency the carrier can't be told from the
+  probe. Fix: two runs with the carrier moved by the trim code (code 15 below the
+  band, code 0 above it), every band tone read in one at least, or the bench fails.
+- **Readings biased by images.** Symptom: S11 read about 1 dB high at tt and ff_cold
+  (-17.42 and -13.80 dB; refitting the old ff_cold record with image terms read
+  -14.85 dB at the worst tone). Cause: a pumped port converts each tone to 2 fc - f;
+  with tones on both sides of the carrier the images fell 1.2 MHz (tt) to 19 MHz
+  (ff_cold) from other tones. Fix: each run's tones on one side of its carrier, and
+  the images in the fit.
+- **A code changed within one transient chirped the carrier.** Symptom: the second
+  part of the record read -9.5 to -31.9 dB, its carrier 12 MHz under the settled one.
+  Cause: the trim bank's plate bias settles over tens of ns after a code change. Fix:
+  one transient per code, each from its own operating point.
+- **Code 8 can't be one of the runs.** Symptom: at ss_bcs the code-8 carrier is at
+  4.063 GHz, inside the band, and its near tones read garbage. Fix: codes 15 and 0,
+  at or beyond the band's edges at every corner.
+- **Readings drifted with the fitted carrier; small probes spread.** Symptom: synthetic
+  readings 0.3 to 2 dB off, a tone at exactly 100 MHz dropped; with 2 mV tones the
+  readings spread 0.2 to 0.6 dB with where the record starts. Cause: a plain sine fit
+  of the carrier is pulled about 0.1 MHz by strong tones; a few uV of additive error
+  from the transient itself. Fix: drift terms in the fit and the carrier's frequency
+  corrected from it; 10 mV tones (the same readings as 5 mV, half the spread).
+- **Off state read at the on state's frequency.** Symptom: isolation 0.40 dB high at
+  ff_cold (43.39 against 42.99 dB; tt 43.75 against 43.60). Cause: the carrier moves
+  0.5 to 0.9% between the states (pulling); a fixed-frequency fit over 24 cycles loses
+  part of a carrier that slips. Fix: each state fitted at its own frequency, from the
+  strongest line within 4.00 GHz +-10% (orca.measure.carrier_fit, shared with the burst
+  finder); a test moves the carrier by 1% between two segments and reads both within
+  0.1 dB.
+
 ### The rise figure's path (ORCA-KEYER design review, D8)
 
 All from scratch Python runs on synthetic records (erf envelope edges of 150, 230 and
