@@ -16,22 +16,27 @@ about 15,400 core-seconds in the macro's benches).
 Nothing was cut from a row: every row runs at every corner it ran at before, or at
 the crossing where its figure is worst; no bound moved; the mismatch rows keep their
 ten samples. Each cut below was checked at the bench's worst corner, the same
-circuit simulated both ways (ngspice, Sparse 1.3 solver for both, the four drawn
-blocks extracted, the buffer schematic):
+circuit simulated both ways (ngspice, the four drawn blocks extracted, the buffer
+schematic; the whole-macro benches on this release's circuit, with the damped
+decoupling and the tank's centre tap behind the package, under KLU; the osc and
+trim_sweep block benches, whose VDD is ideal, on commit 4df184d's blocks under Sparse
+1.3):
 
 | bench | before | after | worst corner: figure before / after | run |
 |---|---|---|---|---|
 | the configuration | seven corners for every row that lists none | the lock's five; the rows worst at a crossing in signoff/crossings.toml | (rows unchanged) | CI |
 | trim_sweep | each of 16 codes 13.5 ns from the .op, 1 mV kick at 1.1 ns; 20 cycles from 7 ns, amplitude and stress over 7 to 13.5 ns | 6.2 ns, 150 fC kick at 0.5 ns; 10 cycles from 3 ns, amplitude and stress over 3 to 6.2 ns | trim_step, ss_cold: 1.137 / 1.1371%; trim_switch_vgs, ff_hot: 1330 / 1329.9 mV; trim_switch_vgd, ff_hot: 1326 / 1326.1 mV | before: the sign-off run at commit 4f8b38d (doc/datasheet.md of the last release); after: a scratch run of the new deck, same circuit |
 | osc | five runs of 20 ns, window 10 to 20 ns, 30 cycles | 10.5 ns, window 5 to 10.5 ns, 18 cycles | osc_loop_gain, ss_hot: 3.2069 / 3.2071; osc_amplitude_min, ss_hot: 409.69 / 409.77 mV; osc_amplitude_max, ss_cold: 456.69 / 456.87 mV | both decks on commit 4df184d's circuit, `signoff sim ... osc --corner C` |
-| startup | 150 ns record (settled level over its last 5 ns) | 50 ns | startup, ss_bcs: 4.819 / 4.817 ns (ss_hot 3.811 / 3.807, ss_cold 3.874 / 3.872; every corner within 5 ps) | the 150 ns records of a sign-off run of commit f061d60 on this machine, read whole and cut at 50 ns |
-| lin | 13 levels of 7 ns from 5 ns (1.5 ns settling, 5.5 ns fit), 1 mV kick, 96 ns | 11 levels of 6.7 ns from 1.5 ns (1.5 ns settling, 5.2 ns fit: at least 20 cycles), 150 fC kick, 75.2 ns; the two levels dropped put VC at 17.7 to 18.9% and 81.8 to 83.3% of Vm at every corner, outside the window the figure reads | envelope_linearity, tt: 6.67 / 6.69% FS (FS 144.16 / 143.83 mV) | both decks on commit 4df184d's circuit |
-| trim, drift | each measurement 14 ns from the .op, 1 mV kick, fit over 8 to 14 ns | 8.5 ns, 150 fC kick, fit over 3 to 8.5 ns | carrier_error_trimmed, tt: 0.3819 / 0.3801% (untrimmed -1.2646 / -1.2574%, code 7 both); carrier_drift, ss_hot 85 C: 0.0676 / 0.0687% | both on commit 4df184d's circuit |
+| startup | 150 ns record (settled level over its last 5 ns) | 50 ns | startup, ss_bcs: 5.026 / 5.024 ns; on the last release's circuit, every corner within 5 ps (ss_bcs 4.819 / 4.817 ns) | both decks, `signoff sim`; and the 150 ns records of a sign-off run of commit f061d60 on this machine, read whole and cut at 50 ns |
+| lin | 13 levels of 7 ns from 5 ns (1.5 ns settling, 5.5 ns fit), 1 mV kick, 96 ns | 11 levels of 7 ns from 1.5 ns (the same settling and fit), 150 fC kick, 78.5 ns; the two levels dropped put VC at 17.7 to 18.9% and 81.8 to 83.3% of Vm at every corner of the last release's sign-off run, outside the window the figure reads | envelope_linearity, tt: 6.69 / 6.68% FS (FS 142.95 / 142.73 mV) | both decks, `signoff sim` |
+| trim, drift | each measurement 14 ns from the .op, 1 mV kick, fit over 8 to 14 ns | 9 ns, 150 fC kick, fit over 3 to 9 ns | carrier_error_trimmed, tt: 0.3834 / 0.3820% (untrimmed -1.2665 / -1.2606%, code 7 both); carrier_drift, ss_hot 85 C: 0.0611 / 0.0622% | both decks, `signoff sim` |
 
 The carrier's frequency still creeps by about 0.01% between 5 and 20 ns after a start
 from the .op (the trim bank's plate bias and the bias loops settling; a 24 ns scratch
 run at tt and ff_cold), and two kicks of different size settle 0.007% apart: the trim
-figures move by that much, 1% of the 0.75% bound.
+figures move by that much, 1% of the 0.75% bound. The frequency-per-code table
+(orca/trim_table.csv, `make trim-table` at tt) was made again with the new
+measurement on this release's circuit: its ratios moved by at most 1e-4.
 
 ## The solver
 
