@@ -8,8 +8,8 @@ Each REPORT is a build/signoff/<configuration>/report.json that `signoff run` wr
 the run folders beside it (spec/<bench>/<run>/) give each simulation's seconds: from
 its command line file (run.log.cmd or command.log.cmd, written when it starts) to the
 newest file in the folder (the post script's log, written when it ends). A fault's
-seconds are its folder's likewise, where the run keeps one, else the faults check's
-own. The check seconds come from report.json. LABEL names the run (for example
+seconds are its folder's (faults/<name>/: the patch's command line to the run's log),
+patch, build and run of the copy together. The check seconds come from report.json. LABEL names the run (for example
 "bash .ci/run in a fresh clone, commit 1234abc"), N is the machine's core count and S
 the whole `.ci/run`'s wall seconds (both printed by .ci/run).
 
@@ -48,6 +48,18 @@ def run_seconds(folder):
     t1 = max(os.path.getmtime(os.path.join(folder, n)) for n in names)
     if t1 < t0:
         raise TimeError(f"{folder}: ends before it starts")
+    return t1 - t0
+
+
+def fault_seconds(folder):
+    """Seconds of one planted fault: its first command line (the patch's) to the newest
+    file beside it (the run's log); the copy's own run folder is inside."""
+    names = [n for n in os.listdir(folder) if os.path.isfile(os.path.join(folder, n))]
+    cmds = [n for n in names if n.endswith(".cmd")]
+    if not cmds:
+        raise TimeError(f"{folder}: no command line file (no start time)")
+    t0 = min(os.path.getmtime(os.path.join(folder, n)) for n in cmds)
+    t1 = max(os.path.getmtime(os.path.join(folder, n)) for n in names)
     return t1 - t0
 
 
@@ -91,7 +103,10 @@ def read_config(report):
     faults = []
     fchk = rep["checks"].get("faults", {})
     for item in fchk.get("items", []):
-        faults.append((item.get("name", "?"), item.get("status", "?"), item.get("seconds")))
+        name = item.get("name", "?")
+        fdir = os.path.join(base, "faults", name)
+        faults.append((name, item.get("status", "?"),
+                       fault_seconds(fdir) if os.path.isdir(fdir) else None))
     return {"name": rep["name"], "verdict": rep["verdict"], "checks": checks,
             "benches": benches, "faults": faults}
 

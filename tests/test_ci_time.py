@@ -40,6 +40,11 @@ def make_config(tmp_path, name="cfg"):
     make_run(str(base), "trim/tt_temp_27_sample_2", t, t + 12, cmd="command.log.cmd")
     make_run(str(base), "drift/ss_hot_temp_-20", t, t + 5, cmd="command.log.cmd")
     make_run(str(base), "drift/ss_hot_temp_85", t, t + 6, cmd="command.log.cmd")
+    fdir = base / "faults" / "f1"
+    (fdir / "run").mkdir(parents=True)
+    for name, tt in (("patch.log.cmd", t), ("build.log", t + 3), ("run.log", t + 14)):
+        (fdir / name).write_text("")
+        os.utime(fdir / name, (tt, tt))
     return str(base / "report.json")
 
 
@@ -66,7 +71,7 @@ def test_seconds_by_bench_corner_and_sample(tmp_path):
     assert text.index("| osc |") < text.index("| trim |") < text.index("| drift |")
     assert "| all |" in lines["all"]
     assert "168" in lines["all"]
-    assert "| cfg | f1 | pass | in the faults check |" in text
+    assert "| cfg | f1 | pass | 14 |" in text
     assert "8 cores" in text and "600 s" in text
 
 
