@@ -68,6 +68,11 @@ signoff: gds pex
 	@status=0; for c in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$c || status=1; done; exit $$status
 
+# crossings outside CI (slow and cold at both supplies, fast and hot at the low
+# supply, passives against transistors): logs and a summary in build/crossings/
+crossings: gds pex
+	bash benches/crossings.sh
+
 # the seconds of every bench, corner, sample and fault of the last sign-off run, from
 # each configuration's build/signoff/*/report.json and run folders, into the tables of
 # doc/ci_time.md; RUN names the run, CORES and WALL are what .ci/run printed for it
@@ -89,6 +94,52 @@ crossings-all: gds pex
 	@if grep -E '; see |exited with|no line .name = number' build/crossings_all.log; then \
 	  echo "crossings-all: a bench gave no figure (build/crossings_all.log)" >&2; exit 1; fi
 	$(PY) benches/crossings_worst.py build/signoff/orca_keyer/spec/values.csv build/crossings_all/spec/values.csv
+
+# the real-number model (model/orca_keyer.sv) and its testbench in Icarus: one
+# Gaussian control pulse (sigma 0.4 ns) at code 8 from a parameter file
+# (MODEL_PARAMS: by default the test table of tests/cases; the model bench writes a
+# corner's own into its run folder), the port waveform in build/model/gauss.txt
+MODEL_PARAMS ?= tests/cases/model_params_example.txt
+MODEL_SV := model/orca_keyer.sv model/tb_orca_keyer.sv
+
+build/model/tb.vvp: $(MODEL_SV)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SV)
+
+model-tb: build/model/tb.vvp
+	vvp -n build/model/tb.vvp +params=$(MODEL_PARAMS) +out=build/model/gauss.txt \
+	  +mode=gauss +t0_ns=5 +sig_ns=0.4 +code=8 +tstop_ns=10
+	@echo "port waveform: build/model/gauss.txt"
+
+# the long sweeps on the model (outside CI; results committed as small text and a
+# PNG in doc/): each corner's parameters from the model bench at that corner (one
+# signoff sim each, one ngspice at a time; make -j2 runs two corners at once), at the
+# five corners and the two crossings of passives against transistors (ss_bcs, ff_wcs:
+# benches/crossings.toml, the main configuration with those two corners)
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot ff_cold ss_bcs ff_wcs
+MODEL_DEPS := $(MODEL_SV) benches/model_bench.py benches/host.inc top/orca_keyer.spice \
+  top/offcore.spice $(wildcard cells/*.spice) $(PEX)
+
+build/model/params_%.txt: $(MODEL_DEPS)
+	@mkdir -p build/model
+	signoff sim benches/crossings.toml model --corner $* --samples 0 -j 1 --out build/model/bench_$*
+	cp build/model/bench_$*/spec/model/$*/model_params.txt $@
+
+model-params: $(MODEL_CORNERS:%=build/model/params_%.txt)
+
+build/model/train.vvp: $(MODEL_SV)
+	@mkdir -p build/model
+	iverilog -g2012 -Ptb_orca_keyer.DT_PS=1.0 -o $@ $(MODEL_SV)
+
+# a TH-PPM train of 1024 pulses at each corner: PSD, -10 dB bandwidth, burst shape
+# against the control Gaussian (doc/model_train.md, doc/plots/model_train.png)
+model-train: model-params build/model/train.vvp
+	$(PY) model/sweeps.py train $(MODEL_CORNERS)
+
+# the production trim procedure on the model at each corner, every code's frequency
+# (doc/model_trim_sweep.md)
+model-trim-sweep: model-params build/model/tb.vvp
+	$(PY) model/sweeps.py trim $(MODEL_CORNERS)
 
 pending:
 	cat signoff/pending

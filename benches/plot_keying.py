@@ -31,7 +31,7 @@ def main():
     a1.plot(tu * 1e9, env * 1e3, lw=1.2, color="C3", label="envelope (I/Q)")
     a1.set_ylabel("mV")
     a1.legend(loc="upper right", fontsize=7)
-    a1.set_title("ORCA-KEYER keying, 3-pulse TH-PPM train, tt (transistors, schematic)", fontsize=9)
+    a1.set_title("ORCA-KEYER keying, 3-pulse TH-PPM train, tt (transistors: core extracted, buffer schematic)", fontsize=9)
     a2.plot(t * 1e9, ctlp, lw=1, label="CTLP (pin)")
     a2.plot(t * 1e9, vc, lw=1, label="VC (series gates)")
     a2.plot(t * 1e9, vs, lw=1, label="VS (shunt gate)")

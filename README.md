@@ -8,18 +8,21 @@ attenuator, driven by a differential-pair control driver, makes the carrier's
 envelope follow a Gaussian control pulse; an off-core L-match drives a 50 ohm port.
 A production trim (Python) sets the carrier to 4.00 GHz.
 
-This release builds every row and part of the specification: the core is drawn (the oscillator core,
-the trim bank, the control driver and the attenuator are KLayout Python scripts from the
-kit's PCells, DRC clean and LVS matched) and every whole-macro bench simulates their
-extraction (capacitance only); the buffer stays schematic. The attenuator's series gates
-are referenced to the devices' own threshold by a replica-biased offset generator, which
-closes the static linearity at every corner. The host's supply reaches the macro through
-a stated package model, and the macro carries 44 pF of its own decoupling. A real-number
-SystemVerilog model (model/orca_keyer.sv), fed at each corner by block simulations,
-agrees with the transistor macro, and carries the long pulse-train and trim sweeps. The
-datasheet is doc/datasheet.md. Three of the project's own rows and two parts of the
-design review's linearity repair stay open, each held out of reach by analysis and three
-recorded attempts (`signoff/pending`, with their best figures).
+This release builds every row and part of the specification: the core is drawn (the
+oscillator core, the trim bank, the control driver and the attenuator are KLayout Python
+scripts from the kit's PCells, DRC clean and LVS matched) and every whole-macro bench
+simulates their extraction (capacitance only); the buffer stays schematic. The
+attenuator's series gates are referenced to the devices' own threshold by a
+replica-biased offset generator, which closes the static linearity at every corner. The
+host's supply reaches the macro through a stated package model; the macro's 44 pF of
+decoupling is damped (the supply's impedance peaks under 10 ohm), and the tank's centre
+tap sits on the macro's VDD behind the package. A real-number SystemVerilog model
+(model/orca_keyer.sv), fed at each corner by block simulations, agrees with the
+transistor macro and carries the long pulse-train and trim sweeps. The datasheet is
+doc/datasheet.md. The whole sign-off runs in about 11 minutes on 8 cores
+(doc/ci_time.md). Three of the project's own rows and two parts of the design review's
+linearity repair stay open, each held out of reach by analysis and three recorded
+attempts (`signoff/pending`, with their best figures).
 
 ## Block diagram
 
@@ -40,72 +43,37 @@ VRF (the RF path's reference, 0 V DC, made and decoupled inside the attenuator).
 
 ## Results
 
-From the run `bash .ci/run` of 2026-12-24 in a fresh clone (commit 4f8b38d; later commits
-changed the Makefile's KLayout temporary folder, after that run's planted driver fault
-failed to build when two faults' layout builds collided, and docs): `signoff run` on
-signoff/orca_keyer.toml with **osc_core, trim_bank, ctl_driver and atten extracted**
-from their layouts (Magic, capacitance only, each MOS's fingers merged by
-layout/pex_merge.py) and the buffer **schematic**, the host's supply through the
-package model; corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
--20 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -20 C) and the two crossings of
-passives against transistors kept as corners, ss_bcs (slow MOS, fast passives, 1.08 V,
-85 C) and ff_wcs (fast MOS, slow passives, 1.32 V, -20 C). signoff words every row "on
-the schematic" while its last line names only the buffer as schematic: the drawn blocks
-were simulated extracted. Every row at every corner: doc/datasheet.md (generated from
-that run). The schematic figures of each block are in its cell's header and in
-doc/review.md.
+From `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit b6e37be
+(632 s on 8 cores): `signoff run` on signoff/orca_keyer.toml (the lock's five corners)
+and signoff/crossings.toml (the rows whose worst figure lies at ss_bcs or ff_wcs), with
+osc_core, trim_bank, ctl_driver and atten extracted from their layouts and the buffer
+schematic. Every row at every corner, and what each figure was simulated on:
+doc/datasheet.md; the seconds of every bench: doc/ci_time.md.
 
-| row (specification) | limit | extracted, worst corner | range over the seven corners | state |
-|---|---|---|---|---|
-| Main function: TH-PPM keying, 3 bursts | 3 at tt; 3 at every corner | 3 | 3 at all seven | met |
-| Start-up | at most 20 ns | 4.82 ns ss_bcs | 2.27 to 4.82 ns | met |
-| Carrier error after trim (27 C) | at most 0.75% | 0.381% tt | 0.179 to 0.381% (tt, ss_hot, ff_hot) | met |
-| Carrier error after trim, 10 mismatch samples (tt) | at most 0.75% | 0.443% (sample 6) | 0.213 to 0.443% | met |
-| Untrimmed carrier error (code 8, 27 C) | reported | -1.455% ff_hot | -1.455 to -1.209% | reported |
-| On-state amplitude, ss_hot | at least 100 mV | 123.0 mV | 110.5 mV at ss_bcs (own row, design review D7) | met |
-| Off-state carrier below on | at least 30 dB | 39.9 dB ff_hot | 39.9 to 48.3 dB | met |
-| Static envelope linearity | at most 10% FS | 6.66% tt | 3.86 to 6.66% | met |
-| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -13.7 dB ff_cold | -23.7 to -13.7 dB | met |
-| Envelope rise 10-90%, ss_cold | at most 500 ps | 379.6 ps (the carrier's own rise, design review D8) | | met |
-| On-state supply power, tt | at most 16 mW | 15.41 mW | | met |
-| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.068% ss_hot at 85 C | 0.011 to 0.068% | met |
-| Model against transistors, on-state amplitude | within 1 dB | 0.078 dB ss_cold | 0.004 to 0.078 dB | met |
-| Driver loop phase margin | at least 45 deg | 52.4 deg ff_wcs | 52.4 to 70.1 deg | met |
-| Driver start-up | at most 20 ns | 12.67 ns ss_bcs | 7.01 to 12.67 ns | met |
+| row (specification) | limit | worst figure (corner) | state |
+|---|---|---|---|
+| Main function: TH-PPM keying, 3 bursts | 3 at every corner | 3 | met |
+| Start-up | at most 20 ns | 5.23 ns (ss_cold) | met |
+| Carrier error after trim (27 C) | at most 0.75% | 0.382% (tt) | met |
+| Carrier error after trim, 10 mismatch samples (tt) | at most 0.75% | 0.438% (sample 6) | met |
+| Untrimmed carrier error (code 8, 27 C) | reported | -1.441% (ff_hot) | reported |
+| On-state amplitude, ss_hot | at least 100 mV | 122.7 mV (110.5 mV at ss_bcs, own row) | met |
+| Off-state carrier below on | at least 30 dB | 39.52 dB (ff_hot) | met |
+| Static envelope linearity | at most 10% FS | 6.68% (tt) | met |
+| Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -14.45 dB (ff_cold) | met |
+| Envelope rise 10-90%, ss_cold | at most 500 ps | 384.1 ps | met |
+| On-state supply power, tt | at most 16 mW | 15.36 mW | met |
+| Carrier drift after a 27 C trim (stretch) | at most 1% | 0.0622% (ss_hot, 85 C) | met |
+| Model against transistors, on-state amplitude | within 1 dB | 0.112 dB (ss_cold) | met |
+| Driver loop phase margin | at least 45 deg | 52.41 deg (ff_wcs) | met |
+| Driver start-up | at most 20 ns | 12.67 ns (ss_bcs) | met |
+| Supply impedance peak, 10 MHz to 5 GHz (own row) | at most 10 ohm | 8.37 ohm (ss_bcs) | met |
+| Device stress over ramp, start-up and keying (own rows) | at most 1650 mV | 1430 mV VDS (ff_hot) | met |
 
-Every row of the specification is met. The rows still open, each held out of reach by
-analysis and three or more recorded attempts, with their best figures, are listed in
-`signoff/pending` (CI prints it): three of the project's own rows on the control driver
-(VC against the control Gaussian 12.7 to 15.1% of the swing against 5%; VC + VS 5.6 to
-8.1% of Vm against 2%; tau on VC 247.6 ps at ss_cold against 130 ps) and two parts of
-the design review's linearity repair (the shunt gate's own threshold reference, not
-built; an off series device off at the RF trough, missed by 23 to 119 mV). The
-attenuator's own rows hold: gate-network loop phase margin at least 52.5 deg (ff_hot
-has no unity-gain crossing: its gain stays 54 dB under unity), settling at most 16.0 ns
-(limit 20), the series gate's keyer-off offset -135.9 to -87.1 mV over ten mismatch
-samples at ss_hot; the trim bank's largest step 1.137% (ss_cold, limit 1.2%).
-
-The model (model/orca_keyer.sv, Icarus) on pulse trains and the trim sweep, at the seven
-corners: doc/model_train.md (a 1024-pulse TH-PPM train: -10 dB bandwidth 1.30 to
-1.44 GHz against the control Gaussian's 1.21 GHz, what the driver's squaring costs)
-and doc/model_trim_sweep.md (trimmed error 0.06 to 0.36% at every corner). Model
-figures, not transistor figures.
-
-The drawn core, each in its own configuration (kind analog: the kit's DRC, LVS,
-extraction and a row on the block alone, at tt, ss_hot, ff_cold), all **SIGNOFF PASS**
-in that run: osc_core, trim_bank (with the planted trim-bit fault caught on its bank
-bench), ctl_driver, atten (26173 um2). The project's own LU.b and wide-metal spacing
-measurement (layout/rules.py) finds no break in any of the four. In the macro's
-configuration the planted layout fault (the trim bank's ties left out) was caught and
-the planted driver fault's build failed (the collision above, since mended); that run
-therefore ended SIGNOFF FAIL on the faults check alone. The CI run after the mend
-(`bash .ci/run` in a fresh clone at commit 8bdb6b3, 2691 s, 45 min on 8 cores; aim 30
-min: the two crossing corners and the model bench added about a third) read the same
-figure for every row at every corner (values compared line by line), caught all three
-planted faults (the layout fault and the driver's VREF divider in the macro's
-configuration, the trim bit built from two units in the trim bank's), and ended
-`SIGNOFF OPEN` on orca_keyer (everything that failed is on the pending list) and
-`SIGNOFF PASS` on the four drawn blocks; CI passed.
+Verdicts: SIGNOFF OPEN on orca_keyer (all that failed is on the pending list: the
+control driver's rows vc_tracking, driver_sum and driver_tau), SIGNOFF PASS on
+crossings and on the four drawn blocks; the three planted faults caught. Open items,
+each with its best figure: `signoff/pending` (CI prints it).
 
 Layouts: ![osc_core](doc/plots/layout_osc_core.png) ![trim_bank](doc/plots/layout_trim_bank.png)
 ![ctl_driver](doc/plots/layout_ctl_driver.png) ![atten](doc/plots/layout_atten.png)
@@ -151,7 +119,10 @@ build/gds, from layout/*.py), `make pex` (their extraction for simulation: `sign
 extract` through layout/extract.toml, then layout/pex_merge.py merges each MOS's
 fingers), `make trim-table` (remakes the committed frequency-per-code ratio table
 `orca/trim_table.csv` on the macro at tt), `make crossings` (the crossings outside CI,
-logs in build/crossings), `make layout-png` (the layout pictures in doc/plots),
+logs in build/crossings), `make crossings-all` (every bench of the main configuration
+at ss_bcs and ff_wcs, then benches/crossings_worst.py names the rows worst there against
+the last `make signoff`), `make ci-time RUN=... CORES=... WALL=...` (doc/ci_time.md's
+tables from the last sign-off run), `make layout-png` (the layout pictures in doc/plots),
 `make signoff` (every configuration in signoff/), `make model-tb` (the model in Icarus
 on a Gaussian pulse from a parameter file), `make model-params` (the model bench at
 each corner, its parameter files in build/model), `make model-train` (a 1024-pulse
@@ -170,16 +141,21 @@ layout/     one KLayout script a drawn block (osc_core trim_bank ctl_driver atte
             extract.toml, png.py; the GDS is built by make, never committed
 top/        orca_keyer.spice (the macro), offcore.spice (tank inductor, L-match)
 benches/    plain ngspice decks, their post scripts, the trim and model command benches,
-            host.inc (the host: package model, trim pins, kick), crossings.sh
+            host.inc (the host: package model, supply ramp, trim pins, kick), crossings.sh,
+            crossings.toml and crossings_worst.py (outside CI)
 model/      orca_keyer.sv (real-number SystemVerilog model), tb_orca_keyer.sv (its
             testbench), sweeps.py (the pulse-train and trim sweeps on the model)
 orca/       measure.py (frequency, amplitude, envelope, bursts, rise, linearity, S11, power),
             trim.py (production trim), trim_table.csv (generated), atten_relation.py
-signoff/    orca_keyer.toml (kind models), orca_keyer.limits.toml (unchanged copy of the locked
-            limits), osc_core/trim_bank/ctl_driver/atten.toml (kind analog), pending
+signoff/    orca_keyer.toml (kind models, the lock's five corners), crossings.toml (kind
+            models, the rows worst at ss_bcs or ff_wcs), orca_keyer.blocks.toml and
+            crossings.corners.toml (included by both), orca_keyer.limits.toml (unchanged
+            copy of the locked limits), osc_core/trim_bank/ctl_driver/atten.toml (kind
+            analog), pending
 tests/      pytest for the product code and the layout tools; tests/cases (inputs written
             here), tests/faults (planted faults), known_misses.txt
-doc/        datasheet.md (with its generators datasheet_table.py, plot_datasheet.py),
-            review.md, failures.md, atten.md, design_review.rst, model_train.md,
+doc/        datasheet.md (with its generators datasheet_table.py, plot_datasheet.py,
+            plot_supply_z.py), ci_time.md (with its generator ci_time.py), review.md,
+            failures.md, atten.md, design_review.rst, model_train.md,
             model_trim_sweep.md, plots/
 ```
