@@ -10,10 +10,11 @@ atten_block: the drawn attenuator alone, its isolation at 4 GHz and its gate off
 *  - RFO: the off-core L-match (top/offcore.spice, lmatch) into the 50 ohm port,
 *    CwRFO 10 fF; VRF: the match's shunt inductor returns to it;
 *  - VC and VS: the control driver's two outputs stood for by ideal levels behind
-*    370 ohm each (the driver's output resistance, cells/atten.spice header), with
-*    the macro's CwVC 15 fF and CwVS 10 fF. Levels as the driver makes them:
-*    VC + VS = VDD + VL, VL = 0.211 VDD (the driver's VL/VDD within 4 mV at every
-*    corner, cells/atten.spice header): keyer off VC = VL, VS = VDD; on VC = VDD, VS = VL.
+*    370 ohm each (the driver's output resistance: RL 316 ohm typical, 348 at the
+*    slow passives; cells/ctl_driver.spice), with the macro's CwVC 15 fF and CwVS
+*    10 fF. Levels as the driver makes them: VC + VS = VDD + VL, VL = 0.211 VDD (the
+*    driver's VL is 0.208 to 0.215 VDD at every corner, doc/atten.md): keyer off
+*    VC = VL, VS = VDD; on VC = VDD, VS = VL.
 * Runs (at the run's corner): the operating point and a 3 ns transient keyer on, then
 * keyer off (the port voltage's 4.00 GHz component over the 6 settled carrier periods
 * from 1.5 ns, the least-squares sine fit over whole periods); and an .ac at 4.00 GHz

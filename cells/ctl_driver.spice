@@ -131,6 +131,6 @@ XRLS1 VDD RMS VSS rppd w=4u l=4.6u b=0 ; RL on VS, equal to RL on VC so that VC 
 XRLS2 VDD RMS VSS rppd w=4u l=4.6u b=0 ; unit
 XRLS3 RMS VS VSS rppd w=4u l=4.6u b=0 ; unit
 XRLS4 RMS VS VSS rppd w=4u l=4.6u b=0 ; unit
-XRB VS VB VSS rppd w=1.6u l=0.5u b=0 ; 125 ohm at 0.5 um long, the kit's shortest: the balance cap lags like the attenuator's gates behind their 250 to 500 ohm gate resistors
+XRB VS VB VSS rppd w=1.6u l=0.5u b=0 ; 125 ohm at 0.5 um long, the kit's shortest: the balance cap lags like the attenuator's gates behind their gate resistors
 XCB VB VSS cap_cmim w=10u l=10u ; 150 fF: makes up the attenuator's VC-VS load difference (96 and 216 fF gave a worse VC + VS)
 .ends ctl_driver

@@ -26,7 +26,7 @@ Floor plan (um; x across, y up), drawn from the kit's PCells one at a time:
   one gate bar over the 21 gates (NBIAS); the diode's drain strip rises into it. The
   tail's drains go up to a Metal2 bus under the TAIL spine, its sources down to a ptap
   strip. XRI (rppd 2 x 4 um) beside the diode, its upper contact on the gate bar.
-- above the pair: the fixed tank MIMs XCP and XCN (2.5 um), one over each spine's top;
+- above the pair: the fixed tank MIMs XCP and XCN (3.66 um), one over each spine's top;
   each spine rises through a Metal3-TopMetal1 stack to a TopMetal1 strap that covers
   its MIM's top plate and leaves the block at the top edge (ports LP, LN: towards the
   trim bank, whose LP/LN straps are TopMetal1, and the off-core inductor). The MIMs'

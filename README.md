@@ -43,8 +43,8 @@ VRF (the RF path's reference, 0 V DC, made and decoupled inside the attenuator).
 
 ## Results
 
-From `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit b6e37be
-(632 s on 8 cores): `signoff run` on signoff/orca_keyer.toml (the lock's five corners)
+From `bash .ci/run` in a fresh clone with an empty HOME, 2026-12-25, commit 4e72acd
+(671 s on 8 cores): `signoff run` on signoff/orca_keyer.toml (the lock's five corners)
 and signoff/crossings.toml (the rows whose worst figure lies at ss_bcs or ff_wcs), with
 osc_core, trim_bank, ctl_driver and atten extracted from their layouts and the buffer
 schematic. Every row at every corner, and what each figure was simulated on:

@@ -7,7 +7,7 @@ and its state today; for each finding of the review of the second landing (S1 to
 the same. Unless a line says otherwise, a figure in the R and D tables is from the
 sign-off run of `bash .ci/run` in a fresh clone at commit 4f8b38d (`signoff run` on
 signoff/orca_keyer.toml and the four drawn blocks' configurations, seven corners), and
-a figure in the S table from the run at commit b6e37be (signoff/orca_keyer.toml at the
+a figure in the S table from the run at commit 4e72acd (signoff/orca_keyer.toml at the
 lock's five corners, signoff/crossings.toml at ss_bcs and ff_wcs, the four drawn
 blocks' configurations), each with **osc_core, trim_bank, ctl_driver and atten
 extracted** from their layouts (Magic, capacitance only, fingers merged) and the buffer
@@ -19,9 +19,9 @@ run.
 | finding | covered by | command | state today |
 |---|---|---|---|
 | R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.160 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's margin at all five corners; rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met, tail saturated at the seven corners, extracted; **VC + VS constancy missed**: 5.6 to 8.1% of Vm (pending, three attempts recorded) |
-| R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner, read over one record from 0 V through the host's supply ramp, start-up and a keying train (design review S4); atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1346 / 1340 / 1430 mV worst (VGS, VGD, VDS, ff_hot), extracted (run at commit b6e37be); **off series devices conduct at the trough**, +23 to +119 mV over Vt over the seven corners (pending atten_off_rule, seven attempts recorded); isolation met |
+| R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner, read over one record from 0 V through the host's supply ramp, start-up and a keying train (design review S4); atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1346 / 1340 / 1430 mV worst (VGS, VGD, VDS, ff_hot), extracted (run at commit 4e72acd); **off series devices conduct at the trough**, +23 to +119 mV over Vt over the seven corners (pending atten_off_rule, seven attempts recorded); isolation met |
 | R3 static linearity misses with the first guess | derived relation with the gate map (doc/atten.md, orca/atten_relation.py); atten_rel; lin bench on the macro; threshold-referenced series gates (D1) | `... atten_rel --corner C`; `... lin --corner C` | **met**: lin 6.0% FS worst (ff_hot), 4.3 to 6.0% over the corners, extracted; derived against simulated within 4.3 to 7.8% FS |
-| R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running, every band tone (design review S2); power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -25.15 to -14.45 dB, power 15.36 mW at tt (run at commit b6e37be) |
+| R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running, every band tone (design review S2); power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -25.15 to -14.45 dB, power 15.36 mW at tt (run at commit 4e72acd) |
 | R5 trim range faces the wrong way | code 8 centred about 1.25% below 4.00 GHz (on the extracted core); trim command bench at the three 27 C corners; trim_sweep | `... trim --corner C`; `... trim_sweep --corner C` | met: untrimmed -1.455 to -1.209%, trimmed 0.179 to 0.381% (10 mismatch samples: at most 0.443%); the bank's largest step 1.137% at ss_cold (row 1.2%, met after the unit MIM went to 4.45 um) |
 | R6 shared VC net carries RF around the shunt | every series gate behind its own rppd (1.5 kohm); isolation from the whole macro (amp) and atten_rel with the real driver | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 39.9 to 48.3 dB, block 39.0 to 46.2 dB, extracted |
 | R7 driver RC against width and power | tau on VC from drv_levels (own row driver_tau, ss_cold); rise at ss_cold | `... drv_levels --corner ss_cold`; `... rise --corner ss_cold` | rise met (379.6 ps, the carrier's own rise); **tau on VC 247.6 ps** (pending, three attempts recorded) |
@@ -30,7 +30,7 @@ run.
 | R10 envelope detector test | tests/test_measure.py, known 150 / 220 / 300 ps Gaussian-like edges at four phases | `make test` | 11 of 12 within 5 ps; 150 ps at 1.9 rad reads 6.1 ps long (listed miss) |
 | R11 oscillator voltage target | osc bench prints \|VGS\|, \|VGD\| of the core; stress bench for the macro | `... osc --corner C` | met: under 1 V in the core; macro at most 1.47 V |
 | R12 trim switches at the trough | off plates biased near VDD/2; trim_sweep prints the bank's largest \|VGS\| and \|VGD\| over all codes | `... trim_sweep --corner C` | met: 1330 / 1326 mV at ff_hot |
-| R13 CI time | the whole CI; doc/ci_time.md (design review S7) | `bash .ci/run` | 632 s (10.5 min) on 8 cores at commit b6e37be, about 36 min estimated for 2 cores (aim 20 and 80 min); 45 min at commit 8bdb6b3 |
+| R13 CI time | the whole CI; doc/ci_time.md (design review S7) | `bash .ci/run` | 671 s (11.2 min) on 8 cores at commit 4e72acd, about 37 min estimated for 2 cores (aim 20 and 80 min); 45 min at commit 8bdb6b3 |
 
 ## Review of the first landing (D1 to D13)
 
@@ -45,7 +45,7 @@ run.
 | D7 amplitude margin thin before extraction | amp at ss_hot on the extracted core (locked row); the crossing slow MOS with fast passives, 1.08 V, 85 C kept as the configuration's own corner ss_bcs with its own row amplitude_on_fast_passives (at least 100 mV) | `... amp --corner ss_hot`; `... amp --corner ss_bcs` | met: 123.0 mV at ss_hot, 110.5 mV at ss_bcs (extracted) |
 | D8 rise read by an untested path | orca/measure.py rise_figure, the path the rise bench calls (benches/macro_post.py): no baseband removal, a low-pass of moving averages over T, T and T/2 (nulls on every multiple of the carrier), the detector taken out by its own reading of an erf edge carried by the record's own settled carrier; tests at 8 phases, edges 150/230/300 ps, with and without a 3 mV baseband step and the bench's harmonics, and first-order edges | `python3 -m pytest -q tests/test_measure.py`; `... rise --corner ss_cold` | code and tests done: without a step all 24 cases within 0.3 ps; with the step 8 of 24 miss (5.4 to 7.6 ps), first-order edges 10 of 16 miss (up to 15.9 ps long): listed misses (tests/known_misses.txt, xfail). Rise moved: 379.6 ps at ss_cold (new reading; 410.2 ps by the old path), met |
 | D9 burst counting | orca/measure.py: burst_count removes the median delay; find_bursts starts the carrier fit from the strongest line inside 4.00 GHz +-10%; tests: one burst of three 0.6 ns late gives 0, bursts beside 80 and 150 mV baseband humps all counted | `python3 -m pytest -q tests/test_measure.py`; `... keying --corner C` | done (both tests failed on the old code); keying rerun with it at the seven corners: 3 bursts at each (extracted); the row did not move |
-| D10 ideal VDD, no decoupling | the host's supply through a package model (benches/host.inc, host_pkg: 1.5 nH and 0.2 ohm on VDD, VSS down-bonded; IREF on the board's supply, the tank's centre tap on the macro's VDD behind the package since S3) in every whole-macro deck and command bench; 44.3 pF of cap_cmim decoupling in the macro netlist, damped since S4 | `... amp --corner C`; `... power --corner tt` | amplitude 122.7 mV at ss_hot, 110.5 mV at ss_bcs; isolation 39.52 dB worst (ff_hot); power 15.36 mW at tt: all held (extracted, run at commit b6e37be) |
+| D10 ideal VDD, no decoupling | the host's supply through a package model (benches/host.inc, host_pkg: 1.5 nH and 0.2 ohm on VDD, VSS down-bonded; IREF on the board's supply, the tank's centre tap on the macro's VDD behind the package since S3) in every whole-macro deck and command bench; 44.3 pF of cap_cmim decoupling in the macro netlist, damped since S4 | `... amp --corner C`; `... power --corner tt` | amplitude 122.7 mV at ss_hot, 110.5 mV at ss_bcs; isolation 39.52 dB worst (ff_hot); power 15.36 mW at tt: all held (extracted, run at commit 4e72acd) |
 | D11 XRB can't be drawn | ctl_driver XRB 1.6u x 0.5u (125 ohm), drawn | `signoff run signoff/ctl_driver.toml` | fixed: DRC and LVS clean |
 | D12 comments and docs that disagree | series gate capacitance quoted from simulation (69 to 140 fF for 70 um); buffer load 82 ohm by the rppd rule; kick 1.2 fC, about 1 mV; VRF 0 V through an rppd; doc/atten.md says what was run | reading the files named | fixed |
 | D13 trim details | orca/trim.py: the neighbour in the error's direction is tried when the error exceeds half the step towards it; test with unequal steps in both orders (fails on the old rule); untrimmed error signed, as before | `python3 -m pytest -q tests/test_trim.py`; `... trim --corner C` | done; trim rerun with it at tt, ss_hot, ff_hot: 0.382 / 0.241 / 0.178% trimmed, untrimmed -1.265 / -1.211 / -1.456% (extracted, with the re-sized trim bank); the code chosen did not move at tt (7) |
@@ -60,7 +60,7 @@ run.
 | S4 the supply network rings | damped decoupling in the macro (3.75 pF straight, 40.6 pF through 7.2 ohm of rppd); benches/supply_z.sp and own row supply_z_peak (10 ohm), at every corner and both crossings; doc/plots/supply_z.png; the host's 20 ns ramp stated in benches/host.inc with its reason; stress read over ramp, start-up and keying | `... supply_z --corner C`; `... stress --corner C` | met: peak 7.6 to 8.4 ohm (ss_bcs worst; 33 to 37 ohm undamped); stress 1346 / 1340 / 1430 mV worst; the ring is at 580 to 880 MHz, not the review's 196 MHz (1.5 nH with 44 pF rings at 620 MHz) |
 | S5 the carrier moves between on and off | the off state fitted at its own frequency (orca.measure.on_off, the burst finder's in-band fit), test: a carrier moved 1% between segments reads both within 0.1 dB | `... amp --corner C`; `make test` | measurement done: isolation 39.52 dB worst (ff_hot); at ff_cold 42.48 dB against 42.86 read at the on frequency; **pulling still reported only** (0.04 to 0.84%): its bound and the buffer's reverse isolation are the work of the issue "The pulse keeps its Gaussian shape" |
 | S6 the envelope does not follow its control | rows vc_tracking, driver_sum, driver_tau | `... keying --corner C`; `... drv_levels --corner C` | **open**: 13.6 to 15.4% of the swing, 5.6 to 8.1% of Vm, 247.6 ps (pending, with their attempts); the work of the issue "The pulse keeps its Gaussian shape" |
-| S7 sign-off takes 45 minutes | the main configuration at five corners, the rows worst at a crossing in signoff/crossings.toml (`make crossings-all` and benches/crossings_worst.py show which); windows cut where the figure holds; ngspice's KLU solver; doc/ci_time.md with its generator doc/ci_time.py (tested) | `bash .ci/run`; `make crossings-all`; `make ci-time` | done: 632 s on 8 cores, about 36 min estimated for 2; each cut's figure before and after at its worst corner in doc/ci_time.md; 6 of 30 rows worst at a crossing, all in signoff/crossings.toml |
+| S7 sign-off takes 45 minutes | the main configuration at five corners, the rows worst at a crossing in signoff/crossings.toml (`make crossings-all` and benches/crossings_worst.py show which); windows cut where the figure holds; ngspice's KLU solver; doc/ci_time.md with its generator doc/ci_time.py (tested) | `bash .ci/run`; `make crossings-all`; `make ci-time` | done: 671 s on 8 cores, about 37 min estimated for 2; each cut's figure before and after at its worst corner in doc/ci_time.md; 6 of 30 rows worst at a crossing, all in signoff/crossings.toml |
 | S8 cell headers carry their history | each cell's header states the block, its ports and why its sizes are what they are today; earlier iterations moved to doc/failures.md; the README's results name their run once | reading cells/*.spice, doc/failures.md, README.md | done; the netlists' non-comment lines unchanged (a comparison of the files with every comment stripped) |
 
 ## The drawn core
@@ -162,4 +162,4 @@ at ff_wcs, 1.08 V, -20 C; limit 10) and S11 too (worst -15.04 dB at ss_bcs, 1.32
 - Planted faults, in CI: the trim bank's ties left out (rules_trim_bank), the
   driver's VREF divider (driver_vl_max_tt), a trim bit built from two units
   (signoff/trim_bank.toml, bank_monotonic): all three caught in the run at commit
-  b6e37be.
+  4e72acd.
