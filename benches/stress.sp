@@ -17,7 +17,10 @@ stress: largest |VGS|, |VGD|, |VDS| of every MOS over the supply ramp, start-up 
 .include benches/host.inc
 .include top/offcore.spice
 .include top/orca_keyer.spice
-.param c1={host_ramp+6.8n} c2={host_ramp+10.6n} c3={host_ramp+17.6n}
+* the train's centres after the ramp (the keying bench's 6.8, 10.6, 17.6 ns); the post
+* script reads t1 to part the record into ramp and start-up, and the train
+.param t1=6.8n t2=10.6n t3=17.6n
+.param c1={host_ramp+t1} c2={host_ramp+t2} c3={host_ramp+t3}
 .param tstop={host_ramp+20n}
 VDD vbrd 0 PWL(0 0 {host_ramp} {vdd})
 XPKG vbrd vdd host_pkg

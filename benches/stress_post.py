@@ -144,7 +144,7 @@ def main():
             raise StressError("raw file has no time, or too few points")
         t = np.abs(t)
         # the train's first pulse centre: ramp and start-up before it, less 1 ns
-        t_train = deck_param("host_ramp") + 6.8e-9 - 1e-9
+        t_train = deck_param("host_ramp") + deck_param("t1") - 1e-9
         if not t[0] < t_train < t[-1]:
             raise StressError(f"the train's start {t_train * 1e9:.2f} ns is outside the record")
         phases = {"ramp and start-up": t < t_train, "keying train": t >= t_train}

@@ -615,12 +615,18 @@ def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None, report=None):
     tu = t[0] + dt * np.arange(n)
     vu = np.interp(tu, t, v)
     iu = np.interp(tu, t, i)
-    freqs = list(tones)
-    if fc is not None:
-        if not (fc > 0):
-            raise MeasureError("S11 needs a positive carrier frequency")
-        freqs += [k * fc for k in range(1, S11_HARMONICS + 1)]
-        freqs += [2 * fc - f for f in tones]
+    if fc is not None and not (fc > 0):
+        raise MeasureError("S11 needs a positive carrier frequency")
+
+    def lines(fc):
+        """The fitted lines: every tone, and with a carrier its harmonics and the
+        tones' images about it."""
+        if fc is None:
+            return list(tones)
+        return (list(tones) + [k * fc for k in range(1, S11_HARMONICS + 1)]
+                + [2 * fc - f for f in tones])
+
+    freqs = lines(fc)
     if max(freqs) >= nyq or min(freqs) <= 0:
         raise MeasureError(f"record step {dt * 1e12:.2f} ps is too coarse for {max(freqs) / 1e9:.2f} GHz")
     x = tu - 0.5 * (tu[0] + tu[-1])
@@ -629,11 +635,7 @@ def s11_tones(t, v, i, tones, z0=50.0, fc=None, guard=None, report=None):
 
     def columns(fc, drift=S11_DRIFT):
         cols = [np.ones_like(tu)]
-        freqs = list(tones)
-        if fc is not None:
-            freqs += [k * fc for k in range(1, S11_HARMONICS + 1)]
-            freqs += [2 * fc - f for f in tones]
-        for f in freqs:
+        for f in lines(fc):
             w = 2 * math.pi * f
             cols += [np.cos(w * x), np.sin(w * x)]
         if fc is not None:
