@@ -59,7 +59,7 @@ doc/datasheet.md; the seconds of every bench: doc/ci_time.md.
 | Untrimmed carrier error (code 8, 27 C) | reported | -1.441% (ff_hot) | reported |
 | On-state amplitude, ss_hot | at least 100 mV | 122.7 mV (110.5 mV at ss_bcs, own row) | met |
 | Off-state carrier below on | at least 30 dB | 39.52 dB (ff_hot) | met |
-| Static envelope linearity | at most 10% FS | 6.68% (tt) | met |
+| Static envelope linearity | at most 10% FS | 6.68% (tt) (at the levels inside the window; its top end is not read) | met |
 | Output S11, 3.75 to 4.25 GHz, running | at most -10 dB | -14.45 dB (ff_cold) | met |
 | Envelope rise 10-90%, ss_cold | at most 500 ps | 384.1 ps | met |
 | On-state supply power, tt | at most 16 mW | 15.36 mW | met |

@@ -179,11 +179,12 @@ stress --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`:
 | ff_hot | 6.23 | 123.71 | 36.40 | 372.9 | 1340 / 1457 / 1470 |
 | ff_cold | 3.91 | 146.49 | 37.76 | 345.6 | 1343 / 1340 / 1378 |
 
-Against the rows: linearity at most 10% FS (aim 8): met, worst 6.85% at ss_hot;
-isolation at least 30 dB (aim 35): met, worst 36.40 dB at ff_hot; amplitude at ss_hot at
-least 100 mV (aim 120): 120.25 mV; rise at ss_cold at most 500 ps: 365.1 ps; stress at
-most 1650 mV: met, worst 1470 mV (|VDS| of XNP at ff_hot); block isolation (30 dB) and
-loss (3 dB): met, worst 35.77 dB and 2.75 dB at ff_hot.
+Against the rows: linearity at most 10% FS (aim 8): met, worst 6.85% at ss_hot (at the
+levels inside the window; its top end is not read); isolation at least 30 dB (aim 35):
+met, worst 36.40 dB at ff_hot; amplitude at ss_hot at least 100 mV (aim 120): 120.25 mV;
+rise at ss_cold at most 500 ps: 365.1 ps; stress at most 1650 mV: met, worst 1470 mV
+(|VDS| of XNP at ff_hot); block isolation (30 dB) and loss (3 dB): met, worst 35.77 dB
+and 2.75 dB at ff_hot.
 
 The other macro rows were run on this cell as well (`signoff sim
 signoff/orca_keyer.toml keying s11 startup --corner tt,ss_hot,ss_cold,ff_hot,ff_cold
@@ -197,7 +198,7 @@ Mismatch, 10 fixed-seed samples (schematic):
 
 | row | corner | command | nominal | samples |
 |---|---|---|---|---|
-| envelope_linearity_mismatch (lin.dev_pct, max 10) | ss_hot | `signoff sim ... lin --corner ss_hot --samples 10` | 6.85 | 3.92 to 8.67 (sigma 1.44) |
+| envelope_linearity_mismatch (lin.dev_pct, max 10) | ss_hot | `signoff sim ... lin --corner ss_hot --samples 10` | 6.85 | 3.92 to 8.67 (sigma 1.44) (at the levels inside the window; its top end is not read) |
 | off_isolation_mismatch (amp.iso_db, min 30) | ff_hot | `signoff sim ... amp --corner ff_hot --samples 10` | 36.40 | 32.42 to 40.22 (sigma 1.99) |
 | atten_series_gate_off_mismatch (min -140, max -60 mV) | ss_hot | `signoff sim ... atten_rel --corner ss_hot --samples 10` | -106.1 | -139.3 to -100.8 (sigma 14.0) |
 | atten_shunt_gate_on_mismatch (reported) | ss_hot | as above | -111.9 | -123.0 to -106.0 (sigma 6.9) |

@@ -155,6 +155,12 @@ Figures from the run: `bash .ci/run` in a fresh clone with an empty HOME, 2026-1
 | amplitude_on_fast_passives | >= 100 | mV |  |  |  |  |  | 110.5 |  |  | 110.5 (ss_bcs) | met | extracted core, schematic buffer |
 <!-- end of generated rows -->
 
+The envelope_linearity and envelope_linearity_mismatch figures are read at the lin
+bench's control levels inside the window, the highest of which lies below 0.8 Vm. The
+window's top end, where the envelope bends most, is not read, and over the whole window
+the deviation is larger. Read over the whole window, some mismatch samples at ss_hot and
+ss_cold exceed 10% FS.
+
 ## Open rows
 
 Every row of the specification is met. Open are three of the project's own rows and two

@@ -21,6 +21,7 @@ run.
 | R1 driver's VL can't be held by a fixed tail | replica-biased tail (a loop, VREF = 0.160 VDD + an rppd term); drv_levels prints VL, Vm, VC + VS, the tail's margin at all five corners; rows driver_vl_*, driver_tail, driver_sum | `signoff sim signoff/orca_keyer.toml drv_levels --corner C` | VL met, tail saturated at the seven corners, extracted; **VC + VS constancy missed**: 5.6 to 8.1% of Vm (pending, three attempts recorded) |
 | R2 RF swing adds to the gate drive | stress bench, own rows stress_* (1.65 V), every corner, read over one record from 0 V through the host's supply ramp, start-up and a keying train (design review S4); atten_rel prints the off series devices' VGS minus Vt at the trough | `... stress --corner C`; `... atten_rel --corner ff_hot` | stress met: 1346 / 1340 / 1430 mV worst (VGS, VGD, VDS, ff_hot), extracted (run at commit 4e72acd); **off series devices conduct at the trough**, +23 to +119 mV over Vt over the seven corners (pending atten_off_rule, seven attempts recorded); isolation met |
 | R3 static linearity misses with the first guess | derived relation with the gate map (doc/atten.md, orca/atten_relation.py); atten_rel; lin bench on the macro; threshold-referenced series gates (D1) | `... atten_rel --corner C`; `... lin --corner C` | **met**: lin 6.0% FS worst (ff_hot), 4.3 to 6.0% over the corners, extracted; derived against simulated within 4.3 to 7.8% FS |
+| R3, its figure: lin reads short of the window's top end | note beneath the datasheet's rows table; README; doc/atten.md | `... lin --corner C` | **stated, not mended**: only the levels inside the window are read, the highest below 0.8 Vm |
 | R4 buffer driven hard by the tank | class-A buffer behind a MIM gate divider; S11 measured running, every band tone (design review S2); power from a transient | `... s11 --corner C`; `... power --corner tt` | met: S11 -25.15 to -14.45 dB, power 15.36 mW at tt (run at commit 4e72acd) |
 | R5 trim range faces the wrong way | code 8 centred about 1.25% below 4.00 GHz (on the extracted core); trim command bench at the three 27 C corners; trim_sweep | `... trim --corner C`; `... trim_sweep --corner C` | met: untrimmed -1.455 to -1.209%, trimmed 0.179 to 0.381% (10 mismatch samples: at most 0.443%); the bank's largest step 1.137% at ss_cold (row 1.2%, met after the unit MIM went to 4.45 um) |
 | R6 shared VC net carries RF around the shunt | every series gate behind its own rppd (1.5 kohm); isolation from the whole macro (amp) and atten_rel with the real driver | `... amp --corner C`; `... atten_rel --corner C` | met: macro isolation 39.9 to 48.3 dB, block 39.0 to 46.2 dB, extracted |
