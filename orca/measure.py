@@ -524,15 +524,14 @@ def on_off(t, v, on_window, off_window, f_nominal=F_NOMINAL, f_tol=0.10):
 # ----------------------------------------------------------------------------
 
 def linearity(vctrl, amp, vm, full_scale):
-    """Largest deviation of amp, at the levels inside the window Vctrl in
-    [0.2 Vm, 0.8 Vm], from the least-squares line through those levels, in % of
-    full_scale. vm is the mean of VC + VS.
+    """Largest deviation of amp from its least-squares line, both taken only at the
+    levels inside the window Vctrl in [0.2 Vm, 0.8 Vm] (within 1e-3 Vm of its ends),
+    in % of full_scale; vm is the mean of VC + VS. The window beyond the outermost of
+    those levels is not read.
 
-    It fits and reads only the levels inside the window (within 1e-3 Vm of its
-    ends); the window beyond the outermost of them is not read. Raises MeasureError if
-    the levels do not reach both ends of the window or fewer than 3 fall in it; the
-    off and fully-on levels, which lie beyond both ends and are neither fitted nor
-    read, count as reaching them.
+    Raises MeasureError if no level lies at or beyond each end of the window, or
+    fewer than 3 fall in it. The off and fully-on levels, beyond both ends, count as
+    reaching them, though they are neither fitted nor read.
     """
     x = np.asarray(vctrl, float)
     y = np.asarray(amp, float)
